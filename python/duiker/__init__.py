@@ -1,0 +1,1 @@
+"""duiker: measurement and model code."""

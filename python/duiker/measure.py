@@ -1,0 +1,182 @@
+"""Phase, amplitude and settling of simulated clocks."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot be measured: missing, truncated, garbled or too short."""
+
+
+def read_wrdata(path, ncols):
+    """Columns of an ngspice `wrdata` file as numpy arrays.
+
+    ngspice writes each vector as a (time, value) pair of columns, so a file of n vectors has 2n
+    columns. Returns [time, v1, v2, ...] with the time column checked to be the same for all.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * ncols:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * ncols}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from error
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+
+    data = np.array(rows)
+    time = data[:, 0]
+    for column in range(2, 2 * ncols, 2):
+        if not np.array_equal(time, data[:, column]):
+            raise MeasureError(f"{path}: time columns differ")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError(f"{path}: time does not increase")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    return [time] + [data[:, column + 1] for column in range(0, 2 * ncols, 2)]
+
+
+def whole_periods(t, f0, t0, t1):
+    """Window [t0, t0 + n/f0] of whole periods inside [t0, t1], checked against the record."""
+    periods = math.floor((t1 - t0) * f0 + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s holds no whole period at {f0:.4g} Hz")
+    end = t0 + periods / f0
+    if t0 < t[0] - 1e-15 or end > t[-1] + 1e-15:
+        raise MeasureError(
+            f"window {t0:.4g}..{end:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s"
+        )
+    return t0, end
+
+
+def fundamental(t, v, f0, t0, t1):
+    """Complex amplitude of the f0 component of v over whole periods in [t0, t1].
+
+    The samples are linearly interpolated (as ngspice's transient is between time points), and the
+    product with exp(-j w t) is integrated exactly on each piece, so a non-uniform time step adds no
+    error beyond that of the interpolation. v(t) = A cos(w t + p) gives A exp(j p).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    start, end = whole_periods(t, f0, t0, t1)
+
+    inside = (t > start) & (t < end)
+    grid = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(grid, t, v)
+    omega = 2 * math.pi * f0
+
+    # exact integral of a line times exp(-j w t) over each piece
+    a, b = grid[:-1], grid[1:]
+    va, vb = values[:-1], values[1:]
+    h = b - a
+    ea, eb = np.exp(-1j * omega * a), np.exp(-1j * omega * b)
+    jw = 1j * omega
+    slope = (vb - va) / h
+    integral = (va * ea - vb * eb) / jw + slope * (ea - eb) / (jw * jw)
+    return 2 * integral.sum() / (end - start)
+
+
+def phase_deg(t, vp, vn, rp, rn, f0, t0, t1):
+    """Phase lead of (vp - vn) over (rp - rn) at f0, in degrees, wrapped to (-180, 180]."""
+    signal = fundamental(t, np.asarray(vp) - np.asarray(vn), f0, t0, t1)
+    reference = fundamental(t, np.asarray(rp) - np.asarray(rn), f0, t0, t1)
+    if abs(signal) == 0 or abs(reference) == 0:
+        raise MeasureError("no component at the fundamental")
+    return wrap_deg(math.degrees(np.angle(signal / reference)))
+
+
+def amplitude(t, vp, vn, f0, t0, t1):
+    """Amplitude of the fundamental of (vp - vn)."""
+    return abs(fundamental(t, np.asarray(vp) - np.asarray(vn), f0, t0, t1))
+
+
+def wrap_deg(angle):
+    """Angle wrapped to (-180, 180]."""
+    wrapped = math.fmod(angle, 360.0)
+    if wrapped <= -180.0:
+        wrapped += 360.0
+    elif wrapped > 180.0:
+        wrapped -= 360.0
+    return wrapped
+
+
+def phase_track(t, vp, vn, rp, rn, f0, t0, t1, periods=8):
+    """Phase in consecutive windows of `periods` periods: (window centres, phases in degrees).
+
+    Successive phases are unwrapped against each other, so a track that crosses +/-180 stays
+    continuous.
+    """
+    span = periods / f0
+    count = math.floor((t1 - t0) / span + 1e-6)
+    if count < 1:
+        raise MeasureError("track window shorter than one averaging window")
+    centres, phases = [], []
+    for index in range(count):
+        start = t0 + index * span
+        phase = phase_deg(t, vp, vn, rp, rn, f0, start, start + span)
+        if phases:
+            phase = phases[-1] + wrap_deg(phase - phases[-1])
+        centres.append(start + span / 2)
+        phases.append(phase)
+    return np.array(centres), np.array(phases)
+
+
+def mean_phase(centres, phases, t0, t1):
+    """Mean of a phase track over windows whose centres lie in [t0, t1]."""
+    centres = np.asarray(centres)
+    chosen = (centres >= t0) & (centres <= t1)
+    if not chosen.any():
+        raise MeasureError(f"no phase window inside {t0:.4g}..{t1:.4g} s")
+    return float(np.mean(np.asarray(phases)[chosen]))
+
+
+def settling_time(centres, phases, final, tolerance, start):
+    """Time from `start` until the track enters and stays within `tolerance` of `final`.
+
+    Returns None where the last window is still outside (never settled). A window counts from its
+    centre; the track must have windows after `start`.
+    """
+    centres = np.asarray(centres)
+    phases = np.asarray(phases)
+    after = centres >= start
+    if not after.any():
+        raise MeasureError("no phase window after the start")
+    outside = np.abs(phases[after] - final) > tolerance
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(centres[after][0] - start)
+    last_out = np.nonzero(outside)[0][-1]
+    return float(centres[after][last_out + 1] - start)
+
+
+def worst(values):
+    """(index, value) of the entry with the largest magnitude; the first of equal ones."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("value not finite")
+    index = max(range(len(values)), key=lambda position: (abs(values[position]), -position))
+    return index, values[index]
+
+
+def errors_about_mean(phases):
+    """Each phase less the mean of all, for errors taken after removing their mean."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0:
+        raise MeasureError("no phases")
+    return phases - phases.mean()

@@ -1,0 +1,286 @@
+// duiker_seq_tb: self-checking bench of the sequencer around a behavioural model of the loop.
+
+`timescale 1ns / 1ps
+
+module duiker_seq_tb;
+
+  localparam real PERIOD = 6.667;
+  localparam int  N_BLANK = 3;
+  localparam int  N_BIAS = 3;
+  localparam int  MIN_TRACK = 8;
+
+  logic        clk = 1'b0;
+  logic        clk_run = 1'b1;
+  logic        rst_n = 1'b0;
+  logic [6:0]  code = 7'd2;
+  logic        pd = 1'b0;
+  logic        refresh = 1'b0;
+  logic        dec;
+  logic [31:0] sel, selb;
+  logic        s_i, s_ib, s_q, s_qb, swap, swapb, en, pda, lock;
+  logic [3:0]  ref_sel, ref_selb;
+
+  int failures = 0;
+  int checks = 0;
+
+  duiker_seq dut (
+      .clk, .rst_n, .code, .pd, .refresh, .dec, .sel, .selb, .s_i, .s_ib, .s_q, .s_qb,
+      .swap, .swapb, .ref_sel, .ref_selb, .en, .pda, .lock
+  );
+
+  always #(PERIOD / 2) if (clk_run) clk = ~clk;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // loop model: each cell holds a phase; while en is high, the 600 MHz comparator compares the
+  // connected cell's phase with the demanded phase of its code, and each decision steps the cell
+  // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle
+  real  stored[32];
+  logic loop_stuck = 1'b0;
+  logic [2:0] decisions = '0;
+  int   connected_k;
+
+  function automatic int onehot_index(input logic [31:0] value);
+    onehot_index = -1;
+    for (int bit_index = 0; bit_index < 32; bit_index++)
+      if (value[bit_index]) onehot_index = bit_index;
+  endfunction
+
+  initial for (int index = 0; index < 32; index++) stored[index] = 0.0;
+
+  always #1.6667 begin
+    connected_k = onehot_index(sel);
+    if (connected_k >= 0) begin
+      dec = loop_stuck || stored[connected_k] < (connected_k + 0.5) * 2.8125;
+      if (en) stored[connected_k] += decisions[2] ? 0.25 : -0.25;
+      decisions = {decisions[1:0], dec};
+    end
+  end
+
+  // monitors that hold through every case
+  logic [31:0] sel_before = '0;
+  int          en_high_run = 0;
+  int          since_make = 100;
+
+  always @(posedge clk) begin
+    #0.5;
+    check($countones(sel) <= 1, "sel not one-hot");
+    check(selb == ~sel && s_ib == ~s_i && s_qb == ~s_q && swapb == ~swap && ref_selb == ~ref_sel,
+          "complement outputs");
+    check($countones(ref_sel) == 1, "ref not one-hot");
+    if (sel != sel_before && sel != 0 && sel_before != 0)
+      check(1'b0, "make without break: sel moved from one cell to another");
+    if (sel != sel_before && sel != 0) since_make = 0;
+    else since_make++;
+    if (since_make < N_BLANK) check(!en, "en high within the blank cycles after a make");
+    if (en && sel == 0) check(1'b0, "en high with no cell connected");
+    if (pda) check(!en && sel == 0, "en or sel while powered down");
+    sel_before = sel;
+    en_high_run = en ? en_high_run + 1 : 0;
+  end
+
+  // expected decode of a code
+  task automatic check_decode(input logic [6:0] value, input string what);
+    logic [1:0] q;
+    logic [4:0] k;
+    q = value[6:5];
+    k = value[4:0];
+    check(sel == (32'd1 << k), {what, ": sel"});
+    check(s_i == (q == 0 || q == 3) && s_q == (q == 0 || q == 1), {what, ": signs"});
+    check(swap == q[0], {what, ": swap"});
+    check(ref_sel == (4'b0001 << 2'(q + k[4] + 2'd1)), {what, ": reference"});
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic wait_lock(input int limit, input string what);
+    int waited = 0;
+    while (!lock && waited < limit) begin
+      cycles(1);
+      waited++;
+    end
+    check(lock, {what, ": lock never rose"});
+  endtask
+
+  // a code change: break, make, blank, en; lock falls at once
+  task automatic change_code(input logic [6:0] value, input string what);
+    int waited = 0;
+    @(negedge clk);
+    code = value;
+    while (en && waited < 40) begin
+      @(posedge clk);
+      #0.5;
+      waited++;
+    end
+    check(!lock, {what, ": lock high after the break"});
+    check(sel == 0, {what, ": no break cycle"});
+    cycles(1);
+    check_decode(value, what);
+    check(!en, {what, ": en high at the make"});
+    cycles(N_BLANK - 1);
+    check(!en, {what, ": en high during blanking"});
+    cycles(1);
+    check(en, {what, ": en not high after blanking"});
+  endtask
+
+  initial begin
+    logic [6:0] codes[8];
+
+    // reset, then wake on code 2
+    cycles(3);
+    check(pda && !en && sel == 0 && !lock, "reset state");
+    rst_n = 1'b1;
+    cycles(2);
+    check(pda, "pda released before the synchroniser");
+    cycles(1);
+    check(!pda, "pda not released after two cycles");
+    check_decode(7'd2, "wake from reset");
+    cycles(N_BIAS + N_BLANK - 1);
+    check(!en, "en before bias and blank cycles");
+    cycles(1);
+    check(en, "en after bias and blank cycles");
+    wait_lock(200, "first lock");
+
+    // a code step in every quadrant, and every code's decode
+    codes = '{7'd46, 7'd82, 7'd126, 7'd18, 7'd50, 7'd0, 7'd31, 7'd127};
+    foreach (codes[index]) begin
+      change_code(codes[index], $sformatf("code %0d", codes[index]));
+      wait_lock(300, $sformatf("code %0d", codes[index]));
+    end
+    for (int value = 0; value < 128; value++) begin
+      change_code(value[6:0], $sformatf("sweep code %0d", value));
+      cycles(MIN_TRACK);
+    end
+
+    // power-down with the clock stopped: cleared at once, no edge needed
+    change_code(7'd18, "before pd");
+    wait_lock(300, "before pd");
+    @(negedge clk);
+    clk_run = 1'b0;
+    #2 pd = 1'b1;
+    #1;
+    check(!en && sel == 0 && pda && !lock, "pd with clocks stopped");
+    #10000;
+    check(!en && sel == 0 && pda && !lock, "pd held with clocks stopped");
+
+    // a code change during power-down is made in full at wake; lock low until it locks again
+    code = 7'd82;
+    #100 clk_run = 1'b1;
+    cycles(5);
+    check(pda && sel == 0, "pd state absorbs the code change");
+    pd = 1'b0;
+    cycles(3);
+    check(!pda, "wake");
+    check_decode(7'd82, "wake after a code change in pd");
+    check(!lock, "lock during wake");
+    cycles(N_BIAS + N_BLANK);
+    check(en, "en after wake");
+    check(!lock, "lock at en after wake");
+    wait_lock(300, "after wake");
+
+    // wake with the code unchanged: lock falls with pd and restarts with en
+    pd = 1'b1;
+    #1;
+    check(!lock, "lock cleared by pd");
+    cycles(20);
+    pd = 1'b0;
+    cycles(3);
+    check_decode(7'd82, "wake with the code unchanged");
+    cycles(N_BIAS + N_BLANK);
+    check(en && !lock, "lock restarts with en after wake");
+    wait_lock(300, "after wake with the code unchanged");
+
+    // power-down during a make
+    @(negedge clk);
+    code = 7'd46;
+    @(posedge clk);
+    @(posedge clk);
+    #0.2 pd = 1'b1;
+    #1;
+    check(!en && sel == 0 && pda && !lock, "pd during a make");
+    cycles(4);
+    pd = 1'b0;
+    cycles(3);
+    check_decode(7'd46, "wake after pd during a make");
+    cycles(N_BIAS + N_BLANK);
+    check(en, "en after pd during a make");
+
+    // fast code toggling: every change waits for MIN_TRACK cycles of en (checked below)
+    for (int index = 0; index < 24; index++) begin
+      @(negedge clk);
+      code = index[0] ? 7'd31 : 7'd0;
+      cycles(4);
+    end
+    cycles(40);
+
+    // refresh: states 0..31 in quadrant 0, lock low, then back to the user's code
+    code = 7'd100;
+    cycles(40);
+    wait_lock(300, "before refresh");
+    refresh = 1'b1;
+    cycles(4);
+    refresh = 1'b0;
+    begin : walk
+      int seen, expect_k, waited;
+      seen = 0;
+      expect_k = 0;
+      waited = 0;
+      while (seen < 32 && waited < 2000) begin
+        cycles(1);
+        waited++;
+        check(!lock || seen == 0, "lock high during refresh");
+        if (sel != 0 && onehot_index(sel) == expect_k && s_i && s_q && !swap) begin
+          seen++;
+          expect_k++;
+          while (sel != 0 && waited < 2000) begin
+            cycles(1);
+            waited++;
+          end
+        end
+      end
+      check(seen == 32, $sformatf("refresh visited %0d of 32 states", seen));
+    end
+    cycles(10);
+    check_decode(7'd100, "back from refresh");
+    wait_lock(300, "after refresh");
+
+    // a loop that never dithers never locks
+    change_code(7'd60, "stuck loop");
+    loop_stuck = 1'b1;
+    cycles(200);
+    check(!lock, "lock with a stuck comparator");
+    loop_stuck = 1'b0;
+    wait_lock(300, "after the stuck loop");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // the break that follows a change must come after MIN_TRACK cycles of en
+  int en_before_break = 0;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (!en && !pd && en_before_break > 0 && en_before_break < MIN_TRACK)
+      check(1'b0, $sformatf("en dropped after %0d cycles, fewer than MIN_TRACK", en_before_break));
+    en_before_break = en ? en_before_break + 1 : 0;
+  end
+
+  initial begin
+    #5_000_000;
+    $display("FAIL: time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

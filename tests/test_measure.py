@@ -1,0 +1,150 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+from duiker import measure  # noqa: E402
+
+F0 = 2.4e9
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def clock(t, delay, amplitude=0.3, rise=None):
+    """Differential clock: a sine, or a trapezoid with the given rise time, delayed by `delay`."""
+    phase = 2 * math.pi * F0 * (t - delay)
+    if rise is None:
+        return amplitude * np.sin(phase) / 2, -amplitude * np.sin(phase) / 2
+    period = 1 / F0
+    x = np.mod(t - delay + rise / 2, period)
+    # trapezoid: rising edge centred on the delayed zero crossing
+    wave = np.clip(x / rise, 0, 1) - np.clip((x - period / 2) / rise, 0, 1)
+    return amplitude * (wave - 0.5), -amplitude * (wave - 0.5)
+
+
+def uneven_time(stop, seed=1, longest=9e-12):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(longest / 4, longest, int(stop / longest * 2) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def test_delayed_sine_phase():
+    t = uneven_time(10e-9)
+    delay = 23.7e-12
+    vp, vn = clock(t, delay)
+    rp, rn = clock(t, 0.0)
+    measured = measure.phase_deg(t, vp, vn, rp, rn, F0, 1e-9, 9e-9)
+    assert measured == pytest.approx(-360 * F0 * delay, abs=0.01)
+
+
+def test_delayed_square_phase_and_lead():
+    t = uneven_time(10e-9, seed=2, longest=2e-12)
+    delay = -41.3e-12
+    vp, vn = clock(t, delay, rise=30e-12)
+    rp, rn = clock(t, 0.0, rise=30e-12)
+    measured = measure.phase_deg(t, vp, vn, rp, rn, F0, 1e-9, 9e-9)
+    assert measured == pytest.approx(-360 * F0 * delay, abs=0.01)
+    assert measured > 0
+
+
+def test_swapped_edges_caught():
+    t = uneven_time(6e-9)
+    vp, vn = clock(t, 10e-12)
+    rp, rn = clock(t, 0.0)
+    right = measure.phase_deg(t, vp, vn, rp, rn, F0, 1e-9, 5e-9)
+    swapped = measure.phase_deg(t, vn, vp, rp, rn, F0, 1e-9, 5e-9)
+    assert abs(measure.wrap_deg(swapped - right)) == pytest.approx(180, abs=0.01)
+
+
+def test_reversed_sign_caught():
+    t = uneven_time(6e-9)
+    lead = measure.phase_deg(t, *clock(t, -20e-12), *clock(t, 0.0), F0, 1e-9, 5e-9)
+    lag = measure.phase_deg(t, *clock(t, 20e-12), *clock(t, 0.0), F0, 1e-9, 5e-9)
+    assert lead == pytest.approx(17.28, abs=0.01)
+    assert lag == pytest.approx(-17.28, abs=0.01)
+
+
+def test_amplitude_not_halved_or_doubled():
+    t = uneven_time(6e-9)
+    vp, vn = clock(t, 0.0, amplitude=0.4)
+    assert measure.amplitude(t, vp, vn, F0, 1e-9, 5e-9) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_window_needs_whole_period_inside_record():
+    t = uneven_time(2e-9)
+    vp, vn = clock(t, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_deg(t, vp, vn, vp, vn, F0, 1e-9, 1.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_deg(t, vp, vn, vp, vn, F0, 1e-9, 3e-9)
+
+
+def test_worst_pick_both_orders():
+    assert measure.worst([0.2, -1.1, 0.7]) == (1, -1.1)
+    assert measure.worst([0.7, -1.1, 0.2]) == (1, -1.1)
+    assert measure.worst([1.3, 0.4]) == (0, 1.3)
+    assert measure.worst([0.4, 1.3]) == (1, 1.3)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([0.1, float("nan")])
+
+
+def test_errors_about_mean():
+    errors = measure.errors_about_mean([10.0, 12.0, 8.0, 14.0])
+    assert list(errors) == [-1.0, 1.0, -3.0, 3.0]
+
+
+def test_settling_time():
+    centres = np.arange(0, 100e-9, 2e-9)
+    phases = np.where(centres < 40e-9, 5.0, 0.1)
+    phases[30] = 0.8
+    settled = measure.settling_time(centres, phases, 0.0, 0.5, 10e-9)
+    assert settled == pytest.approx(62e-9 - 10e-9)
+    phases[-1] = 0.9
+    assert measure.settling_time(centres, phases, 0.0, 0.5, 10e-9) is None
+
+
+def test_phase_track_unwraps():
+    t = uneven_time(20e-9)
+    delay = 200e-12  # 172.8 deg lag: near the wrap
+    vp, vn = clock(t, delay)
+    rp, rn = clock(t, 0.0)
+    centres, phases = measure.phase_track(t, vp, vn, rp, rn, F0, 0.0, t[-1])
+    assert len(centres) == 5
+    assert np.allclose(phases, phases[0], atol=0.01)
+
+
+def write_case(name, text):
+    os.makedirs(CASES, exist_ok=True)
+    path = os.path.join(CASES, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def test_read_wrdata_round_trip():
+    path = write_case("wrdata_good.txt", " 0 1 0 2\n 1e-12 1.5 1e-12 2.5\n 2e-12 1.7 2e-12 2.7\n")
+    t, a, b = measure.read_wrdata(path, 2)
+    assert list(a) == [1, 1.5, 1.7] and list(b) == [2, 2.5, 2.7] and t[-1] == 2e-12
+
+
+def test_read_wrdata_truncated_fails():
+    path = write_case("wrdata_truncated.txt", " 0 1 0 2\n 1e-12 1.5 1e-12 2.5\n 2e-12 1.7 2e-1")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_wrdata(path, 2)
+
+
+def test_read_wrdata_garbled_fails():
+    path = write_case("wrdata_garbled.txt", " 0 1 0 2\n 1e-12 1.5 1e-12 x.5\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(path, 2)
+
+
+def test_read_wrdata_missing_fails():
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
