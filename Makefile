@@ -23,6 +23,10 @@ generated: rtl/make_cosim.py
 
 test: pytest logic
 
+# the main job: calibrate the four test codes at the typical corner, whole circuit
+cal: rtl
+	signoff sim signoff/duiker.toml cal --corner typ --samples 0
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

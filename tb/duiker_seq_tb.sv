@@ -6,7 +6,7 @@ module duiker_seq_tb;
 
   localparam real PERIOD = 6.667;
   localparam int  N_BLANK = 3;
-  localparam int  N_BIAS = 3;
+  localparam int  N_BIAS = 7;
   localparam int  MIN_TRACK = 8;
 
   logic        clk = 1'b0;
@@ -43,7 +43,10 @@ module duiker_seq_tb;
   // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle
   real  stored[32];
   logic loop_stuck = 1'b0;
-  logic [2:0] decisions = '0;
+  logic [15:0] decisions = '0;
+  int   loop_delay = 3;
+  real  step_up = 0.25;
+  real  step_down = 0.25;
   int   connected_k;
 
   function automatic int onehot_index(input logic [31:0] value);
@@ -58,8 +61,8 @@ module duiker_seq_tb;
     connected_k = onehot_index(sel);
     if (connected_k >= 0) begin
       dec = loop_stuck || stored[connected_k] < (connected_k + 0.5) * 2.8125;
-      if (en) stored[connected_k] += decisions[2] ? 0.25 : -0.25;
-      decisions = {decisions[1:0], dec};
+      if (en) stored[connected_k] += decisions[loop_delay - 1] ? step_up : -step_down;
+      decisions = {decisions[14:0], dec};
     end
   end
 
@@ -252,6 +255,16 @@ module duiker_seq_tb;
     cycles(10);
     check_decode(7'd100, "back from refresh");
     wait_lock(300, "after refresh");
+
+    // a slower limit cycle with unequal up and down steps still locks
+    loop_delay = 8;
+    step_up = 0.1;
+    step_down = 0.3;
+    change_code(7'd77, "slow limit cycle");
+    wait_lock(300, "slow limit cycle");
+    loop_delay = 3;
+    step_up = 0.25;
+    step_down = 0.25;
 
     // a loop that never dithers never locks
     change_code(7'd60, "stuck loop");

@@ -1,0 +1,113 @@
+"""Phase and amplitude of the interpolator output at each vc level of the amp bench."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
+from duiker.measure import MeasureError, amplitude, phase_deg, read_wrdata, wrap_deg  # noqa: E402
+
+# schedule of benches/amp.sp
+F0 = 2.4e9
+PERIOD = 1 / F0
+START = 24 * PERIOD
+LEVEL = 14 * PERIOD
+SETTLE = 6 * PERIOD
+LEVELS = 8
+QUADRANTS = 4
+
+
+def edges(t, v, t0, t1):
+    """Swing between the mean rails of each period, and mean 10-90% rise and fall times."""
+    highs, lows = [], []
+    start = t0
+    while start + PERIOD <= t1 + 1e-15:
+        inside = (t >= start) & (t <= start + PERIOD)
+        highs.append(v[inside].max())
+        lows.append(v[inside].min())
+        start += PERIOD
+    if not highs:
+        raise MeasureError('edge window holds no whole period')
+    high, low = float(np.mean(highs)), float(np.mean(lows))
+    inside = (t >= t0) & (t <= t1)
+    times, values = t[inside], v[inside]
+
+    def crossings(level):
+        above = values > level
+        index = np.nonzero(above[:-1] != above[1:])[0]
+        when = times[index] + (level - values[index]) / (values[index + 1] - values[index]) * (
+            times[index + 1] - times[index])
+        return when, values[index + 1] > values[index]
+
+    bottom, bottom_up = crossings(low + 0.1 * (high - low))
+    top, top_up = crossings(low + 0.9 * (high - low))
+    rises = [top[top_up & (top > x)][0] - x for x in bottom[bottom_up] if np.any(top_up & (top > x))]
+    falls = [bottom[~bottom_up & (bottom > x)][0] - x for x in top[~top_up]
+             if np.any(~bottom_up & (bottom > x))]
+    if not rises or not falls:
+        raise MeasureError('output has no complete edge')
+    return high - low, float(np.mean(rises)), float(np.mean(falls))
+
+
+def main():
+    folder = os.environ.get('SIGNOFF_DIR', '.')
+    try:
+        t, clkp, clkn, outp, outn, vc, *_ = read_wrdata(os.path.join(folder, 'amp.dat'), 9)
+        table = []
+        swings, times = [], []
+        for quadrant in range(QUADRANTS):
+            for level in range(LEVELS):
+                t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
+                t1 = t0 + LEVEL - SETTLE
+                phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
+                size = amplitude(t, outp, outn, F0, t0, t1)
+                inside = (t >= t0) & (t <= t1)
+                for side in (outp, outn):
+                    swing, rise, fall = edges(t, side, t0, t1)
+                    swings.append(swing)
+                    times.extend((rise, fall))
+                table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
+    except MeasureError as error:
+        sys.exit(f'amp_post: {error}')
+
+    # phase taken from the first level of quadrant 0, unwrapped along the staircase
+    base = table[0][3]
+    rows = []
+    for quadrant, level, volts, phase, size in table:
+        relative = wrap_deg(phase - base - 90 * quadrant) + 90 * quadrant
+        rows.append((quadrant, level, volts, relative, size))
+
+    sizes = np.array([row[4] for row in rows])
+    if np.any(sizes <= 0):
+        sys.exit('amp_post: output has no fundamental at some level')
+    flatness = 10 * math.log10(sizes.max() / sizes.min())
+
+    print(f'flatness_db = {flatness:.4f}')
+    print(f'delay_deg = {-base:.3f}')
+    print(f'amplitude_mv = {1e3 * sizes.mean():.2f}')
+    # worst level and side: the least swing a side and the slowest 10-90% edge
+    print(f'swing_v = {min(swings):.4f}')
+    print(f'edge_ps = {1e12 * max(times):.2f}')
+    least = math.inf
+    monotonic = 1
+    for quadrant in range(QUADRANTS):
+        part = [row for row in rows if row[0] == quadrant]
+        volts = np.array([row[2] for row in part])
+        phases = np.array([row[3] for row in part])
+        steps = np.diff(phases)
+        # flat ends within 0.05 deg are saturation, not a reversal
+        if np.any(steps < -0.05):
+            monotonic = 0
+        slopes = 1e3 * np.diff(volts) / np.where(steps > 0, steps, np.nan)
+        least = min(least, np.nanmin(slopes)) if np.any(steps > 0) else least
+        print(f'span_q{quadrant}_deg = {phases[-1] - phases[0]:.3f}')
+        for level, (v, p, a) in enumerate(zip(volts, phases, [row[4] for row in part])):
+            print(f'phase_q{quadrant}_l{level}_deg = {p:.3f}')
+    print(f'monotonic = {monotonic}')
+    print(f'least_mv_per_deg = {least:.3f}')
+
+
+if __name__ == '__main__':
+    main()

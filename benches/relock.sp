@@ -1,0 +1,40 @@
+duiker relock: lock at code 18, then a 90-degree step to code 50 (same state cell)
+.include ../cells/duiker_analog.spice
+.include harness.inc
+
+* schedule: reset released at 10 ns, code 18 to 250 ns, then code 50 for 350 ns
+* raw clocks, 0 to 1 V
+vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
+vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
+vseq_raw seq_raw 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n)
+vgate gate 0 1
+vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
+vpd pd 0 0
+vrefresh refresh 0 0
+vcode0 code0 0 0
+vcode1 code1 0 {vdd}
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 {vdd}
+vcode5 code5 0 pwl(0 0 250n 0 250.05n {vdd})
+vcode6 code6 0 0
+
+* state 18 preset near its lock point (see cal)
+.param vshift = {1.9 * (vdd - 1.2)}
+.ic v(xdut.xstate.s18) = {0.4975 + vshift}
+
+* KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
+* is recorded in doc/notes/time-step.md
+* rshunt (1 Tohm a node) gives the held state nodes a path in the operating point; it adds
+* 0.5 pA at 0.5 V, a thousandth of the droop budget.
+.option klu xtrtol=7 reltol=1e-3 rshunt=1e12
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(code5) v(code6) v(xdut.vc) v(en)
+tran 1p 600n 0 10p
+wrdata relock.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+wrdata relock_loop.txt v(xdut.vc) v(en) v(lock)
+.endc
+.end

@@ -1,0 +1,47 @@
+"""relock: time to enter and stay within 0.5 deg of the settled phase after a 90-degree step."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+from duiker import measure, runs  # noqa: E402
+
+TOLERANCE = 0.5       # deg
+SETTLED = 40e-9       # settled phase: mean over the last 40 ns
+STAY = 200e-9         # the phase must stay within the tolerance this long before the end
+
+
+def main():
+    vdd = runs.vdd_of_run()
+    columns = ["outp", "outn", "clkp", "clkn", "lock"] + [f"code{bit}" for bit in range(7)]
+    waves = runs.load("relock.txt", columns)
+    slots = runs.code_slots(waves, vdd)
+    if [slot[0] for slot in slots] != [18, 50]:
+        raise measure.MeasureError(f"code schedule {[slot[0] for slot in slots]} is not [18, 50]")
+    _, step, end = slots[1]
+
+    centres, phases = measure.phase_track(
+        waves["time"], waves["outp"], waves["outn"], waves["clkp"], waves["clkn"], runs.F_CLK, step, end
+    )
+    final = measure.mean_phase(centres, phases, end - SETTLED, end)
+    settle = measure.settling_time(centres, phases, final, TOLERANCE, step)
+    before = measure.mean_phase(
+        *measure.phase_track(waves["time"], waves["outp"], waves["outn"], waves["clkp"], waves["clkn"],
+                             runs.F_CLK, step - SETTLED, step), step - SETTLED, step)
+
+    print(f"step_deg = {measure.wrap_deg(final - before):.3f}")
+    inside = abs(phases[centres >= end - STAY] - final)
+    print(f"dither_pp_deg = {float(phases[centres >= end - SETTLED].max() - phases[centres >= end - SETTLED].min()):.3f}")
+    if settle is None or settle > (end - step) - STAY or inside.max() > TOLERANCE:
+        # never settled for the last 200 ns: the figure is the whole window, which fails
+        settle = end - step
+    print(f"relock_ns = {settle * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"relock_post: {error}", file=sys.stderr)
+        sys.exit(1)

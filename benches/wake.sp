@@ -1,0 +1,49 @@
+duiker wake: lock at code 18, 10 us of power-down with bias and clocks off, wake
+.include ../cells/duiker_analog.spice
+.include harness.inc
+
+* schedule: reset released at 10 ns; locked at code 18 to 300 ns; pd from 300 ns, with bias and
+* clocks off from 305 ns to 10.305 us; pd released at 10.31 us; 400 ns after wake
+* raw clocks in two bursts, around the hold, in the same phase; between them there are no
+* breakpoints, so the hold steps coarsely
+vclk_a clk_a 0 pulse(0 1 0 30p 30p 178.3p 416.67p 732)
+vclk_b clk_b 0 pulse(0 1 10.305u 30p 30p 178.3p 416.67p)
+bclk_raw clk_raw 0 v = v(clk_a) + v(clk_b)
+vcmp_a cmp_a 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n 183)
+vcmp_b cmp_b 0 pulse(0 1 10.3051u 50p 50p 783.3p 1.6667n)
+bcmp_raw cmp_raw 0 v = v(cmp_a) + v(cmp_b)
+vseq_a seq_a 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n 46)
+vseq_b seq_b 0 pulse(0 1 10.30767u 50p 50p 3.2833n 6.6667n)
+bseq_raw seq_raw 0 v = v(seq_a) + v(seq_b)
+vgate gate 0 pwl(0 1 305n 1 305.05n 0 10.305u 0 10.30505u 1)
+vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
+vpd pd 0 pwl(0 0 300n 0 300.05n {vdd} 10.31u {vdd} 10.31005u 0)
+vrefresh refresh 0 0
+vcode0 code0 0 0
+vcode1 code1 0 {vdd}
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 {vdd}
+vcode5 code5 0 0
+vcode6 code6 0 0
+
+* state 18 preset near its lock point (see cal)
+.param vshift = {1.9 * (vdd - 1.2)}
+.ic v(xdut.xstate.s18) = {0.4975 + vshift}
+
+* The 10 us hold is stepped coarsely: no maximum step is set, so the step grows while nothing
+* moves and the clock edges set it while the circuit runs.
+* KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
+* is recorded in doc/notes/time-step.md
+* rshunt (1 Tohm a node) gives the held state nodes a path in the operating point; it adds
+* 0.5 pA at 0.5 V, a thousandth of the droop budget.
+.option klu xtrtol=7 reltol=1e-3 rshunt=1e12
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd) v(xdut.vc) v(en) v(xdut.xstate.s18)
+tran 1n 10.71u
+wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd)
+wrdata wake_loop.txt v(xdut.vc) v(en) v(lock) v(xdut.xstate.s18)
+.endc
+.end

@@ -1,0 +1,45 @@
+"""wake: time from the end of a 10 us power-down until the phase is within 1 deg of its phase before."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+import numpy as np  # noqa: E402
+
+from duiker import measure, runs  # noqa: E402
+
+TOLERANCE = 1.0       # deg
+BEFORE = 40e-9        # phase before power-down: mean over the last 40 ns before pd
+
+
+def main():
+    vdd = runs.vdd_of_run()
+    waves = runs.load("wake.txt", ["outp", "outn", "clkp", "clkn", "lock", "pd"])
+    time = waves["time"]
+    pd = runs.logic_level(waves["pd"], vdd)
+    edges = np.nonzero(np.diff(pd))[0]
+    if len(edges) != 2 or pd[edges[0] + 1] != 1:
+        raise measure.MeasureError("pd does not rise once and fall once")
+    down, wake = float(time[edges[0] + 1]), float(time[edges[1] + 1])
+    end = float(time[-1])
+
+    track = (waves["outp"], waves["outn"], waves["clkp"], waves["clkn"], runs.F_CLK)
+    centres, phases = measure.phase_track(time, *track[:4], track[4], down - BEFORE, down)
+    before = float(phases.mean())
+
+    centres, phases = measure.phase_track(time, *track[:4], track[4], wake, end)
+    phases = before + np.array([measure.wrap_deg(phase - before) for phase in phases])
+    settle = measure.settling_time(centres, phases, before, TOLERANCE, wake)
+    after = float(phases[centres >= end - BEFORE].mean())
+    print(f"phase_before_deg = {measure.wrap_deg(before):.3f}")
+    print(f"phase_after_deg = {measure.wrap_deg(after):.3f}")
+    print(f"wake_ns = {(settle if settle is not None else end - wake) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,16 @@
+# Skew from an unequal limiter load
+
+In the first scratch runs the output's limiter carried the 40 fF next-stage load and the
+reference path's limiter did not. The reference then led the output at the XOR by 4 to 6 deg
+(more than the 3 deg allowed), because a limiter output moves about 1 ps per femtofarad.
+
+The detector now puts a copy of that load (40 fF of cap_cmim a side) on its limiter's
+outputs, and the replica's and the XOR's gates are split so that each XOR input drives the
+same devices.
+
+On the clock path (det bench, typ) the reference still leads the output at the XOR by about
+7 deg against the axis taken halfway between the top of quadrant 3 and the bottom of
+quadrant 0, and the detector's zero lies 5 deg above that axis. Status: open. The mux is a
+copy of the interpolator's summing stage, but the interpolator's pairs all carry current
+(8% in the opposite pairs) and its summing node is driven from both LO phases; the
+difference has not been traced yet.
