@@ -17,9 +17,10 @@ $(VVP): rtl/duiker_seq_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -s duiker_seq_cosim -o $@ $^
 
 # generated sources, committed with their generator
-generated: rtl/make_cosim.py
+generated: rtl/make_cosim.py benches/make_hold.py
 	$(PYTHON) rtl/make_cosim.py wrapper rtl/duiker_seq_cosim.sv
 	$(PYTHON) rtl/make_cosim.py include benches/seq.inc
+	$(PYTHON) benches/make_hold.py
 
 test: pytest logic
 

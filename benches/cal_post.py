@@ -61,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"cal_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    runs.post(main, "cal_post")

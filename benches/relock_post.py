@@ -40,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"relock_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    runs.post(main, "relock_post")

@@ -38,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    runs.post(main, "wake_post")

@@ -1,6 +1,7 @@
 """Reading whole-circuit runs: waveforms, the sequencer's code and the lock flag."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -73,3 +74,12 @@ def vdd_of_run():
     if value is None:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     return float(value)
+
+
+def post(main, name):
+    """Run a post script's main; a measurement error is a clear message and exit status 1."""
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
