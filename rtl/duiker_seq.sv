@@ -9,8 +9,9 @@
 // wait is seven cycles because the detector's averaging takes about 50 ns to settle after wake, and
 // decisions taken earlier walk the state away.
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
-// of WINDOW samples (107 ns in all). The windows are 53 ns long because the loop's limit cycle
-// runs at about 40 to 50 ns with unequal halves, and a shorter window can miss the short half. A refresh request walks
+// of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
+// at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
+// the short half. A refresh request walks
 // states 0..31 in quadrant 0 before returning.
 
 `timescale 1ns / 1ps
@@ -19,8 +20,8 @@ module duiker_seq #(
     parameter int N_BLANK      = 3,
     parameter int N_BIAS       = 7,
     parameter int MIN_TRACK    = 8,
-    parameter int WINDOW       = 8,
-    parameter int LOCK_WINDOWS = 2,
+    parameter int WINDOW       = 16,
+    parameter int LOCK_WINDOWS = 1,
     parameter int DWELL        = 16
 ) (
     input  logic        clk,
@@ -180,26 +181,26 @@ module duiker_seq #(
   assign ref_selb = ~ref_sel;
 
   // lock: both decisions in each of LOCK_WINDOWS windows of WINDOW samples while tracking
-  logic [2:0] sample_count;
+  logic [3:0] sample_count;
   logic [2:0] good_windows;
   logic       seen_up, seen_down;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       lock         <= 1'b0;
-      sample_count <= 3'd0;
+      sample_count <= 4'd0;
       good_windows <= 3'd0;
       seen_up      <= 1'b0;
       seen_down    <= 1'b0;
     end else if (!en || refreshing || change_due || refresh_step) begin
       lock         <= 1'b0;
-      sample_count <= 3'd0;
+      sample_count <= 4'd0;
       good_windows <= 3'd0;
       seen_up      <= 1'b0;
       seen_down    <= 1'b0;
     end else begin
-      sample_count <= sample_count + 3'd1;
-      if (sample_count == 3'(WINDOW - 1)) begin
+      sample_count <= sample_count + 4'd1;
+      if (sample_count == 4'(WINDOW - 1)) begin
         seen_up   <= 1'b0;
         seen_down <= 1'b0;
         if ((seen_up || dec_sync) && (seen_down || !dec_sync)) begin
