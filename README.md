@@ -22,7 +22,38 @@ clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
+All come from one `.ci/run` on a clean clone (62 minutes, with another simulation sharing the
+eight cores for half of it). After that run the sequencer's lock detector changed from two windows
+of eight samples to one of sixteen (doc/notes/lock-window.md); that change moves only the lock
+flag, which only cal's count of locked codes reads, and cal has not been rerun with it. Rows not met
+are listed, with their reasons, in `signoff/pending`.
+
+| figure (specification's limit) | typ | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| test codes locked, of 4 (4) | 3 | 0 | 0 | cal |
+| calibrated phase error, deg (1.5) | 11.9 | 13.9 | 16.2 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 13.8, 10.8 | | | cal |
+| active power, mW (11) | 10.25 | | | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 2.34 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | 105 | 350 | 350 | relock |
+| wake after 10 us of power-down, ns (150) | 135 | 355 | 365 | wake |
+| power-down current, uA (5) | | | 25.5 | pd |
+| detector slope, least, mV/deg (3 at slow_cold) | 2.66 | no figure | | det |
+| state array read error, mV (5) | 2.98 | 26.2 | 5.67 | hold |
+| output amplitude flatness, dB (stretch, 1.5) | 0.089 | | | amp |
+| sequencer bench failures (0) | 0 | | | logic |
+
+The 350 ns relock figures are the whole observed window: the phase never stayed within 0.5 deg.
+The model rows (RMS error over 128 codes, agreement with the transistors), the reset test and the
+OpenROAD flow are not built yet.
+
+The loop works at typ: each code's state is preset near its lock point, the sequencer makes the
+cell, and the comparator's decisions dither the phase about the point where vdet meets vref; code
+126 dithered too, but its slow limit cycle kept the lock flag low in that run. The
+phase error is large because the detector's slope is 0.80 of the replica string's span at typ (det
+bench), so codes 46 and 82, near the edges of the detector's range, lock about 11 deg beyond their
+demanded phase. Each design failure met so far has a note in `doc/notes/`.
 
 ## Running it
 
@@ -42,7 +73,8 @@ The tests (the measurement code's pytest cases and the sequencer's self-checking
     make test
 
 CI (`.ci/run`) installs the Python packages, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. CI_TIME
+`signoff run signoff/duiker.toml`. One run took 62 minutes on 8 cores (with a second simulation sharing the cores for half of it),
+over the 40 minutes aimed at; the five cal runs, about 35 CPU-minutes each, dominate.
 
 ## Layout of the tree
 
