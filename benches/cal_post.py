@@ -30,9 +30,7 @@ def main():
     for code, start, end in slots:
         stop = end - GUARD
         begin = stop - WINDOW
-        centres, phases = measure.phase_track(
-            time, waves["outp"], waves["outn"], waves["clkp"], waves["clkn"], runs.F_CLK, begin, stop
-        )
+        _, phases = runs.output_track(waves, begin, stop)
         phase = float(phases.mean())
         swing = measure.amplitude(time, waves["outp"], waves["outn"], runs.F_CLK, begin, stop)
         lock_rise = runs.rise_after(time, lock, start, end)

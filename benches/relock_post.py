@@ -21,14 +21,10 @@ def main():
         raise measure.MeasureError(f"code schedule {[slot[0] for slot in slots]} is not [18, 50]")
     _, step, end = slots[1]
 
-    centres, phases = measure.phase_track(
-        waves["time"], waves["outp"], waves["outn"], waves["clkp"], waves["clkn"], runs.F_CLK, step, end
-    )
+    centres, phases = runs.output_track(waves, step, end)
     final = measure.mean_phase(centres, phases, end - SETTLED, end)
     settle = measure.settling_time(centres, phases, final, TOLERANCE, step)
-    before = measure.mean_phase(
-        *measure.phase_track(waves["time"], waves["outp"], waves["outn"], waves["clkp"], waves["clkn"],
-                             runs.F_CLK, step - SETTLED, step), step - SETTLED, step)
+    before = float(runs.output_track(waves, step - SETTLED, step)[1].mean())
 
     print(f"step_deg = {measure.wrap_deg(final - before):.3f}")
     inside = abs(phases[centres >= end - STAY] - final)

@@ -24,11 +24,9 @@ def main():
     down, wake = float(time[edges[0] + 1]), float(time[edges[1] + 1])
     end = float(time[-1])
 
-    track = (waves["outp"], waves["outn"], waves["clkp"], waves["clkn"], runs.F_CLK)
-    centres, phases = measure.phase_track(time, *track[:4], track[4], down - BEFORE, down)
-    before = float(phases.mean())
+    before = float(runs.output_track(waves, down - BEFORE, down)[1].mean())
 
-    centres, phases = measure.phase_track(time, *track[:4], track[4], wake, end)
+    centres, phases = runs.output_track(waves, wake, end)
     phases = before + np.array([measure.wrap_deg(phase - before) for phase in phases])
     settle = measure.settling_time(centres, phases, before, TOLERANCE, wake)
     after = float(phases[centres >= end - BEFORE].mean())

@@ -11,8 +11,7 @@
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
-// the short half. A refresh request walks
-// states 0..31 in quadrant 0 before returning.
+// the short half. A refresh request walks states 0..31 in quadrant 0 before returning.
 
 `timescale 1ns / 1ps
 

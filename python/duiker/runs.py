@@ -25,6 +25,12 @@ def load(name, columns):
     return dict(zip(["time"] + list(columns), data))
 
 
+def output_track(waves, t0, t1):
+    """Phase track of outp - outn against clkp - clkn, in windows of 8 periods over [t0, t1]."""
+    return measure.phase_track(waves["time"], waves["outp"], waves["outn"], waves["clkp"],
+                               waves["clkn"], F_CLK, t0, t1)
+
+
 def demanded_deg(code):
     """Demanded output phase of a code: (c + 1/2) steps."""
     return (code + 0.5) * STEP_DEG
