@@ -1,12 +1,18 @@
 # duiker: build and test
-PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
+
+# Python packages live in a virtual environment made here, so a fresh clone needs nothing
+# installed by hand; signoff's post scripts find it first on PATH
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy scipy pytest matplotlib
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RTL := rtl/duiker_seq.sv
 VVP := $(BUILD)/rtl/duiker_seq.vvp
 
-.PHONY: all rtl generated test pytest logic cal clean
+.PHONY: all rtl venv generated test pytest logic cal clean
 
 all: rtl
 
@@ -16,8 +22,15 @@ $(VVP): rtl/duiker_seq_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s duiker_seq_cosim -o $@ $^
 
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	@touch $@
+
 # generated sources, committed with their generator
-generated: rtl/make_cosim.py benches/make_hold.py
+generated: venv rtl/make_cosim.py benches/make_hold.py
 	$(PYTHON) rtl/make_cosim.py wrapper rtl/duiker_seq_cosim.sv
 	$(PYTHON) rtl/make_cosim.py include benches/seq.inc
 	$(PYTHON) benches/make_hold.py
@@ -25,10 +38,10 @@ generated: rtl/make_cosim.py benches/make_hold.py
 test: pytest logic
 
 # the main job: calibrate the four test codes at the typical corner, whole circuit
-cal: rtl
+cal: rtl venv
 	signoff sim signoff/duiker.toml cal --corner typ --samples 0
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

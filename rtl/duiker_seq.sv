@@ -11,7 +11,9 @@
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
-// the short half. A refresh request walks states 0..31 in quadrant 0 before returning.
+// the short half. A refresh request walks states 0..31 in quadrant 0 before returning. fine tells
+// the charge path to step on every fourth decision once both decisions have been seen after en
+// rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
 
 `timescale 1ns / 1ps
 
@@ -40,6 +42,7 @@ module duiker_seq #(
     output logic [3:0]  ref_sel,
     output logic [3:0]  ref_selb,
     output logic        en,
+    output logic        fine,
     output logic        pda,
     output logic        lock
 );
@@ -178,6 +181,25 @@ module duiker_seq #(
   assign s_qb     = ~s_q;
   assign swapb    = ~swap;
   assign ref_selb = ~ref_sel;
+
+  // fine: both decisions seen since en rose
+  logic turned_up, turned_down;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      turned_up   <= 1'b0;
+      turned_down <= 1'b0;
+      fine        <= 1'b0;
+    end else if (!en || change_due || refresh_step) begin
+      turned_up   <= 1'b0;
+      turned_down <= 1'b0;
+      fine        <= 1'b0;
+    end else begin
+      turned_up   <= turned_up | dec_sync;
+      turned_down <= turned_down | !dec_sync;
+      fine        <= turned_up & turned_down;
+    end
+  end
 
   // lock: both decisions in each of LOCK_WINDOWS windows of WINDOW samples while tracking
   logic [3:0] sample_count;

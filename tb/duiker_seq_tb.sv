@@ -17,7 +17,7 @@ module duiker_seq_tb;
   logic        refresh = 1'b0;
   logic        dec;
   logic [31:0] sel, selb;
-  logic        s_i, s_ib, s_q, s_qb, swap, swapb, en, pda, lock;
+  logic        s_i, s_ib, s_q, s_qb, swap, swapb, en, fine, pda, lock;
   logic [3:0]  ref_sel, ref_selb;
 
   int failures = 0;
@@ -25,7 +25,7 @@ module duiker_seq_tb;
 
   duiker_seq dut (
       .clk, .rst_n, .code, .pd, .refresh, .dec, .sel, .selb, .s_i, .s_ib, .s_q, .s_qb,
-      .swap, .swapb, .ref_sel, .ref_selb, .en, .pda, .lock
+      .swap, .swapb, .ref_sel, .ref_selb, .en, .fine, .pda, .lock
   );
 
   always #(PERIOD / 2) if (clk_run) clk = ~clk;
@@ -40,7 +40,8 @@ module duiker_seq_tb;
 
   // loop model: each cell holds a phase; while en is high, the 600 MHz comparator compares the
   // connected cell's phase with the demanded phase of its code, and each decision steps the cell
-  // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle
+  // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle; while
+  // fine is high only every fourth decision steps, as in the charge path
   real  stored[32];
   logic loop_stuck = 1'b0;
   logic [15:0] decisions = '0;
@@ -48,6 +49,9 @@ module duiker_seq_tb;
   real  step_up = 0.25;
   real  step_down = 0.25;
   int   connected_k;
+  int   fine_phase = 0;
+  logic seen_up_model = 1'b0;
+  logic seen_down_model = 1'b0;
 
   function automatic int onehot_index(input logic [31:0] value);
     onehot_index = -1;
@@ -61,9 +65,31 @@ module duiker_seq_tb;
     connected_k = onehot_index(sel);
     if (connected_k >= 0) begin
       dec = loop_stuck || stored[connected_k] < (connected_k + 0.5) * 2.8125;
-      if (en) stored[connected_k] += decisions[loop_delay - 1] ? step_up : -step_down;
+      if (en && (!fine || fine_phase == 0))
+        stored[connected_k] += decisions[loop_delay - 1] ? step_up : -step_down;
+      fine_phase = fine ? (fine_phase + 1) % 4 : 0;
       decisions = {decisions[14:0], dec};
+      if (en) begin
+        seen_up_model   |= dec;
+        seen_down_model |= !dec;
+      end
     end
+    if (!en) begin
+      seen_up_model   = 1'b0;
+      seen_down_model = 1'b0;
+    end
+  end
+
+  // fine: low while en is low, never before both decisions are seen after en rose, and high
+  // within a few cycles of the second one (two synchroniser flops, one flag, one output flop)
+  int fine_late = 0;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (!en) check(!fine, "fine high with en low");
+    if (fine) check(seen_up_model && seen_down_model, "fine before both decisions were seen");
+    fine_late = (en && seen_up_model && seen_down_model && !fine) ? fine_late + 1 : 0;
+    check(fine_late <= 6, "fine not high six cycles after both decisions were seen");
   end
 
   // monitors that hold through every case
@@ -125,6 +151,7 @@ module duiker_seq_tb;
       waited++;
     end
     check(!lock, {what, ": lock high after the break"});
+    check(!fine, {what, ": fine high after the break"});
     check(sel == 0, {what, ": no break cycle"});
     cycles(1);
     check_decode(value, what);
@@ -133,6 +160,17 @@ module duiker_seq_tb;
     check(!en, {what, ": en high during blanking"});
     cycles(1);
     check(en, {what, ": en not high after blanking"});
+    check(!fine, {what, ": fine high as en rises"});
+  endtask
+
+  // fine rises once the loop has turned round
+  task automatic wait_fine(input int limit, input string what);
+    int waited = 0;
+    while (!fine && waited < limit) begin
+      cycles(1);
+      waited++;
+    end
+    check(fine, {what, ": fine never rose"});
   endtask
 
   initial begin
@@ -151,12 +189,15 @@ module duiker_seq_tb;
     check(!en, "en before bias and blank cycles");
     cycles(1);
     check(en, "en after bias and blank cycles");
+    check(!fine, "fine as en rises after reset");
+    wait_fine(100, "first acquisition");
     wait_lock(200, "first lock");
 
     // a code step in every quadrant, and every code's decode
     codes = '{7'd46, 7'd82, 7'd126, 7'd18, 7'd50, 7'd0, 7'd31, 7'd127};
     foreach (codes[index]) begin
       change_code(codes[index], $sformatf("code %0d", codes[index]));
+      wait_fine(100, $sformatf("code %0d", codes[index]));
       wait_lock(300, $sformatf("code %0d", codes[index]));
     end
     for (int value = 0; value < 128; value++) begin
@@ -188,6 +229,8 @@ module duiker_seq_tb;
     cycles(N_BIAS + N_BLANK);
     check(en, "en after wake");
     check(!lock, "lock at en after wake");
+    check(!fine, "fine at en after wake");
+    wait_fine(100, "after wake");
     wait_lock(300, "after wake");
 
     // wake with the code unchanged: lock falls with pd and restarts with en
@@ -229,6 +272,7 @@ module duiker_seq_tb;
     code = 7'd100;
     cycles(40);
     wait_lock(300, "before refresh");
+    wait_fine(100, "before refresh");
     refresh = 1'b1;
     cycles(4);
     refresh = 1'b0;
@@ -242,6 +286,7 @@ module duiker_seq_tb;
         waited++;
         check(!lock || seen == 0, "lock high during refresh");
         if (sel != 0 && onehot_index(sel) == expect_k && s_i && s_q && !swap) begin
+          check(!fine, $sformatf("fine high as refresh makes state %0d", expect_k));
           seen++;
           expect_k++;
           while (sel != 0 && waited < 2000) begin
@@ -271,6 +316,7 @@ module duiker_seq_tb;
     loop_stuck = 1'b1;
     cycles(200);
     check(!lock, "lock with a stuck comparator");
+    check(!fine, "fine with a stuck comparator");
     loop_stuck = 1'b0;
     wait_lock(300, "after the stuck loop");
 

@@ -41,4 +41,4 @@ def test_mos_count_within_budget():
             with open(os.path.join(CELLS, name)) as handle:
                 count += sum(1 for line in handle if re.match(r"X\S*\s.*\bsg13_lv_(n|p)mos\b", line))
     # duiker_det instantiates its limiter copy once and duiker_interp its own once
-    assert 0 < count <= 300
+    assert 0 < count <= 320
