@@ -180,3 +180,54 @@ def errors_about_mean(phases):
     if phases.size == 0:
         raise MeasureError("no phases")
     return phases - phases.mean()
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses `level` upwards, linearly interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and value differ in shape or hold fewer than two samples")
+    below = v[:-1] < level
+    above = v[1:] >= level
+    index = np.nonzero(below & above)[0]
+    if index.size == 0:
+        raise MeasureError(f"no rising crossing of {level:.4g}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample_at(t, v, times):
+    """v interpolated at each of `times`, which must lie inside the record."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError(f"sample time outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    return np.interp(times, t, np.asarray(v, dtype=float))
+
+
+def steps_in_range(steps, signs, low, high):
+    """How many steps move the right way (sign +1 up, -1 down) by `low` to `high` in magnitude."""
+    steps = list(steps)
+    signs = list(signs)
+    if not steps or len(steps) != len(signs):
+        raise MeasureError("steps and their directions differ in count or are empty")
+    if any(not math.isfinite(step) for step in steps):
+        raise MeasureError("step not finite")
+    if any(sign not in (1, -1) for sign in signs):
+        raise MeasureError("direction is not +1 or -1")
+    return sum(1 for step, sign in zip(steps, signs) if low <= sign * step <= high)
+
+
+def count_steps(changes, sign, floor):
+    """Changes that are steps the given way: above `floor` and half the largest change that way.
+
+    A step that has not fully settled by the next sample leaves a tail of under half of it in
+    the next change, which is not counted.
+    """
+    changes = np.asarray(changes, dtype=float)
+    if changes.size == 0 or not np.all(np.isfinite(changes)):
+        raise MeasureError("no changes, or a change not finite")
+    moves = sign * changes
+    threshold = max(moves.max() / 2, floor)
+    return int(np.count_nonzero(moves > threshold))

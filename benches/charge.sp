@@ -1,0 +1,98 @@
+charge: steps of the charge path on one selected state cell, at the bottom, middle and top of the vc window
+.include ../cells/duiker_charge.spice
+.include ../cells/duiker_state.spice
+
+* The window follows the steering pair, whose top sits a PMOS threshold under vdd: we take
+* 0.2, 0.45 and 0.7 V at 1.2 V and move all three by 1.9 V per volt of vdd.
+.param shift = {1.9 * (vdd - 1.2)}
+.param vbot = {0.2 + shift} vmid = {0.45 + shift} vtop = {0.7 + shift}
+.param level = 0
+.param vstart = {vbot + level * (vmid - vbot)}
+.param finelevel = 0
+
+* clk 600 MHz: rising edges at 0.4 ns + k T; every control edge comes T/8 after a rising edge
+.param period = {1 / 600e6}
+.param rise0 = 0.4n
+.param lead = {period / 8}
+
+* supply
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* clk from 100 ohm with 50 ps edges, as the comparator's clock
+Vclk clk_src 0 PULSE(0 {vdd} {rise0} 50p 50p {period / 2 - 50p} {period})
+Rclk clk_src clk 100
+
+* decisions: up for cycles 0 to 11, then dn; en high for cycles 4 to 11 (8 up decisions) and
+* 16 to 23 (8 down decisions), low elsewhere; fine fixed for the run
+Vup up_src 0 PWL(0 {vdd} {rise0 + 12 * period + lead} {vdd} {rise0 + 12 * period + lead + 100p} 0)
+Vdn dn_src 0 PWL(0 0 {rise0 + 12 * period + lead} 0 {rise0 + 12 * period + lead + 100p} {vdd})
+Ven en_src 0 PWL(0 0
++ {rise0 + 4 * period + lead} 0 {rise0 + 4 * period + lead + 100p} {vdd}
++ {rise0 + 12 * period + lead} {vdd} {rise0 + 12 * period + lead + 100p} 0
++ {rise0 + 16 * period + lead} 0 {rise0 + 16 * period + lead + 100p} {vdd}
++ {rise0 + 24 * period + lead} {vdd} {rise0 + 24 * period + lead + 100p} 0)
+Vfine fine_src 0 {finelevel * vdd}
+Rup up_src up 500
+Rdn dn_src dn 500
+Ren en_src en 500
+Rfine fine_src fine 500
+
+* the charge path on the array's charge bus, state 0 selected
+Xcharge vdd vss up dn en fine clk vq duiker_charge
+Xstate vdd vss vq vc
++ vdd 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ duiker_state
+
+* estimated loads: steering gate on vc, short bus wires beside the switches
+Cwgate vc vss 20f
+Cwvc vc vss 10f
+Cwvq vq vss 10f
+
+* The kit's cap_cmim holds its charge on an inner node behind 55 mohm, so that node gets the
+* initial state too. The run starts from these states (uic): the TSPC ring has no defined
+* operating point, and it settles in the four periods before en rises.
+.ic v(xstate.s0)={vstart} v(xstate.xc0.1)={vstart} v(vq)={vstart} v(vc)={vstart}
+* the other states hold the window's middle, so their off switches see no forward bias
+.ic v(xstate.s1)={vmid} v(xstate.xc1.1)={vmid} v(xstate.s2)={vmid} v(xstate.xc2.1)={vmid} v(xstate.s3)={vmid} v(xstate.xc3.1)={vmid} v(xstate.s4)={vmid} v(xstate.xc4.1)={vmid}
+.ic v(xstate.s5)={vmid} v(xstate.xc5.1)={vmid} v(xstate.s6)={vmid} v(xstate.xc6.1)={vmid} v(xstate.s7)={vmid} v(xstate.xc7.1)={vmid} v(xstate.s8)={vmid} v(xstate.xc8.1)={vmid}
+.ic v(xstate.s9)={vmid} v(xstate.xc9.1)={vmid} v(xstate.s10)={vmid} v(xstate.xc10.1)={vmid} v(xstate.s11)={vmid} v(xstate.xc11.1)={vmid} v(xstate.s12)={vmid} v(xstate.xc12.1)={vmid}
+.ic v(xstate.s13)={vmid} v(xstate.xc13.1)={vmid} v(xstate.s14)={vmid} v(xstate.xc14.1)={vmid} v(xstate.s15)={vmid} v(xstate.xc15.1)={vmid} v(xstate.s16)={vmid} v(xstate.xc16.1)={vmid}
+.ic v(xstate.s17)={vmid} v(xstate.xc17.1)={vmid} v(xstate.s18)={vmid} v(xstate.xc18.1)={vmid} v(xstate.s19)={vmid} v(xstate.xc19.1)={vmid} v(xstate.s20)={vmid} v(xstate.xc20.1)={vmid}
+.ic v(xstate.s21)={vmid} v(xstate.xc21.1)={vmid} v(xstate.s22)={vmid} v(xstate.xc22.1)={vmid} v(xstate.s23)={vmid} v(xstate.xc23.1)={vmid} v(xstate.s24)={vmid} v(xstate.xc24.1)={vmid}
+.ic v(xstate.s25)={vmid} v(xstate.xc25.1)={vmid} v(xstate.s26)={vmid} v(xstate.xc26.1)={vmid} v(xstate.s27)={vmid} v(xstate.xc27.1)={vmid} v(xstate.s28)={vmid} v(xstate.xc28.1)={vmid}
+.ic v(xstate.s29)={vmid} v(xstate.xc29.1)={vmid} v(xstate.s30)={vmid} v(xstate.xc30.1)={vmid} v(xstate.s31)={vmid} v(xstate.xc31.1)={vmid}
+
+.save v(clk) v(xstate.s0)
+
+* A 10 ps step bound keeps each 100 ps pulse resolved.
+.control
+set num_threads=1
+
+* fine low: up and down steps at the three window levels
+alterparam level = 0
+reset
+tran 2p 48.5n 0 10p uic
+wrdata charge_bot.dat v(clk) v(xstate.s0)
+
+alterparam level = 1
+reset
+tran 2p 48.5n 0 10p uic
+wrdata charge_mid.dat v(clk) v(xstate.s0)
+
+alterparam level = 2
+reset
+tran 2p 48.5n 0 10p uic
+wrdata charge_top.dat v(clk) v(xstate.s0)
+
+* fine high at the middle: the same schedule
+alterparam level = 1
+alterparam finelevel = 1
+reset
+tran 2p 48.5n 0 10p uic
+wrdata charge_fine.dat v(clk) v(xstate.s0)
+.endc
+.end
