@@ -18,7 +18,9 @@ L.append("* supply")
 L.append("Vdd vdd 0 {vdd}")
 L.append("Vss vss 0 0")
 L.append("")
-L.append("* write driver: 1 kohm and an NMOS switch onto vq, opened for the hold")
+L.append("* write driver: a 1 kohm source onto vq, gated off for the hold")
+L.append("* It is a bench source, so that no driver switch of the bench loads vq or limits the write:")
+L.append("* an NMOS switch here passes 0.5 V only through some 40 kohm at slow_cold.")
 pts=[]
 for i in range(N):
     v=0.2+0.01*i
@@ -28,9 +30,8 @@ L.append("Vwrite wsrc 0 PWL(0 0.35")
 for p in pts[:-1]:
     L.append("+ " + p)
 L.append("+ " + pts[-1] + ")")
-L.append("XRwrite wsrc wdrv vss rppd w=1u l=3.85u")
 L.append(f"Vwen wen 0 PWL(0 {{vdd}} {ns(twend)} {{vdd}} {ns(twend+50e-12)} 0)")
-L.append("XMwrite wdrv wen vq vss sg13_lv_nmos w=2u l=0.13u")
+L.append("Bwrite 0 vq i = (v(wsrc) - v(vq)) / 1k * v(wen) / {vdd}")
 L.append("")
 L.append("* one sel at a time, 50 ps edges: write 0..31, then read alternately from both ends")
 order=[]
@@ -51,15 +52,16 @@ L.append("Xstate vdd vss vq vc")
 for i in range(0,N,8):
     L.append("+ "+" ".join(f"sel{j}" for j in range(i,i+8)))
 L.append("+ duiker_state")
-L.append("Xcharge vdd vss vss vss vss vss vq duiker_charge")
+L.append("Xcharge vdd vss vss vss vss vss vss vq duiker_charge")
 L.append("")
 L.append("* estimated loads: steering gate on vc, short bus wires beside the switches")
 L.append("Cwgate vc vss 20f")
 L.append("Cwvc vc vss 10f")
 L.append("Cwvq vq vss 10f")
 L.append("")
-for i in range(0,N,8):
-    L.append(".ic " + " ".join(f"v(xstate.s{j})=0.35" for j in range(i,i+8)))
+L.append("* the kit's cap_cmim keeps its charge on an inner node behind 55 mohm: both get the state")
+for i in range(0,N,4):
+    L.append(".ic " + " ".join(f"v(xstate.s{j})=0.35 v(xstate.xc{j}.1)=0.35" for j in range(i,i+4)))
 L.append("")
 L.append(".save v(vc) v(vq)")
 for i in range(0,N,8):

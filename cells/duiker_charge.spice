@@ -58,8 +58,11 @@ XMu2 gp up vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMu3 gp p gm vss sg13_lv_nmos w=0.5u l=0.13u
 XMu4 gm up vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* up switch at vdd, small to keep nu light
-XMsu nu gp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* up switch at vdd, small to keep nu light, under a header on the same gate
+* The two off devices in series leak far less than one (l=0.3u for the header), so the idle
+* charge bus no longer creeps up to vdd through R_u in a long power-down.
+XMhu hu gp vdd vdd sg13_lv_pmos w=1.5u l=0.3u
+XMsu nu gp hu vdd sg13_lv_pmos w=1u l=0.13u
 
 * down switch at vss, data device next to R_d
 * dn sits at the resistor end so that the node between the two devices
@@ -69,6 +72,6 @@ XMsn nd dn ns vss sg13_lv_nmos w=0.5u l=0.13u
 
 * R_u 25 kohm sits at the minimum of pulse charge plus dumped nu charge
 * R_d 13.5 kohm, with half-width down devices, puts equal steps near vc = 0.47 V at typ
-XRu nu vq vss rppd w=0.5u l=48u
+XRu nu vq vss rppd w=0.5u l=36u
 XRd nd vq vss rppd w=0.5u l=26u
 .ends duiker_charge
