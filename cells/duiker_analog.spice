@@ -9,7 +9,7 @@
 + outp outn up dn
 
 xbias vdd vss ibias pda nb pb duiker_bias
-xbuf vdd vss clkp clkn nb bp bn duiker_buf
+xbuf vdd vss clkp clkn nb pda bp bn duiker_buf
 xppf vdd vss bp bn ip in qp qn duiker_ppf
 xinterp vdd vss ip in qp qn vc nb pb si sib sq sqb swap swapb outp outn duiker_interp
 xdet vdd vss outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb

@@ -18,8 +18,10 @@ XMN2 nb nb vss vss sg13_lv_nmos w=16u l=0.5u ng=16
 XCn nb vss cap_cmim w=12u l=12u
 XCp vdd pb cap_cmim w=8u l=8u
 
-* power-down: nb to vss, pb to vdd
+* power-down: nb to vss, pb to vdd, and ibias to vss so that the PMOS line's mirror
+* carries none of the current the bench's shunt still feeds into ibias
 XMNpd nb pda vss vss sg13_lv_nmos w=4u l=0.13u
+XMNib ibias pda vss vss sg13_lv_nmos w=1u l=0.13u
 XMIn pdab pda vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMIp pdab pda vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPpu pb pdab vdd vdd sg13_lv_pmos w=2u l=0.13u
