@@ -148,3 +148,78 @@ def test_read_wrdata_garbled_fails():
 def test_read_wrdata_missing_fails():
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
+
+
+def clk_wave(period, count, rise=50e-12, points=40):
+    """Square clock from 0 to 1 V, rising edges centred at (k + 0.25) periods."""
+    t = np.linspace(0, count * period, count * points + 1)
+    x = np.mod(t - 0.25 * period + rise / 2, period)
+    return t, np.clip(x / rise, 0, 1) - np.clip((x - period / 2) / rise, 0, 1)
+
+
+def test_rising_edges_found_and_falling_ignored():
+    period = 1 / 600e6
+    t, v = clk_wave(period, 10)
+    edges = measure.rising_edges(t, v, 0.5)
+    assert len(edges) == 10
+    assert np.allclose(edges, (np.arange(10) + 0.25) * period, atol=2e-12)
+    # the inverted clock's rising edges are the falling ones, half a period later
+    inverted = measure.rising_edges(t, 1 - v, 0.5)
+    assert np.allclose(inverted[:9], edges[:9] + period / 2, atol=2e-12)
+
+
+def test_rising_edges_none_fails():
+    t = np.linspace(0, 1e-9, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(t, np.zeros_like(t), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(t, np.zeros(10), 0.5)
+
+
+def test_sample_at_inside_only():
+    t = np.linspace(0, 1e-9, 11)
+    v = 2 * t / 1e-9
+    assert measure.sample_at(t, v, [0.25e-9])[0] == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_at(t, v, [1.1e-9])
+
+
+def test_steps_in_range_counts_direction_and_size():
+    # up 0.5 mV and down 0.4 mV are right; an up step of the wrong sign, one of 2 mV (a factor of
+    # 4 high) and one of 0.05 mV are not
+    steps = [0.5, -0.4, -0.5, 2.0, 0.05, -0.3]
+    signs = [1, -1, 1, 1, 1, -1]
+    assert measure.steps_in_range(steps, signs, 0.1, 1.0) == 3
+    assert measure.steps_in_range(steps[::-1], signs[::-1], 0.1, 1.0) == 3
+    # the same steps read with the directions swapped: only the down step of the wrong sign counts
+    assert measure.steps_in_range(steps, [-s for s in signs], 0.1, 1.0) == 1
+
+
+def test_steps_in_range_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.steps_in_range([0.5, float("nan")], [1, -1], 0.1, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.steps_in_range([0.5], [1, -1], 0.1, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.steps_in_range([0.5], [0], 0.1, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.steps_in_range([], [], 0.1, 1.0)
+
+
+def test_count_steps_one_in_four_with_tails():
+    # a 0.4 mV step every fourth decision, each leaving a 0.1 mV tail in the next change
+    changes = [0.3, 0.1, 0.0, 0.0] * 4
+    assert measure.count_steps(changes, 1, 0.02) == 4
+    assert measure.count_steps(changes, -1, 0.02) == 0
+    assert measure.count_steps([-c for c in changes], -1, 0.02) == 4
+    # every decision a step: twice the count of every other decision
+    assert measure.count_steps([0.3] * 8, 1, 0.02) == 8
+    assert measure.count_steps([0.3, 0.0] * 4, 1, 0.02) == 4
+
+
+def test_count_steps_below_floor_and_garbled():
+    assert measure.count_steps([0.001, 0.002, 0.0], 1, 0.02) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.count_steps([], 1, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.count_steps([0.3, float("inf")], 1, 0.02)
