@@ -4,7 +4,7 @@
 import os
 
 N=32
-tw=600e-9; t0=20e-9
+tw=1000e-9; t0=20e-9
 twend = t0 + N*tw
 thold = 10e-6
 tr0 = twend + thold
