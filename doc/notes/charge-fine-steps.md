@@ -1,0 +1,64 @@
+# Fine steps and steps over each corner's window
+
+## One step in four decisions while fine
+
+The step cannot go much below about 0.45 mV (charge-step-floor.md), so the loop takes fewer steps
+instead of smaller ones once it tracks. With `fine` high the charge path fires on one decision in
+four. A twisted ring of two TSPC flip-flops counts clk. Each flip-flop stores the complement of its
+input on the rising edge, so A takes B and B takes the complement of A, with an inverter giving
+B's complement to A. That makes four states. The pulse chain's first gate became a NAND of clk,
+en, A's complement and B's complement, so `a` falls and the pulse fires only in state A = B = 0.
+While fine is low, an NMOS in B's second stage keeps B at 0, the ring settles to A = B = 0 within
+two periods, and the path fires on every decision as before. A's complement is taken from A's
+second-stage node, which holds it while clk is high, the only time `a` looks at it.
+
+fine only changes while en is low or at a clk_seq edge, so the ring is settled before en rises
+again. A fine edge that lands exactly on a clk edge can cost or add one step, which the loop
+absorbs. The cell has 45 MOS (the ring, its inverter and the wider NAND take 25).
+
+## Steps across the window
+
+The window's bottom, middle and top follow the corner's supply. We take 0.2, 0.45 and 0.7 V at
+1.2 V and move them by 1.9 V per volt of vdd, so slow_cold gets -0.028, 0.222 and 0.472 V and
+fast_hot 0.428, 0.678 and 0.928 V. The charge bench puts the path on the real state array with
+cell 0 selected, the other cells at the window's middle, and counts eight decisions each way at
+each level. Steps in mV a decision (charge bench, schematic), down steps as magnitudes:
+
+| corner | up bot | dn bot | up mid | dn mid | up top | dn top | steps_ok | fine_n |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.536 | 0.239 | 0.468 | 0.475 | 0.361 | 0.673 | 6 | 4 |
+| slow_cold | 0.549 | -0.009 (up) | 0.494 | 0.284 | 0.405 | 0.527 | 5 | 4 |
+| fast_hot | 0.487 | 0.439 | 0.424 | 0.648 | 0.314 | 0.819 | 6 | 4 |
+
+Up and down are equal within 2% at the window's centre at typ. The down side went to 0.5 um
+devices, which halves the junction charge they dump into vq, and R_d to 13.5 kohm. The first
+sizing, with the old 1 um devices and R_d at 11.5 kohm, gave 1.11 mV down at the top of fast_hot's
+window (charge bench, fast_hot, schematic).
+
+## Down step at the bottom of slow_cold's window
+
+At slow_cold the window's bottom is 28 mV below vss. R_d returns to vss, so a down decision there
+moves the state up, towards vss, and that case fails: 5 of 6 at slow_cold. It cannot be met by
+sizing. The down step is proportional to vc, so it falls below 0.1 mV for vc under about 80 mV at
+slow_cold. The steering window must sit at least that far above vss at slow_cold
+(interp-vc-window-width.md gives -0.04 to 0.49 V there), or the down path needs a return below
+vss, which the macro does not have.
+
+| attempt | down step at the bottom, slow_cold (mV) | steps_ok |
+|---|---|---|
+| 1 um down devices, R_d 15.6 kohm | 0.015 down, too small | 5 |
+| 0.5 um down devices, R_d 13.5 kohm | 0.006 up, the wrong way | 5 |
+| the same with the stacked up switch below | 0.009 up, the wrong way | 5 |
+
+All three are charge bench, slow_cold, schematic.
+
+## Idle charge bus crept up to vdd
+
+With en low the up switch, a minimum-length PMOS with its gate at vdd, leaks about 3 nA at
+fast_hot into the floating charge bus through R_u, against far less on the stacked down side. In
+the hold bench the bus rose from 0.51 V to 1.01 V over the 10 us hold (hold, fast_hot,
+schematic), and the first state read after the hold shared that charge. The up switch now sits
+under a header driven by the same gate, 1.5 um at l = 0.3 um. The bus rose only to 0.65 V over the
+same hold. To keep the up step, R_u went to 18.7 kohm and the up switch to 1 um. A header of
+2 um at l = 0.5 um gained 0.2 mV more in the hold bench but halved the up steps (0.23 mV at the
+middle, charge bench, typ, schematic), so it was not kept.
