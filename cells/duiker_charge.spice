@@ -58,7 +58,7 @@ XMu2 gp up vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMu3 gp p gm vss sg13_lv_nmos w=0.5u l=0.13u
 XMu4 gm up vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* up switch at vdd, small to keep nu light, under a header on the same gate
+* up switch at vdd under a header on the same gate
 * The two off devices in series leak far less than one (l=0.3u for the header), so the idle
 * charge bus no longer creeps up to vdd through R_u in a long power-down.
 XMhu hu gp vdd vdd sg13_lv_pmos w=1.5u l=0.3u
@@ -70,8 +70,8 @@ XMsu nu gp hu vdd sg13_lv_pmos w=1u l=0.13u
 XMsd ns p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMsn nd dn ns vss sg13_lv_nmos w=0.5u l=0.13u
 
-* R_u 25 kohm sits at the minimum of pulse charge plus dumped nu charge
-* R_d 13.5 kohm, with half-width down devices, puts equal steps near vc = 0.47 V at typ
+* R_u 18.7 kohm makes up for the header's resistance: equal steps near vc = 0.47 V at typ
+* R_d 13.5 kohm with 0.5 um down devices, which dump half the junction charge of 1 um ones
 XRu nu vq vss rppd w=0.5u l=36u
 XRd nd vq vss rppd w=0.5u l=26u
 .ends duiker_charge

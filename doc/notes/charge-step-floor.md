@@ -66,3 +66,6 @@ within 1 ns of the pulse. With vq held, nu settles with a 70 ps time constant an
 The corners move the step little because the longer pulse at slow_cold offsets the lower supply.
 The step is well above the floor at both window ends, but at fast_hot the down step at 0.5 V is
 0.62 mV, above the 0.5 mV cap.
+
+The fine input, the steps over each corner's window and the stacked up switch are in
+charge-fine-steps.md.
