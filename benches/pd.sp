@@ -19,8 +19,9 @@ vcode4 code4 0 {vdd}
 vcode5 code5 0 0
 vcode6 code6 0 0
 
-* held states across the window
-.ic v(xdut.xstate.s2) = 0.3 v(xdut.xstate.s18) = 0.4
+* held states across the window; the kit's cap_cmim keeps its charge on an inner node behind
+* 55 mohm, which gets the state too
+.ic v(xdut.xstate.s2)=0.3 v(xdut.xstate.xc2.1)=0.3 v(xdut.xstate.s18)=0.4 v(xdut.xstate.xc18.1)=0.4
 
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
 * is recorded in doc/notes/time-step.md

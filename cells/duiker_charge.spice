@@ -70,7 +70,7 @@ XMsu nu gp hu vdd sg13_lv_pmos w=1u l=0.13u
 XMsd ns p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMsn nd dn ns vss sg13_lv_nmos w=0.5u l=0.13u
 
-* R_u 18.7 kohm makes up for the header's resistance: equal steps near vc = 0.47 V at typ
+* R_u 18.7 kohm makes up for the header's resistance: up and down within 2% at vc = 0.45 V at typ
 * R_d 13.5 kohm with 0.5 um down devices, which dump half the junction charge of 1 um ones
 XRu nu vq vss rppd w=0.5u l=36u
 XRd nd vq vss rppd w=0.5u l=26u
