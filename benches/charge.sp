@@ -56,7 +56,8 @@ Cwvq vq vss 10f
 * initial state too. The run starts from these states (uic): the TSPC ring has no defined
 * operating point, and it settles in the four periods before en rises.
 .ic v(xstate.s0)={vstart} v(xstate.xc0.1)={vstart} v(vq)={vstart} v(vc)={vstart}
-* the other states hold the window's middle, so their off switches see no forward bias
+* the other states hold the window's middle: left at 0 V, their off switches would drain the
+* buses by some 0.5 uA at fast_hot, which no state in the window does
 .ic v(xstate.s1)={vmid} v(xstate.xc1.1)={vmid} v(xstate.s2)={vmid} v(xstate.xc2.1)={vmid} v(xstate.s3)={vmid} v(xstate.xc3.1)={vmid} v(xstate.s4)={vmid} v(xstate.xc4.1)={vmid}
 .ic v(xstate.s5)={vmid} v(xstate.xc5.1)={vmid} v(xstate.s6)={vmid} v(xstate.xc6.1)={vmid} v(xstate.s7)={vmid} v(xstate.xc7.1)={vmid} v(xstate.s8)={vmid} v(xstate.xc8.1)={vmid}
 .ic v(xstate.s9)={vmid} v(xstate.xc9.1)={vmid} v(xstate.s10)={vmid} v(xstate.xc10.1)={vmid} v(xstate.s11)={vmid} v(xstate.xc11.1)={vmid} v(xstate.s12)={vmid} v(xstate.xc12.1)={vmid}
