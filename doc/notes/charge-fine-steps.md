@@ -62,3 +62,10 @@ under a header driven by the same gate, 1.5 um at l = 0.3 um. The bus rose only 
 same hold. To keep the up step, R_u went to 18.7 kohm and the up switch to 1 um. A header of
 2 um at l = 0.5 um gained 0.2 mV more in the hold bench but halved the up steps (0.23 mV at the
 middle, charge bench, typ, schematic), so it was not kept.
+
+## In the whole circuit
+
+duiker_analog ties fine low until the sequencer's fine reaches the analog ports, so the loop
+still steps on every decision there. With that, relock at typ gave 121.67 ns and 0.857 deg of
+dither peak to peak (relock, typ, schematic), against 105 ns in the first cut. The limit cycle
+is what fine is for, so the figure should be taken again once fine is wired.
