@@ -54,7 +54,9 @@ figure for those cells.
 The remaining 11.1 uA is over the specification's 5 uA (pd, fast_hot, schematic). Nearly all of it
 is in the interpolator and the detector.
 
-The wake bench's post script stops on those flat windows ("no component at the fundamental"),
-because a window with outp exactly equal to outn has no phase. Counted as not yet settled, the
+## Wake
+
+The wake bench's post script stops on the flat windows after wake ("no component at the
+fundamental"), because a window with outp exactly equal to outn has no phase. Counted as not yet settled, the
 same run gives 131.7 ns at typ (wake, typ, schematic, taken before the state array's charge
 switches went to 0.7 um).
