@@ -20,13 +20,16 @@ vcode4 code4 0 pwl(0 0 {t2} 0 {t2 + 50p} {vdd})
 vcode5 code5 0 pwl(0 0 {t1} 0 {t1 + 50p} {vdd} {t2} {vdd} {t2 + 50p} 0 {t3} 0 {t3 + 50p} {vdd})
 vcode6 code6 0 pwl(0 0 {t2} 0 {t2 + 50p} {vdd})
 
-* Presets: the four cells start near their lock points, so the run spends its time locked and not
-* slewing. The values are the lock points of an earlier cal run at typ (vc where vdet met vref),
-* moved with the vc window by 1.9 V/V of vdd at the other corners; the loop corrects the rest.
-.param vshift = {1.9 * (vdd - 1.2)}
-.param vs2 = {0.335 + vshift} vs14 = {0.533 + vshift} vs18 = {0.499 + vshift} vs30 = {0.747 + vshift}
-.ic v(xdut.xstate.s2) = {vs2} v(xdut.xstate.s14) = {vs14}
-.ic v(xdut.xstate.s18) = {vs18} v(xdut.xstate.s30) = {vs30}
+* presets: each test code's state cell, from the steering equation at this corner
+.include steering.inc
+vpreset2 preset2 0 0.4
+vpreset14 preset14 0 0.4
+vpreset18 preset18 0 0.4
+vpreset30 preset30 0 0.4
+spreset2 preset2 xdut.xstate.s2 preset_on 0 preset_switch
+spreset14 preset14 xdut.xstate.s14 preset_on 0 preset_switch
+spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
+spreset30 preset30 xdut.xstate.s30 preset_on 0 preset_switch
 
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
 * is recorded in doc/notes/time-step.md
@@ -38,9 +41,47 @@ vcode6 code6 0 pwl(0 0 {t2} 0 {t2 + 50p} {vdd})
 set num_threads=1
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
 save v(code5) v(code6) i(vdd) v(xdut.vc) v(dec) v(en) v(xdut.vdetp) v(xdut.vdetn)
-save v(xdut.vrefp) v(xdut.vrefn)
+save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
+save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
+* stop before the first en and preset the state cells from the steering equation
+stop when time = 66n
 tran 1p 960n 0 10p
+
+* presets from the steering equation; a sweep that misses an angle leaves its -1
+let vc2_up = -1
+let vc2_down = -1
+let vc14_up = -1
+let vc14_down = -1
+let vc18_up = -1
+let vc18_down = -1
+let vc30_up = -1
+let vc30_down = -1
+let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+meas tran vc2_up find v(steer_vc) when angle = 7.03125 rise = 1 from = 5n to = 35n
+meas tran vc2_down find v(steer_vc) when angle = 7.03125 fall = 1 from = 35n to = 65n
+meas tran vc14_up find v(steer_vc) when angle = 40.78125 rise = 1 from = 5n to = 35n
+meas tran vc14_down find v(steer_vc) when angle = 40.78125 fall = 1 from = 35n to = 65n
+meas tran vc18_up find v(steer_vc) when angle = 52.03125 rise = 1 from = 5n to = 35n
+meas tran vc18_down find v(steer_vc) when angle = 52.03125 fall = 1 from = 35n to = 65n
+meas tran vc30_up find v(steer_vc) when angle = 85.78125 rise = 1 from = 5n to = 35n
+meas tran vc30_down find v(steer_vc) when angle = 85.78125 fall = 1 from = 35n to = 65n
+let missing = (vc2_up lt 0) + (vc2_down lt 0) + (vc14_up lt 0) + (vc14_down lt 0) + (vc18_up lt 0) + (vc18_down lt 0) + (vc30_up lt 0) + (vc30_down lt 0)
+if missing > 0
+  echo "preset: the steering sweep missed a code's angle"
+  quit 1
+end
+let vc2 = (vc2_up + vc2_down) / 2
+alter vpreset2 dc = $&vc2
+let vc14 = (vc14_up + vc14_down) / 2
+alter vpreset14 dc = $&vc14
+let vc18 = (vc18_up + vc18_down) / 2
+alter vpreset18 dc = $&vc18
+let vc30 = (vc30_up + vc30_down) / 2
+alter vpreset30 dc = $&vc30
+resume
+
 wrdata cal.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vdd)
 wrdata cal_loop.txt v(xdut.vc) v(xdut.vdetp)-v(xdut.vdetn) v(xdut.vrefp)-v(xdut.vrefn) v(en) v(dec) v(lock)
+wrdata cal_state.txt v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 .endc
 .end

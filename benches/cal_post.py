@@ -13,6 +13,7 @@ TEST_CODES = (2, 46, 82, 126)
 WINDOW = 40e-9        # settled phase: mean over the last 40 ns of each code's slot
 GUARD = 2e-9
 FULL_SWING = 0.12     # least fundamental amplitude of outp - outn, V: 60% of its 0.2 V design value
+PRESET_AT = 80e-9     # the presets are applied from 68 to 76 ns, before the first en
 
 
 def main():
@@ -21,6 +22,8 @@ def main():
     waves = runs.load("cal.txt", columns)
     time = waves["time"]
     lock = runs.logic_level(waves["lock"], vdd)
+    loop = runs.load("cal_loop.txt", ["vc", "vdet", "vref", "en", "dec", "lock"])
+    states = runs.load("cal_state.txt", [f"s{code % 32}" for code in TEST_CODES])
 
     slots = [slot for slot in runs.code_slots(waves, vdd) if slot[0] in TEST_CODES]
     if [slot[0] for slot in slots] != list(TEST_CODES):
@@ -48,6 +51,13 @@ def main():
         print(f"phase_code{code}_deg = {measure.wrap_deg(phase):.4f}")
         print(f"swing_code{code}_v = {swing:.4f}")
         print(f"lock_code{code}_ns = {(lock_rise - start) * 1e9 if lock_rise is not None else -1:.1f}")
+
+        # how far the steering equation's preset sat from where the loop settled
+        preset = float(np.interp(PRESET_AT, states["time"], states[f"s{code % 32}"]))
+        settled = (loop["time"] >= begin) & (loop["time"] <= stop)
+        if not settled.any():
+            raise measure.MeasureError(f"no loop samples in code {code}'s window")
+        print(f"preset_off_code{code}_mv = {(preset - float(loop['vc'][settled].mean())) * 1e3:.2f}")
 
     errors = measure.errors_about_mean(offsets)
     for code, error in zip(TEST_CODES, errors):

@@ -27,9 +27,10 @@ vcode4 code4 0 {vdd}
 vcode5 code5 0 0
 vcode6 code6 0 0
 
-* state 18 preset near its lock point (see cal)
-.param vshift = {1.9 * (vdd - 1.2)}
-.ic v(xdut.xstate.s18) = {0.4975 + vshift}
+* preset: state cell 18, from the steering equation at this corner
+.include steering.inc
+vpreset18 preset18 0 0.4
+spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 
 * The 10 us hold is stepped coarsely: no maximum step is set, so the step grows while nothing
 * moves and the clock edges set it while the circuit runs.
@@ -41,8 +42,26 @@ vcode6 code6 0 0
 
 .control
 set num_threads=1
+save v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd) v(xdut.vc) v(en) v(xdut.xstate.s18)
+* stop before the first en and preset the state cells from the steering equation
+stop when time = 66n
 tran 1n 10.71u
+
+* presets from the steering equation; a sweep that misses an angle leaves its -1
+let vc18_up = -1
+let vc18_down = -1
+let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+meas tran vc18_up find v(steer_vc) when angle = 52.03125 rise = 1 from = 5n to = 35n
+meas tran vc18_down find v(steer_vc) when angle = 52.03125 fall = 1 from = 35n to = 65n
+let missing = (vc18_up lt 0) + (vc18_down lt 0)
+if missing > 0
+  echo "preset: the steering sweep missed a code's angle"
+  quit 1
+end
+let vc18 = (vc18_up + vc18_down) / 2
+alter vpreset18 dc = $&vc18
+resume
 wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd)
 wrdata wake_loop.txt v(xdut.vc) v(en) v(lock) v(xdut.xstate.s18)
 .endc

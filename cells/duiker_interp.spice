@@ -1,32 +1,8 @@
 * duiker_interp: vector-sum interpolator and output limiter (junction areas from w and ng, as=0)
 .subckt duiker_interp vdd vss ip in qp qn vc nb pb sI sIb sQ sQb swap swapb outp outn
 
-* steering tail, 50 uA from a wide local PMOS line for a low saturation voltage
-XMN0 pl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-XMP0 pl pl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
-XMP1 st pl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
-
-* degenerated steering pair, bodies on the tail node; 1.9 kohm legs give 3.2 mV/deg or more
-XRS1 st sa vss rppd w=0.5u l=3.5u
-XRS2 st sb vss rppd w=0.5u l=3.5u
-XMP2 fa vc sa st sg13_lv_pmos w=16u l=0.13u ng=4
-XMP3 fb vcref sb st sg13_lv_pmos w=16u l=0.13u ng=4
-
-* steering centre: vdd less one pair gate-source drop at half current and 12.5 uA in R
-* Tracking vdd and the PMOS threshold keeps the steering tail out of triode at the
-* top of the window in every corner.
-XMP4 rt rt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XRR rt vcref vss rppd w=0.5u l=46u
-XMN1 vcref nb vss vss sg13_lv_nmos w=1u l=0.5u
-XCR vcref vss cap_cmim w=10u l=10u
-
-* fold diodes, 4 bias units each
-XMN2 fa fa vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-XMN3 fb fb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-
-* fixed line: one PMOS unit into 16 NMOS units sets 8% of I_T in the opposite pairs
-XMP5 nf pb vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMN4 nf nf vss vss sg13_lv_nmos w=16u l=0.5u ng=16
+* steering stage and fold diodes
+Xsteer vdd vss vc nb pb fa fb nf vss vss vss duiker_steer
 
 * swap: fold lines to the I line (x) and Q line (y)
 XMN5 fa swapb x vss sg13_lv_nmos w=1u l=0.13u
@@ -113,3 +89,35 @@ XM5t tail5 nb vss vss sg13_lv_nmos w=108u l=0.5u ng=108
 XR5a vdd outp vss rppd w=4u l=3.5u
 XR5b vdd outn vss rppd w=4u l=3.5u
 .ends duiker_lim
+
+* duiker_steer: steering pair, its centre and the fold diodes; the diodes return through ra, rb
+* and rf (vss in the interpolator), so a bench copy can read the fold currents a, b and f
+.subckt duiker_steer vdd vss vc nb pb fa fb nf ra rb rf
+
+* steering tail, 50 uA from a wide local PMOS line for a low saturation voltage
+XMN0 pl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMP0 pl pl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMP1 st pl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+
+* degenerated steering pair, bodies on the tail node; 1.9 kohm legs give 3.2 mV/deg or more
+XRS1 st sa vss rppd w=0.5u l=3.5u
+XRS2 st sb vss rppd w=0.5u l=3.5u
+XMP2 fa vc sa st sg13_lv_pmos w=16u l=0.13u ng=4
+XMP3 fb vcref sb st sg13_lv_pmos w=16u l=0.13u ng=4
+
+* steering centre: vdd less one pair gate-source drop at half current and 12.5 uA in R
+* Tracking vdd and the PMOS threshold keeps the steering tail out of triode at the
+* top of the window in every corner.
+XMP4 rt rt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XRR rt vcref vss rppd w=0.5u l=46u
+XMN1 vcref nb vss vss sg13_lv_nmos w=1u l=0.5u
+XCR vcref vss cap_cmim w=10u l=10u
+
+* fold diodes, 4 bias units each
+XMN2 fa fa ra vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMN3 fb fb rb vss sg13_lv_nmos w=4u l=0.5u ng=4
+
+* fixed line: one PMOS unit into 16 NMOS units sets 8% of I_T in the opposite pairs
+XMP5 nf pb vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMN4 nf nf rf vss sg13_lv_nmos w=16u l=0.5u ng=16
+.ends duiker_steer
