@@ -11,6 +11,7 @@ from duiker import measure, runs  # noqa: E402
 
 TOLERANCE = 1.0       # deg
 BEFORE = 40e-9        # phase before power-down: mean over the last 40 ns before pd
+ALIVE = 0.5           # the output counts from the first window with half its swing before pd
 
 
 def main():
@@ -25,8 +26,13 @@ def main():
     end = float(time[-1])
 
     before = float(runs.output_track(waves, down - BEFORE, down)[1].mean())
+    swing = measure.amplitude(time, waves["outp"], waves["outn"], runs.F_CLK, down - BEFORE, down)
 
-    centres, phases = runs.output_track(waves, wake, end)
+    # the buffer and bias come up from rest: windows before the output swings are not settled
+    alive = measure.first_alive(time, waves["outp"], waves["outn"], runs.F_CLK, wake, end, ALIVE * swing)
+    if alive is None:
+        raise measure.MeasureError("the output never swings after wake")
+    centres, phases = runs.output_track(waves, alive, end)
     phases = before + np.array([measure.wrap_deg(phase - before) for phase in phases])
     settle = measure.settling_time(centres, phases, before, TOLERANCE, wake)
     after = float(phases[centres >= end - BEFORE].mean())

@@ -223,3 +223,16 @@ def test_count_steps_below_floor_and_garbled():
         measure.count_steps([], 1, 0.02)
     with pytest.raises(measure.MeasureError):
         measure.count_steps([0.3, float("inf")], 1, 0.02)
+
+
+def test_first_alive_skips_flat_and_small_windows():
+    period = 1 / F0
+    t = uneven_time(200e-9)
+    vp, vn = clock(t, 0.1e-9)
+    # flat to 40 ns, a tenth of the swing to 80 ns, then full swing
+    scale = np.where(t < 40e-9, 0.0, np.where(t < 80e-9, 0.1, 1.0))
+    start = measure.first_alive(t, vp * scale, vn * scale, F0, 0.0, t[-1], 0.15)
+    assert start is not None and 80e-9 <= start < 80e-9 + 8 * period
+    assert measure.first_alive(t, vp * 0, vn * 0, F0, 0.0, t[-1], 0.15) is None
+    with pytest.raises(measure.MeasureError):
+        measure.first_alive(t, vp, vn, F0, 0.0, t[-1], 0.0)

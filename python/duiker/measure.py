@@ -134,6 +134,20 @@ def phase_track(t, vp, vn, rp, rn, f0, t0, t1, periods=8):
     return np.array(centres), np.array(phases)
 
 
+def first_alive(t, vp, vn, f0, t0, t1, floor, periods=8):
+    """Start of the first window of `periods` periods in [t0, t1] whose fundamental amplitude of
+    (vp - vn) reaches `floor`; None if none does. Used where an output starts from rest."""
+    if not floor > 0:
+        raise MeasureError("amplitude floor must be positive")
+    span = periods / f0
+    count = math.floor((t1 - t0) / span + 1e-6)
+    for index in range(count):
+        start = t0 + index * span
+        if amplitude(t, vp, vn, f0, start, start + span) >= floor:
+            return start
+    return None
+
+
 def mean_phase(centres, phases, t0, t1):
     """Mean of a phase track over windows whose centres lie in [t0, t1]."""
     centres = np.asarray(centres)
