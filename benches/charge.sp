@@ -1,11 +1,14 @@
 charge: steps of the charge path on one selected state cell, at the bottom, middle and top of the vc window
 .include ../cells/duiker_charge.spice
 .include ../cells/duiker_state.spice
+.include ../cells/duiker_interp.spice
+.include ../cells/duiker_bias.spice
 
-* The window follows the steering pair, whose top sits a PMOS threshold under vdd: we take
-* 0.2, 0.45 and 0.7 V at 1.2 V and move all three by 1.9 V per volt of vdd.
-.param shift = {1.9 * (vdd - 1.2)}
-.param vbot = {0.2 + shift} vmid = {0.45 + shift} vtop = {0.7 + shift}
+* The window's bottom, middle and top are the vc of codes 0, 16 and 31 from the steering equation
+* at this corner, found on the copy of the steering stage before the transients.
+.include steering.inc
+Vbench vbench 0 {vdd}
+.param vbot = 0.2 vmid = 0.45 vtop = 0.7
 .param level = 0
 .param vstart = {vbot + level * (vmid - vbot)}
 .param finelevel = 0
@@ -67,11 +70,32 @@ Cwvq vq vss 10f
 .ic v(xstate.s25)={vmid} v(xstate.xc25.1)={vmid} v(xstate.s26)={vmid} v(xstate.xc26.1)={vmid} v(xstate.s27)={vmid} v(xstate.xc27.1)={vmid} v(xstate.s28)={vmid} v(xstate.xc28.1)={vmid}
 .ic v(xstate.s29)={vmid} v(xstate.xc29.1)={vmid} v(xstate.s30)={vmid} v(xstate.xc30.1)={vmid} v(xstate.s31)={vmid} v(xstate.xc31.1)={vmid}
 
-.save v(clk) v(xstate.s0)
+.save v(clk) v(xstate.s0) v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
 
 * A 10 ps step bound keeps each 100 ps pulse resolved.
 .control
 set num_threads=1
+
+* the corner's window from the steering equation; a sweep that misses an angle leaves its -1
+dc vsteer 0 1.3 2m
+let vbot = -1
+let vmid = -1
+let vtop = -1
+let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+meas dc vbot find v(steer_vc) when angle = 1.40625 rise = 1
+meas dc vmid find v(steer_vc) when angle = 46.40625 rise = 1
+meas dc vtop find v(steer_vc) when angle = 88.59375 rise = 1
+let missing = (vbot lt 0) + (vmid lt 0) + (vtop lt 0)
+if missing > 0
+  echo "charge: the steering sweep missed a window angle"
+  quit 1
+end
+echo "window_bot_v = $&vbot"
+echo "window_mid_v = $&vmid"
+echo "window_top_v = $&vtop"
+alterparam vbot = $&vbot
+alterparam vmid = $&vmid
+alterparam vtop = $&vtop
 
 * fine low: up and down steps at the three window levels
 alterparam level = 0
