@@ -19,7 +19,7 @@ xvref vdd vss nb
 + selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27
 + selb28 selb29 selb30 selb31
 + vrefp vrefn lop lon pb vcml duiker_vref
-xcmp vdd vss vdetp vdetn vrefp vrefn clk_cmp up dn nb duiker_cmp
+xcmp vdd vss vdetp vdetn vrefp vrefn clk_cmp up dn nb pb duiker_cmp
 xcharge vdd vss up dn en clk_cmp vq duiker_charge
 xstate vdd vss vq vc
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16

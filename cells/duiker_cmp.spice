@@ -1,42 +1,52 @@
 * duiker_cmp: static preamplifier on vdet against vref, StrongARM latch, NAND latch (as=0: kit junction areas)
-.subckt duiker_cmp vdd vss vdetp vdetn vrefp vrefn clk up dn nb
+.subckt duiker_cmp vdd vss vdetp vdetn vrefp vrefn clk up dn nb pb
 
-* preamplifier tail
+* preamplifier tail, 16 units of nb: 200 uA
 XMtail tail nb vss vss sg13_lv_nmos w=16u l=0.5u ng=16
-* 16 units of nb: 200 uA
 
 * input pairs on one tail, pair 2 crossed
-* 96 um2 a device: 3.9 mV um Pelgrom gives 0.56 mV a pair, 0.8 mV for both pairs
-XMdetp an vdetp tail vss sg13_lv_nmos w=96u l=1u ng=16
-XMdetn ap vdetn tail vss sg13_lv_nmos w=96u l=1u ng=16
-XMrefp ap vrefp tail vss sg13_lv_nmos w=96u l=1u ng=16
-XMrefn an vrefn tail vss sg13_lv_nmos w=96u l=1u ng=16
+* 192 um2 a device gives 0.28 mV of threshold sigma, 0.56 mV for all four. The
+* long channel lifts Vgs, which leaves the drains room under the kickback from
+* the latch; with 96u/1.5u devices the drains touched triode on every clock and
+* the vdet and vref pairs took unequal kicks at +/-160 mV.
+XMdetp an vdetp tail vss sg13_lv_nmos w=64u l=3u ng=8
+XMdetn ap vdetn tail vss sg13_lv_nmos w=64u l=3u ng=8
+XMrefp ap vrefp tail vss sg13_lv_nmos w=64u l=3u ng=8
+XMrefn an vrefn tail vss sg13_lv_nmos w=64u l=3u ng=8
 
 * preamplifier loads
-* About 3.1 kohm: 0.3 V drop at 100 uA leaves the input devices 0.2 V of drain
-* voltage above the tail node. Headroom caps the gain near 2.8 at typ, since each
-* load carries the current of two devices.
-XRap vdd ap vss rppd w=4u l=48u
-XRan vdd an vss rppd w=4u l=48u
+* The PMOS bleeds carry about three quarters of each side's 100 uA, so the
+* rppd loads can be about 9 kohm for a drop of about 0.25 V: gain 3.6 at typ,
+* 2.1 at fast_hot, where the drop must stay under the input devices' Vgs.
+* 216 um2 a bleed keeps its mismatch near 0.15 mV at the input.
+XMbp ap pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
+XMbn an pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
+XRap vdd ap vss rppd w=4u l=135u
+XRan vdd an vss rppd w=4u l=135u
 
-* latch tail and inputs
-XMltail ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMlinp xp ap ltail vss sg13_lv_nmos w=16u l=0.5u ng=4
-XMlinn xn an ltail vss sg13_lv_nmos w=16u l=0.5u ng=4
-* 8 um2 a device: about 2 mV a pair, divided by the preamplifier's gain
+* latch tail: clock switch over a 350 uA source
+* The source keeps the common node up while the inputs integrate, which
+* raises their gm/Id and so the gain ahead of the cross pairs. A smaller source
+* kicks the preamplifier less but decides too late at slow_cold.
+XMltail ls clk ltail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMlsrc ltail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=28
+
+* latch inputs, 12 um2 a device: 1.1 mV, divided by the preamplifier's gain
+XMlinp xp ap ls vss sg13_lv_nmos w=24u l=0.5u ng=6
+XMlinn xn an ls vss sg13_lv_nmos w=24u l=0.5u ng=6
 
 * latch cross pairs: ap above an pulls lp low
-XMlnp lp ln xp vss sg13_lv_nmos w=4u l=0.4u
-XMlnn ln lp xn vss sg13_lv_nmos w=4u l=0.4u
-XMlpp lp ln vdd vdd sg13_lv_pmos w=4u l=0.4u
-XMlpn ln lp vdd vdd sg13_lv_pmos w=4u l=0.4u
-* 1.6 um2 a device: at 0.4 um2 the cross pairs added about 2 mV in some samples
+* 4.8 um2 NMOS: at 1.6 um2 the NMOS pair set most of the offset
+XMlnp lp ln xp vss sg13_lv_nmos w=12u l=0.4u ng=3
+XMlnn ln lp xn vss sg13_lv_nmos w=12u l=0.4u ng=3
+XMlpp lp ln vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2
+XMlpn ln lp vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2
 
 * latch reset
-XMrlp lp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrln ln clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrxp xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrxn xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMrlp lp clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMrln ln clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMrxp xp clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMrxn xn clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * NAND latch holds the decision through reset
 * lp and ln drive only devices with a source on a rail, so their loads do not depend
@@ -49,4 +59,14 @@ XMdna dn lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMdnb dn up vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMdnc dn up dnm vss sg13_lv_nmos w=0.6u l=0.13u
 XMdnd dnm lp vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* wire estimates
+Cwtail tail vss 10f
+Cwap ap vss 8f
+Cwan an vss 8f
+Cwls ls vss 5f
+Cwxp xp vss 3f
+Cwxn xn vss 3f
+Cwlp lp vss 3f
+Cwln ln vss 3f
 .ends duiker_cmp
