@@ -63,4 +63,5 @@ the StrongARM on the preamplifier's outputs feeds a NAND latch. 24 MOS, 0.34 mA 
 Meeting 1.5 mV with margin needs more gain ahead of the latch: a second resistor-loaded stage, whose
 single pair can drop 0.5 V and give about 8, or larger latch inputs.
 
-Fix: open. The preamplifier cut replaces the first cut; its offset is about 4 times lower.
+Fix: the preamplifier cut replaced the first cut, with an offset about 4 times lower. Its latch
+stage was then resized from a table of each device group's contribution (cmp-offset-budget.md).
