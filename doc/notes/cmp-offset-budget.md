@@ -88,11 +88,8 @@ threshold at +160 mV from 1.67 to 1.56, for a gain of 2.5 instead of 3.6, so the
 
 ## Power-down leakage
 
-Unmet. With nb at 0 V, pb at VDD, clk stopped low and the inputs at VDD - 0.165 V, the
-comparator alone draws 0.40 uA at fast_hot (schematic, a 2 us transient), against about 0.3 uA.
-About half is the preamplifier's tail (16u/0.5u, its drain held near 0.9 V by the input
-devices). Stacking a second nb device under it (16u/0.5u over 32u/0.5u) gave 0.20 uA but cut
-the tail current from 238 to 160 uA; 18u/0.5u over 64u/0.5u gave 0.28 uA with 207 uA and a gain
-of 2.1. Neither was kept, because the tail sets the preamplifier's gain and common mode and the
-comparator would reach 28 MOS. A longer tail (32u/1u) carried 328 uA from the same nb, which
-collapsed the preamplifier's outputs.
+With nb at 0 V, pb at VDD, clk stopped low and the inputs at VDD - 0.165 V, the comparator alone
+draws 0.28 uA at fast_hot (schematic, a 40 us transient from zero, averaged over its last 5 us).
+The preamplifier's tail gives 0.25 uA of it, with its drain held near 1.12 V by the input devices.
+Note that the tail node charges through leaking devices only, so a window of the first 2 us
+still read 0.40 uA.
