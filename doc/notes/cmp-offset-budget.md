@@ -53,6 +53,16 @@ for the same drop and the gain rises from 2.8 to 3.6. The latch tail is a clock 
 nb source of 350 uA, which holds the latch's common node up while its inputs integrate, so they
 run at a higher gm/Id and the cross pairs are divided by more. The latch devices are larger.
 
+## What the input devices cost
+
+Each input device presents about 1.2 pF (Cgg of a 64u/3u device at typ, almost all of it to the
+tail node, which stays still for a differential input). The first cut's 96u/1u devices presented
+about 0.37 pF. The comparator therefore more than doubles the capacitance of the detector's last
+pole (1 pF of cap_cmim a side) and of the string tap, which lengthens the loop's delay unless
+those capacitors shrink by as much. The preamplifier's own pole is at 127 MHz (a time constant
+of 1.26 ns) with a gain of 3.6 at typ. Halving the input devices' area would save about 0.6 pF a
+side and add about 0.25 mV of offset sigma by the table above.
+
 ## Samples
 
 The 30 fixed-seed samples of cmp_offset at typ (schematic) give an offset sigma of 1.00 mV, with
