@@ -61,7 +61,7 @@ about 0.37 pF. The comparator therefore more than doubles the capacitance of the
 pole (1 pF of cap_cmim a side) and of the string tap, which lengthens the loop's delay unless
 those capacitors shrink by as much. The preamplifier's own pole is at 127 MHz (a time constant
 of 1.26 ns) with a gain of 3.6 at typ. Halving the input devices' area would save about 0.6 pF a
-side and add about 0.25 mV of offset sigma by the table above.
+side and raise the offset sigma from 1.0 to about 1.2 mV by the table above.
 
 ## Samples
 
