@@ -18,7 +18,7 @@ XMrefn an vrefn tail vss sg13_lv_nmos w=64u l=3u ng=8
 * The PMOS bleeds carry about three quarters of each side's 100 uA, so the
 * rppd loads can be about 9 kohm for a drop of about 0.25 V: gain 3.6 at typ,
 * 2.1 at fast_hot, where the drop must stay under the input devices' Vgs.
-* 216 um2 a bleed keeps its mismatch near 0.15 mV at the input.
+* 216 um2 a bleed keeps its share of the offset near 0.06 mV.
 XMbp ap pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
 XMbn an pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
 XRap vdd ap vss rppd w=4u l=135u
