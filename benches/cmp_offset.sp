@@ -20,7 +20,6 @@ cmp_offset: comparator trip point at three references, kickback and current
 .param t0 = 10n
 .param t1 = {t0 + tramp + tsettle}
 .param t2 = {t1 + tramp + tsettle}
-.param tend = {t2 + tramp + 2n}
 
 * supply and clock, 50 ps edges from 50 ohm
 * the comparator has its own supply source for its current
