@@ -5,7 +5,8 @@ charge: steps of the charge path on one selected state cell, at the bottom, midd
 .include ../cells/duiker_bias.spice
 
 * The window's bottom, middle and top are the vc of codes 0, 16 and 31 from the steering equation
-* at this corner, found on the copy of the steering stage before the transients.
+* at this corner, found on the copy of the steering stage in a first transient (its sweep up and
+* down, as in the whole-circuit decks).
 .include steering.inc
 Vbench vbench 0 {vdd}
 .param vbot = 0.2 vmid = 0.45 vtop = 0.7
@@ -77,19 +78,28 @@ Cwvq vq vss 10f
 set num_threads=1
 
 * the corner's window from the steering equation; a sweep that misses an angle leaves its -1
-dc vsteer 0 1.3 2m
-let vbot = -1
-let vmid = -1
-let vtop = -1
+tran 10p 66n
 let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
-meas dc vbot find v(steer_vc) when angle = 1.40625 rise = 1
-meas dc vmid find v(steer_vc) when angle = 46.40625 rise = 1
-meas dc vtop find v(steer_vc) when angle = 88.59375 rise = 1
-let missing = (vbot lt 0) + (vmid lt 0) + (vtop lt 0)
+let vbot_up = -1
+let vbot_down = -1
+let vmid_up = -1
+let vmid_down = -1
+let vtop_up = -1
+let vtop_down = -1
+meas tran vbot_up find v(steer_vc) when angle = 1.40625 rise = 1 from = 5n to = 35n
+meas tran vbot_down find v(steer_vc) when angle = 1.40625 fall = 1 from = 35n to = 65n
+meas tran vmid_up find v(steer_vc) when angle = 46.40625 rise = 1 from = 5n to = 35n
+meas tran vmid_down find v(steer_vc) when angle = 46.40625 fall = 1 from = 35n to = 65n
+meas tran vtop_up find v(steer_vc) when angle = 88.59375 rise = 1 from = 5n to = 35n
+meas tran vtop_down find v(steer_vc) when angle = 88.59375 fall = 1 from = 35n to = 65n
+let missing = (vbot_up lt 0) + (vbot_down lt 0) + (vmid_up lt 0) + (vmid_down lt 0) + (vtop_up lt 0) + (vtop_down lt 0)
 if missing > 0
   echo "charge: the steering sweep missed a window angle"
   quit 1
 end
+let vbot = (vbot_up + vbot_down) / 2
+let vmid = (vmid_up + vmid_down) / 2
+let vtop = (vtop_up + vtop_down) / 2
 echo "window_bot_v = $&vbot"
 echo "window_mid_v = $&vmid"
 echo "window_top_v = $&vtop"

@@ -34,11 +34,37 @@ def test_reference_limiter_equals_output_limiter():
     assert output == reference
 
 
-def test_mos_count_within_budget():
+def subcircuits():
+    """Device lines of every subcircuit in cells/, by name."""
+    found = {}
+    for name in sorted(os.listdir(CELLS)):
+        if not name.endswith(".spice"):
+            continue
+        path = os.path.join(CELLS, name)
+        with open(path) as handle:
+            names = re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I)
+        for subckt in names:
+            found[subckt] = subcircuit(path, subckt)
+    return found
+
+
+def mos_count(name, cells):
+    """MOS in one instance of `name`, through every level of the cells' hierarchy."""
     count = 0
-    for name in os.listdir(CELLS):
-        if name.endswith(".spice") and name != "duiker_analog.spice":
-            with open(os.path.join(CELLS, name)) as handle:
-                count += sum(1 for line in handle if re.match(r"X\S*\s.*\bsg13_lv_(n|p)mos\b", line))
-    # duiker_det instantiates its limiter copy once and duiker_interp its own once
+    for line in cells[name]:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if re.search(r"\bsg13_lv_(n|p)mos\b", line):
+            count += 1
+        else:
+            model = [field for field in fields[1:] if "=" not in field][-1]
+            if model in cells:
+                count += mos_count(model, cells)
+    return count
+
+
+def test_mos_count_within_budget():
+    # every instance counts, so a limiter or conv used twice counts twice
+    count = mos_count("duiker_analog", subcircuits())
     assert 0 < count <= 320
