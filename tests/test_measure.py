@@ -148,3 +148,55 @@ def test_read_wrdata_garbled_fails():
 def test_read_wrdata_missing_fails():
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
+
+
+def test_period_mean_of_offset_sine():
+    t = uneven_time(6e-9, seed=3)
+    v = 0.25 + 0.4 * np.sin(2 * math.pi * F0 * t + 0.3)
+    assert measure.period_mean(t, v, F0, 1e-9, 5e-9) == pytest.approx(0.25, abs=1e-4)
+
+
+def test_settled_mean_accepts_flat_and_refuses_a_ramp():
+    t = uneven_time(10e-9, seed=4)
+    ripple = 0.01 * np.sin(2 * math.pi * 2 * F0 * t)
+    flat = 0.1 + ripple
+    assert measure.settled_mean(t, flat, F0, 9e-9, 4, 1e-4) == pytest.approx(0.1, abs=1e-5)
+    # a 1 mV/ns drift moves the mean by 1.7 mV from one 4-period window to the next
+    ramp = flat + 1e6 * t
+    with pytest.raises(measure.MeasureError):
+        measure.settled_mean(t, ramp, F0, 9e-9, 4, 1e-4)
+
+
+def test_least_slope_both_orders():
+    x = [-40.0, -20.0, 0.0, 20.0, 40.0]
+    y = [-160.0, -80.0, 0.0, 70.0, 150.0]
+    slope, index = measure.least_slope(x, y, -45, 45)
+    assert slope == pytest.approx(3.5)
+    assert index == 2
+    slope, index = measure.least_slope(x[::-1], y[::-1], -45, 45)
+    assert slope == pytest.approx(3.5)
+    assert index == 2
+    # a falling pair is the least, and it is caught with its sign
+    slope, _ = measure.least_slope([0.0, 10.0, 20.0], [0.0, 5.0, 4.0], -45, 45)
+    assert slope == pytest.approx(-0.1)
+
+
+def test_least_slope_keeps_to_its_range():
+    slope, _ = measure.least_slope([-80.0, -40.0, 0.0, 40.0], [0.0, -100.0, 0.0, 120.0], -45, 45)
+    assert slope == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.least_slope([60.0, 80.0], [1.0, 2.0], -45, 45)
+
+
+def test_least_slope_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.least_slope([1.0, 1.0], [0.0, 1.0], -45, 45)
+    with pytest.raises(measure.MeasureError):
+        measure.least_slope([0.0, 1.0], [0.0, float("nan")], -45, 45)
+
+
+def test_zero_crossing_rising_only():
+    assert measure.zero_crossing([-10.0, 0.0, 10.0], [-3.0, -1.0, 1.0]) == pytest.approx(5.0)
+    assert measure.zero_crossing([10.0, 0.0, -10.0], [1.0, -1.0, -3.0]) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_crossing([-10.0, 0.0, 10.0], [3.0, 1.0, -1.0])

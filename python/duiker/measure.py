@@ -180,3 +180,75 @@ def errors_about_mean(phases):
     if phases.size == 0:
         raise MeasureError("no phases")
     return phases - phases.mean()
+
+
+def period_mean(t, v, f0, t0, t1):
+    """Mean of v over whole periods of f0 from t0, exact for the linear interpolation of v."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    start, end = whole_periods(t, f0, t0, t1)
+    inside = (t > start) & (t < end)
+    grid = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(grid, t, v)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(area / (end - start))
+
+
+def settled_mean(t, v, f0, t1, periods, tolerance):
+    """Mean of v over the last `periods` periods before t1, checked for settling.
+
+    The mean over the `periods` periods before those must agree within `tolerance`, or the level
+    has not settled and no value is given.
+    """
+    span = periods / f0
+    last = period_mean(t, v, f0, t1 - span, t1)
+    before = period_mean(t, v, f0, t1 - 2 * span, t1 - span)
+    if abs(last - before) > tolerance:
+        raise MeasureError(
+            f"not settled before {t1:.4g} s: {before:.6g} then {last:.6g} (tolerance {tolerance:.3g})"
+        )
+    return last
+
+
+def least_slope(x, y, low, high):
+    """(slope, index) of the least slope between neighbouring points in x order.
+
+    Only pairs whose midpoint lies in [low, high] count; index is that of the pair's first point
+    after sorting. x must hold distinct values.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2:
+        raise MeasureError("need two points or more of equal length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("value not finite")
+    order = np.argsort(x)
+    xs, ys = x[order], y[order]
+    if np.any(np.diff(xs) <= 0):
+        raise MeasureError("points share an abscissa")
+    best = None
+    for index in range(xs.size - 1):
+        middle = (xs[index] + xs[index + 1]) / 2
+        if low <= middle <= high:
+            slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+            if best is None or slope < best[0]:
+                best = (float(slope), index)
+    if best is None:
+        raise MeasureError(f"no pair of points inside {low:g}..{high:g}")
+    return best
+
+
+def zero_crossing(x, y):
+    """Abscissa where y, taken in x order, first crosses zero upwards (linear between points)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2:
+        raise MeasureError("need two points or more of equal length")
+    order = np.argsort(x)
+    xs, ys = x[order], y[order]
+    for index in range(xs.size - 1):
+        if ys[index] < 0 <= ys[index + 1]:
+            return float(xs[index] - ys[index] * (xs[index + 1] - xs[index]) / (ys[index + 1] - ys[index]))
+    raise MeasureError("no rising zero crossing")
