@@ -1,180 +1,129 @@
-"""Detector slope, fold margin, centre skew and slope against the replica from the det bench."""
+"""Detector slope, slope against the replica, zero, skew by reference and quadrature from det."""
 
-import math
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
-from duiker.measure import MeasureError, phase_deg, read_wrdata, wrap_deg  # noqa: E402
+from duiker.measure import (  # noqa: E402
+    MeasureError, amplitude, least_slope, phase_deg, read_wrdata, settled_mean, wrap_deg,
+    zero_crossing)
 
 # schedule of benches/det.sp
 F0 = 2.4e9
 PERIOD = 1 / F0
-START = 16 * PERIOD
-LEVEL = 24 * PERIOD
-WINDOW = 8 * PERIOD
-LEVELS = 14
+START = 24 * PERIOD
+LEVEL = 40 * PERIOD
+REFERENCE = 10 * PERIOD
+LEVELS = 11
+WINDOW = 4
 
-# vdet is fitted from this far into each level, in comparator periods (4 clock periods)
-COMPARATOR = 4 * PERIOD
-FIT_FROM = 2
-TAUS = np.arange(0.5e-9, 40e-9, 0.05e-9)
-
-# the two levels next to the I axis: the top of quadrant 3 and the bottom of quadrant 0
-AXIS_LEVELS = (6, 7)
+# levels with the reference on -I: top of quadrant 0, bottom of quadrant 1
+SWEEP = range(8)
+TOP, BOTTOM = 0, 4
+# the same interpolator state with the references -I, I, Q and -Q
+SKEW = {'i': 8, 'q': 9, 'mi': 6, 'mq': 10}
 
 # the string taps of code 15 give 31/64 of the replica's span
 TAP_FRACTION = 31 / 64
 
-# the detector's range about its axis, and the least spacing of levels for a local slope
+# codes 0 and 31 of a quadrant sit 1.406 deg inside its ends
+REACH_DEG = 0.5 * 2.8125
+
+# the detector's range about its axis; the averaged current must settle to 0.2 uA
 RANGE_DEG = 45.0
 SPACING_DEG = 10.0
+TOLERANCE = 0.2e-6
 
 
-def level_window(level):
-    end = START + (level + 1) * LEVEL
-    return end - WINDOW, end
+def level_end(level):
+    if level < 8:
+        return START + (level + 1) * LEVEL
+    return START + 8 * LEVEL + (level - 7) * REFERENCE
 
 
-def settled(t, v):
-    """Settled value of v in every level, with the time constant they share.
-
-    The averaging's slow pole (about 5 ns) leaves part of each step unsettled at the end of a
-    level. v is averaged over whole comparator periods, which removes the XOR ripple and the
-    comparator's kickback, and each level is fitted to a + b exp(-t/tau) with one tau for all.
-    """
-    levels = []
-    for level in range(LEVELS):
-        end = START + (level + 1) * LEVEL
-        begin = end - LEVEL + FIT_FROM * COMPARATOR
-        count = int(round((end - begin) / COMPARATOR))
-        times = begin + COMPARATOR * (np.arange(count) + 0.5)
-        means = [mean_over(t, v, time - COMPARATOR / 2, time + COMPARATOR / 2) for time in times]
-        levels.append((times - begin, np.array(means)))
-    best = None
-    for tau in TAUS:
-        residual, values = 0.0, []
-        for times, means in levels:
-            basis = np.vstack([np.ones_like(times), np.exp(-times / tau)]).T
-            coefficients, _, _, _ = np.linalg.lstsq(basis, means, rcond=None)
-            residual += float(np.sum((basis @ coefficients - means) ** 2))
-            values.append(coefficients[0])
-        if best is None or residual < best[0]:
-            best = (residual, tau, values)
-    if best[1] in (TAUS[0], TAUS[-1]):
-        raise MeasureError('settling fit ran to the end of its range')
-    return np.array(best[2]), best[1]
-
-
-def mean_over(t, v, t0, t1):
-    inside = (t >= t0) & (t <= t1)
-    if inside.sum() < 10:
-        raise MeasureError(f'too few samples in {t0:.4g}..{t1:.4g} s')
-    grid = np.linspace(t0, t1, 2001)
-    return float(np.mean(np.interp(grid, t, v)))
-
-
-def fold_position(xs, vs, slope, offset, side):
-    """Fold of an ideal XOR triangle on one side: the fitted line meets a line of the opposite
-    slope through the outermost point, which must lie past the fold."""
-    index = int(np.argmax(xs)) if side > 0 else int(np.argmin(xs))
-    x_out, v_out = xs[index], vs[index]
-    if side * (offset + slope * x_out - v_out) <= 0:
-        name = 'upper' if side > 0 else 'lower'
-        raise MeasureError(f'the sweep does not pass the {name} fold')
-    return (v_out + slope * x_out - offset) / (2 * slope)
+def read_load(path):
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+        load = float(fields[-1])
+    except (OSError, IndexError, ValueError) as error:
+        raise MeasureError(f'{path}: no load resistance ({error})') from error
+    if not 100 < load < 1e5:
+        raise MeasureError(f'{path}: load resistance {load:g} ohm out of range')
+    return load
 
 
 def main():
     folder = os.environ.get('SIGNOFF_DIR', '.')
     try:
-        t, clkp, clkn, outp, outn, vdetp, vdetn, vrefp, vrefn, refp, refn = read_wrdata(
-            os.path.join(folder, 'det.dat'), 10)
-        if t[-1] < START + LEVELS * LEVEL - 1e-12:
+        load = read_load(os.path.join(folder, 'det_load.txt'))
+        (t, ip, in_, qp, qn, cp, cn, muxp, muxn, oa, oab, ra, rab, vrefp, vrefn, outp, outn, ixp,
+         ixn) = read_wrdata(os.path.join(folder, 'det.dat'), 18)
+        if t[-1] < level_end(LEVELS - 1) - 1e-12:
             raise MeasureError(f'record ends at {t[-1]:.4g} s, before the last level')
-        phases, vref, skews = [], [], []
+        rows = []
         for level in range(LEVELS):
-            t0, t1 = level_window(level)
-            phases.append(phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1))
-            vref.append(mean_over(t, vrefp - vrefn, t0, t1))
-            # reference against output at the XOR's inputs
-            skews.append(phase_deg(t, refp, refn, outp, outn, F0, t0, t1))
-        vdet, tau = settled(t, vdetp - vdetn)
+            end = level_end(level)
+            begin = end - 2 * WINDOW * PERIOD
+            output = phase_deg(t, cp, cn, muxp, muxn, F0, begin, end)
+            levels = phase_deg(t, ra, rab, oa, oab, F0, begin, end)
+            quadrature = phase_deg(t, qp, qn, ip, in_, F0, begin, end)
+            row = {
+                'x': wrap_deg(output + 90.0),
+                'skew': wrap_deg(levels + output),
+                'quad': wrap_deg(quadrature - 90.0),
+            }
+            if level in SWEEP:
+                # the reference levels are too short to settle vdet, and only their phases count
+                row['vdet'] = load * settled_mean(t, ixn - ixp, F0, end, WINDOW, TOLERANCE)
+                row['amp'] = amplitude(t, outp, outn, F0, begin, end)
+                row['vref'] = settled_mean(t, vrefp - vrefn, F0, end, WINDOW, 1e-4)
+            rows.append(row)
+        x = np.array([rows[i]['x'] for i in SWEEP])
+        v = np.array([rows[i]['vdet'] for i in SWEEP])
+        # the ends of the two quadrants lie a few degrees apart about the axis, and a slope
+        # over so short a step is noise, so neighbours closer than SPACING_DEG are dropped
+        order = np.argsort(x)
+        kept = [order[0]]
+        for index in order[1:]:
+            if x[index] - x[kept[-1]] >= SPACING_DEG:
+                kept.append(index)
+        least, _ = least_slope(x[kept], v[kept], -RANGE_DEG, RANGE_DEG)
+        zero = zero_crossing(x, v)
     except MeasureError as error:
         sys.exit(f'det_post: {error}')
 
-    # phase unwrapped along the sweep, then taken from the I axis
-    unwrapped = [phases[0]]
-    for phase in phases[1:]:
-        unwrapped.append(unwrapped[-1] + wrap_deg(phase - unwrapped[-1]))
-    unwrapped = np.array(unwrapped)
-    if unwrapped[-1] - unwrapped[0] < 150:
-        sys.exit('det_post: the sweep covers less than 150 deg of output phase')
-    axis = np.mean([unwrapped[i] for i in AXIS_LEVELS])
-
-    # levels in order of phase: the two ends of a quadrant may overlap near the axis
-    order = np.argsort(unwrapped)
-    x = unwrapped[order] - axis
-    v = np.array(vdet)[order]
-
-    # centre: zero crossing of vdet nearest the axis
-    crossings = [i for i in range(LEVELS - 1) if v[i] < 0 <= v[i + 1]]
-    if not crossings:
-        sys.exit('det_post: vdet does not cross zero along the sweep')
-    i = min(crossings, key=lambda j: abs(x[j]))
-    centre = x[i] - v[i] * (x[i + 1] - x[i]) / (v[i + 1] - v[i])
-
-    # slopes inside the range about the axis
-    inside = np.abs(x) <= RANGE_DEG + 2.0
-    if inside.sum() < 4:
-        sys.exit('det_post: fewer than four levels inside the detector range')
-    fit_slope, fit_offset = np.polyfit(x[inside], v[inside], 1)
-    # least slope between levels at least SPACING_DEG apart, so that the two levels next to
-    # the axis do not make a short, noisy step
-    kept = [0]
-    for j in range(1, LEVELS):
-        if x[j] - x[kept[-1]] >= SPACING_DEG:
-            kept.append(j)
-    local = [(v[b] - v[a]) / (x[b] - x[a]) for a, b in zip(kept, kept[1:])
-             if abs((x[a] + x[b]) / 2) <= RANGE_DEG]
-    if not local:
-        sys.exit('det_post: no pair of levels inside the detector range')
-    least = min(local)
     if least <= 0:
         sys.exit('det_post: vdet does not rise through the detector range')
-
-    # folds of the triangle through the outermost points
-    try:
-        upper = fold_position(x, v, fit_slope, fit_offset, +1)
-        lower = fold_position(x, v, fit_slope, fit_offset, -1)
-    except MeasureError as error:
-        sys.exit(f'det_post: {error}')
-    margin = min(upper - RANGE_DEG, -RANGE_DEG - lower)
-
-    span = np.mean(vref) / TAP_FRACTION
+    inside = np.abs(x) <= RANGE_DEG + 5.0
+    if inside.sum() < 4:
+        sys.exit('det_post: fewer than four levels inside the detector range')
+    if x[inside].min() > -30 or x[inside].max() < 30:
+        sys.exit('det_post: the levels do not span the detector range')
+    slope = np.polyfit(x[inside], v[inside], 1)[0]
+    span = np.mean([rows[i]['vref'] for i in SWEEP]) / TAP_FRACTION
     if span <= 0:
         sys.exit('det_post: the string gives no span')
-    ratio = fit_slope / (span / 90.0)
-
-    # skew at the XOR inputs: the reference's lead over the output, less the 90 - x it should be
-    skew_inputs = np.mean([wrap_deg(skews[i] - 90.0 + unwrapped[i] - axis) for i in AXIS_LEVELS])
 
     print(f'slope_mv_deg = {1e3 * least:.4f}')
-    print(f'slope_fit_mv_deg = {1e3 * fit_slope:.4f}')
-    print(f'dv_detector_mv = {90e3 * fit_slope:.2f}')
+    print(f'eta = {slope / (span / 90.0):.5f}')
+    print(f'zero_deg = {zero:.3f}')
+    for name, level in SKEW.items():
+        print(f'skew_{name}_deg = {rows[level]["skew"]:.3f}')
+    print(f'quad_err_deg = {max(abs(row["quad"]) for row in rows):.4f}')
+    print(f'k0_reach = {int(rows[BOTTOM]["x"] <= REACH_DEG)}')
+    print(f'k31_reach = {int(rows[TOP]["x"] >= -REACH_DEG)}')
+    print(f'slope_fit_mv_deg = {1e3 * slope:.4f}')
     print(f'dv_replica_mv = {1e3 * span:.2f}')
-    print(f'slope_replica = {ratio:.5f}')
-    print(f'fold_upper_deg = {upper:.2f}')
-    print(f'fold_lower_deg = {lower:.2f}')
-    print(f'fold_margin_deg = {margin:.2f}')
-    print(f'centre_deg = {centre:.3f}')
-    print(f'skew_deg = {skew_inputs:.3f}')
-    print(f'settling_tau_ns = {1e9 * tau:.3f}')
-    for level in range(LEVELS):
-        print(f'point{level}_deg = {x[level]:.3f}')
-        print(f'point{level}_mv = {1e3 * v[level]:.3f}')
+    print(f'load_ohm = {load:.1f}')
+    print(f'out_amp_mv = {1e3 * min(rows[i]["amp"] for i in SWEEP):.1f}')
+    print(f'top_deg = {rows[TOP]["x"]:.3f}')
+    print(f'bottom_deg = {rows[BOTTOM]["x"]:.3f}')
+    for level in SWEEP:
+        print(f'point{level}_deg = {rows[level]["x"]:.3f}')
+        print(f'point{level}_mv = {1e3 * rows[level]["vdet"]:.3f}')
 
 
 if __name__ == '__main__':

@@ -67,49 +67,3 @@ XRL2 vdd cn vss rppd w=2u l=5.95u
 * output limiter
 Xlim vdd vss cp cn nb outp outn duiker_lim
 .ends duiker_interp
-
-* duiker_lim: CML limiter, five stages; outp - outn follows inp - inn
-.subckt duiker_lim vdd vss inp inn nb outp outn
-* Each stage gains only about 2 at 2.4 GHz, so four small stages come before the output
-* stage. Stage three carries a small cross-coupled pair that lifts its gain. Its gm R
-* must stay below 1 at every corner, or the stage latches and shows hysteresis.
-
-* first stage: 12 bias units (0.15 mA), 3.3 kohm, 0.5 V drop at full switch
-XM1a a1n inp tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b a1p inn tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1t tail1 nb vss vss sg13_lv_nmos w=12u l=0.5u ng=12
-XR1a vdd a1p vss rppd w=0.5u l=6.15u
-XR1b vdd a1n vss rppd w=0.5u l=6.15u
-
-* second stage: 16 units (0.2 mA), 2.7 kohm
-XM2a a2n a1p tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM2b a2p a1n tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM2t tail2 nb vss vss sg13_lv_nmos w=16u l=0.5u ng=16
-XR2a vdd a2p vss rppd w=0.5u l=5.0u
-XR2b vdd a2n vss rppd w=0.5u l=5.0u
-
-* third stage: 20 units (0.25 mA), 2 kohm
-XM3a a3n a2p tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3b a3p a2n tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3t tail3 nb vss vss sg13_lv_nmos w=20u l=0.5u ng=20
-XR3a vdd a3p vss rppd w=0.5u l=3.65u
-XR3b vdd a3n vss rppd w=0.5u l=3.65u
-* negative conductance, 6 units
-XM3c a3p a3n cross3 vss sg13_lv_nmos w=1u l=0.13u
-XM3d a3n a3p cross3 vss sg13_lv_nmos w=1u l=0.13u
-XM3x cross3 nb vss vss sg13_lv_nmos w=6u l=0.5u ng=6
-
-* predriver: 28 units (0.35 mA), 1.4 kohm into the output pair's gates
-XM4a a4n a3p tail4 vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM4b a4p a3n tail4 vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM4t tail4 nb vss vss sg13_lv_nmos w=28u l=0.5u ng=28
-XR4a vdd a4p vss rppd w=0.5u l=2.5u
-XR4b vdd a4n vss rppd w=0.5u l=2.5u
-
-* output stage: 108 units (1.35 mA), 240 ohm for 0.3 V a side; small pair for low drain load
-XM5a outn a4p tail5 vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM5b outp a4n tail5 vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM5t tail5 nb vss vss sg13_lv_nmos w=108u l=0.5u ng=108
-XR5a vdd outp vss rppd w=4u l=3.5u
-XR5b vdd outn vss rppd w=4u l=3.5u
-.ends duiker_lim

@@ -27,11 +27,22 @@ def subcircuit(path, name):
     raise AssertionError(f"{name} not found in {path}")
 
 
-def test_reference_limiter_equals_output_limiter():
-    # the detector's reference path must be a replica of the output path
-    output = subcircuit(os.path.join(CELLS, "duiker_interp.spice"), "duiker_lim")
-    reference = subcircuit(os.path.join(CELLS, "duiker_det.spice"), "duiker_det_lim")
-    assert output == reference
+def instances(path, name):
+    """Subcircuit names instanced in a subcircuit (the last field of each X line)."""
+    return [line.split()[-1] for line in subcircuit(path, name) if line.startswith("X")]
+
+
+def test_both_paths_use_the_one_limiter():
+    # the reference path must be the output path: the same limiter cell, no copy of it
+    output = instances(os.path.join(CELLS, "duiker_interp.spice"), "duiker_interp")
+    reference = instances(os.path.join(CELLS, "duiker_det.spice"), "duiker_det")
+    assert output.count("duiker_lim") == 1
+    assert reference.count("duiker_lim") == 1
+    assert reference.count("duiker_conv") == 2
+    for name in os.listdir(CELLS):
+        with open(os.path.join(CELLS, name)) as handle:
+            text = handle.read()
+        assert re.search(r"\.subckt\s+duiker_lim\b", text, re.I) is None or name == "duiker_lim.spice"
 
 
 def test_mos_count_within_budget():

@@ -10,8 +10,10 @@ the first, and with the last capacitor at least 1 pF the poles split. With each 
 choice gives the least delay for it, about 5.8 ns (R_L C1 + R2 C2 + R_L C2).
 
 The delay is above the 5 ns loop budget the plan gives for the whole loop. On the clock path
-with the comparator clocked, the det bench fits a settling time constant of 6.9 ns at typ,
-so vdet needs about 40 ns to settle to 0.3 mV after a 30 mV step. The det bench therefore
-fits each level's settling, and its vc levels are only 10 ns long. Status: open. The
+with the comparator clocked, the first det bench fitted a settling time constant of 6.9 ns at
+typ, so vdet needs about 40 ns to settle to 0.3 mV after a 30 mV step. The det bench now reads
+the XOR's upper drain currents instead and averages them over whole periods; that average is
+what vdet settles to (times R_L, taken from the operating point), and it settles within a few
+periods. Status: open. The
 delay falls with R_L (R_L (C1 + C2) is about 4 ns of it), that is with more XOR current
 at the same span.

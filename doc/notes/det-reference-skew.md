@@ -14,3 +14,15 @@ quadrant 0, and the detector's zero lies 5 deg above that axis. Status: open. Th
 copy of the interpolator's summing stage, but the interpolator's pairs all carry current
 (8% in the opposite pairs) and its summing node is driven from both LO phases; the
 difference has not been traced yet.
+
+## Skew by reference with one limiter cell
+
+Both paths now instance the one `duiker_lim` cell, each with 40 fF on its outputs, and each feeds
+its own `duiker_conv`. The det bench prints the skew of the reference path's limiter, load and
+conv against the output path's, from the mux node and the summing node to the two XOR levels,
+for each reference at one interpolator state. At typ (schematic) it is 5.4 deg on I, 1.1 deg
+on Q, 8.3 deg on -I and 1.8 deg on -Q, so the chains are not yet equal by reference. I and -I
+use the same filter outputs with the pair's inputs exchanged, so a 3 deg difference between
+them points at an imbalance between the two sides of a path (filter outputs, mux pair or the
+conv's unequal rise and fall) rather than at the limiter's amplitude dependence. Status: open,
+not traced.

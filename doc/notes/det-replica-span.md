@@ -14,3 +14,15 @@ waveforms as the XOR tails, so it sits within a few millivolts of them at every 
 version with a replica upper pair on the reference agreed within 0.5% in the scratch bench;
 one device less kept duiker_vref within its 70 MOS. A small capacitor on the other coupled
 pair (lrp, lrn) stands for the replica's gates, so both XOR inputs see the same load.
+
+## Replica of the full-swing XOR
+
+With both levels at full swing the cells' tails dip at every crossing of either level, and a
+replica with its gates at vdd no longer sees the same tail voltage. The replica now sits in
+`duiker_det` beside the cells: a quarter of each cell (lower pair, upper pair with its drains
+joined, two tail units) on the same conv outputs, whose joined drains (rep) carry the string
+of `duiker_vref`. Its upper devices are narrowed to the cells' current density with the bleeds
+included. The string's top now holds 40.5 units so that the taps centre on the loads' common
+mode with the bleeds' 75 uA a side. The 16u string units measure 0.5% above an eighth of the
+2u load halves in the PDK's rppd at all three corners (operating point, schematic), so the
+string unit is drawn 0.5% shorter (4.875u).

@@ -11,3 +11,10 @@ vcml is now a diode-connected lower device at the XOR's on-state current density
 The XOR tails now sit at about 0.20 V at typ and 0.16 V at slow_cold at rest, and 0.17 to
 0.24 V over the corners while switching. The XOR currents were also halved to 100 uA a cell
 (8 um devices at 12.5 uA/um), which lowers both gate-source drops of the stack.
+
+## Superseded
+
+With the levels driven by `duiker_conv` the lower pair is DC coupled, vcml and its bias are
+gone, and the tails sit at about 0.3 V at typ while switching (scratch testbench of the
+detector, typ, schematic). The headroom problem moved to the crossings of the two levels,
+which det-full-swing-drive.md covers.

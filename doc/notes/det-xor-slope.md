@@ -59,3 +59,9 @@ Status: open. None of the sizes above reaches 0.985. The remaining levers are a 
 swing at the XOR inputs (0.45 V a side gives 0.93 with a bleed) or an XOR whose lower
 level does not switch the upper quad's source node (for example one that steers both
 inputs at one level into a resistive sum and limits afterwards).
+
+## Outcome
+
+The CML drive was dropped. Both levels now come from `duiker_conv` at near full swing, and each
+upper quad's source node carries a bleed of three long-L units (37.5 uA). The history of that
+change and its figures are in det-full-swing-drive.md.

@@ -1,0 +1,67 @@
+# Full-swing drive of the XOR levels
+
+The XOR now takes both levels from `duiker_conv`, one cell a path: the output path's conv sits
+on out± and the reference path's conv sits behind the reference limiter and its 40 fF dummy
+load. Each conv couples the CML signal through 54 fF onto a self-biased inverter, squares it in
+a second inverter and drives the XOR gates from an output stage whose low level sits one PMOS
+threshold above ground. The figures below come from a scratch testbench of the detector alone
+(conv, XOR, averaging and string, with a stand-in output stage and `duiker_lim` in both
+paths), typ, schematic. vdet was read as a 5 ns mean after 55 ns, where it moved less than
+0.03 mV from the 5 ns before; the slope is taken between 0 and 45 deg.
+
+## Failures met on the way
+
+| conv and XOR | result |
+|---|---|
+| weak cross-coupled pair between the two sides | the pair latched, a and ab stood still |
+| 50 kohm poly feedback, 0.5u/1u first inverter | transitions of about 200 ps, XOR slope 0.47 of the string's |
+| larger inverters, rail-to-rail output, 2u XOR devices | tails fell to 0.17 to 0.20 V, slope 0.54 of the string's |
+| NMOS output stage with its source raised by a diode | body effect left the pull-down off, levels stuck high |
+| PMOS pull-down to a threshold above ground, 4u XOR devices | tails at 0.30 V, eta 0.971 |
+| as above, 50 uA bleeds and a larger conv | eta 0.956, 0.3 mA more |
+| as above, 8u XOR devices | eta 0.895 |
+| as above, 3u XOR devices | eta about 1.00 at 45 deg (zero point taken from the 4u run) |
+
+The poly feedback resistor failed because a 50 kohm rppd carries tens of femtofarads of its
+own, which loads both ends of the first inverter. A long NMOS in triode (0.3u/2u, gate on the
+conv's supply) gives about 100 kohm with almost no capacitance, and the first inverter then
+swings nearly rail to rail.
+
+The rail-to-rail levels failed for a less obvious reason. Two complementary CMOS signals cross
+at VDD/2, and at that moment both gates of a pair sit at 0.6 V. The stacked upper and lower
+pairs then cannot carry the tail current, and the tail falls into triode four times a period
+(two crossings of each level). With about 60 ps a crossing that is a large part of the period,
+and the lost current depends on how the crossings of the two levels line up, so the slope
+suffers. Raising the low level moves the crossings up to about 0.85 V. An NMOS output stage
+cannot do it with its source lifted, because its body stays at ground. A PMOS pull-down driven
+from the other side of the conv stops by itself one threshold above ground (about 0.53 V) and
+turns the XOR devices off well enough.
+
+Wider XOR devices made it worse, as the CML first cut had already shown. They load the conv
+(slower edges) and put more capacitance on the upper quads' sources. Wider bleeds made it worse
+too: 37.5 uA (three long-L units) a source node was kept.
+
+The 50 kohm poly feedback was first replaced by a long NMOS in triode. That left the first
+inverter without a defined bias at slow_cold, where the NMOS's gate drive at mid-rail is below
+its threshold, so the drawn cell uses a 20 kohm rppd (33u by 0.5u) instead.
+
+## On the clock path
+
+The det bench at typ (schematic) gives eta = 0.979 and a least slope of 3.66 mV/deg, with the
+conv and 3u XOR devices as drawn.
+
+At slow_cold the conv does not work. Its first inverter is biased at its own trip point, about
+VDD/2 = 0.54 V, and at ss, -40 C and 1.08 V that is at or below both devices' thresholds. The
+inverters then have almost no gain at 2.4 GHz: in a scratch testbench of `duiker_lim` and
+`duiker_conv` alone (slow_cold, schematic) the first inverter swings 0.1 V, the second 0.11 V and
+the output 0.94 to 1.02 V, so the XOR does not switch and the det bench's averaged XOR current
+stays within a few microamperes of zero. Wider second inverters (6u/12u) and a wider first
+inverter (3u/6u) did not change that. A self-biased CMOS inverter cannot amplify at this corner,
+whatever its size. The way out is a conv whose gain stages stay in strong inversion at 1.08 V
+and -40 C, for example a CML stage with a large load swing (about 0.6 V a side, which costs
+about 1 mA at 25 fF and 30 ps) driving the PMOS output stage, or a larger swing from the
+limiter's output stage.
+
+## Status
+
+Open. eta is 2% short at typ and the conv fails at slow_cold.
