@@ -19,8 +19,10 @@ REFERENCE = 10 * PERIOD
 LEVELS = 11
 WINDOW = 4
 
-# levels with the reference on -I: top of quadrant 0, bottom of quadrant 1
-SWEEP = range(8)
+# levels with the reference on -I: top of quadrant 0 and bottom of quadrant 1 about the
+# window centre, and the two ends of the vc window, whose phases give the reach only (at
+# the far corners they lie outside the steering window and settle too slowly)
+SWEEP = (1, 2, 3, 5, 6, 7)
 TOP, BOTTOM = 0, 4
 # the same interpolator state with the references -I, I, Q and -Q
 SKEW = {'i': 8, 'q': 9, 'mi': 6, 'mq': 10}
@@ -100,7 +102,7 @@ def main():
     inside = np.abs(x) <= RANGE_DEG + 5.0
     if inside.sum() < 4:
         sys.exit('det_post: fewer than four levels inside the detector range')
-    if x[inside].min() > -30 or x[inside].max() < 30:
+    if x[inside].min() > -20 or x[inside].max() < 20:
         sys.exit('det_post: the levels do not span the detector range')
     slope = np.polyfit(x[inside], v[inside], 1)[0]
     span = np.mean([rows[i]['vref'] for i in SWEEP]) / TAP_FRACTION
