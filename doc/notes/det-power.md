@@ -1,0 +1,37 @@
+# Supply and power-down current of the clock path's cells
+
+## Active
+
+Supply current at typ, from a scratch testbench of the bias, buffer, filter, interpolator,
+detector and string with each cell on its own supply (clocks running, vc = 0.45 V in quadrant 0,
+reference Q, mean over the last 5 ns of a 20 ns transient, schematic):
+
+| cell | mA |
+|---|---|
+| duiker_interp with its duiker_lim | 2.11 |
+| duiker_det with its duiker_lim and two duiker_conv | 3.07 |
+| duiker_vref (the replica's current through the string) | 0.07 |
+| all three | 5.25 |
+
+The amp bench at typ gives 4.37 mA for the bias, buffer, interpolator and limiter together. The
+limiter lost its third stage and its output stage dropped from 1.35 to 0.7 mA into 400 ohm, which
+still gives 269 mV of differential fundamental at the output (amp bench, typ) against the
+0.12 V that the whole-circuit bench asks for.
+
+## Power-down
+
+With pda high, the bias lines off (nb at 0 V, pb at vdd) and the clocks stopped, the same cells
+drew at fast_hot (scratch testbench, mean over the last 100 ns of a 300 ns transient,
+schematic):
+
+| cell | uA |
+|---|---|
+| duiker_interp with its duiker_lim | 8.9 |
+| duiker_det with its duiker_lim and two duiker_conv | 6.7 |
+| duiker_vref | 0.01 |
+
+That is ten times the 1.5 uA these cells may take. The conv cells are off behind their pda
+headers; what remains is subthreshold leakage of the CML tails and mux tails, whose gates sit at
+0 V on nb. The fix is an off device in series with each group of tails (an NMOS footer gated by
+the inverse of pda, or a PMOS header on the loads gated by pda), which needs a pda port on
+`duiker_interp` and `duiker_lim`. Status: open, not tried yet.
