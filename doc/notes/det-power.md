@@ -34,4 +34,12 @@ That is ten times the 1.5 uA these cells may take. The conv cells are off behind
 headers; what remains is subthreshold leakage of the CML tails and mux tails, whose gates sit at
 0 V on nb. The fix is an off device in series with each group of tails (an NMOS footer gated by
 the inverse of pda, or a PMOS header on the loads gated by pda), which needs a pda port on
-`duiker_interp` and `duiker_lim`. Status: open, not tried yet.
+`duiker_interp` and `duiker_lim`.
+
+One attempt, in a scratch copy of `duiker_det` only: the sources of the mux tails, the XOR
+tails, the bleeds and the replica's tails went to a shared node over one 40u NMOS footer whose
+gate is pda inverted inside the cell (three MOS). The detector's share fell from 6.7 to 2.9 uA
+at fast_hot (same scratch testbench). The rest is its `duiker_lim`, which needs the same footer
+behind a pda port, and the interpolator with its own limiter (8.9 uA) is untouched. The footer
+was not taken into the drawn cell because its effect on eta at every corner has not been
+simulated yet. Status: open.
