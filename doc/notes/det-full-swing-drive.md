@@ -47,16 +47,28 @@ its threshold, so the drawn cell uses a 20 kohm rppd (33u by 0.5u) instead.
 
 ## On the clock path
 
-The det bench at typ (schematic) gives eta = 0.979 and a least slope of 3.66 mV/deg, with the
-conv and 3u XOR devices as drawn.
+The det bench (schematic) with the conv and 3u XOR devices as drawn:
+
+| figure | typ | fast_hot | slow_cold |
+|---|---|---|---|
+| eta | 0.983 | 0.997 | no figure |
+| least slope, mV/deg | 3.66 | 2.90 | no figure |
+| zero, deg | 7.1 | 7.4 | no figure |
+| replica span, mV | 357 | 307 | no figure |
+
+Both tails and the replica carry about a third more than the nominal 12.5 uA a unit, because
+the long tails (3u/2u) and the bias diode (1u/0.5u) differ in length. The span and the cells
+scale together, so eta does not see it.
 
 At slow_cold the conv does not work. Its first inverter is biased at its own trip point, about
 VDD/2 = 0.54 V, and at ss, -40 C and 1.08 V that is at or below both devices' thresholds. The
 inverters then have almost no gain at 2.4 GHz: in a scratch testbench of `duiker_lim` and
 `duiker_conv` alone (slow_cold, schematic) the first inverter swings 0.1 V, the second 0.11 V and
 the output 0.94 to 1.02 V, so the XOR does not switch and the det bench's averaged XOR current
-stays within a few microamperes of zero. Wider second inverters (6u/12u) and a wider first
-inverter (3u/6u) did not change that. A self-biased CMOS inverter cannot amplify at this corner,
+stays within a few microamperes of zero. Wider second inverters (6u/12u), a wider first inverter
+(3u/6u), a 150 fF coupling capacitor and a limiter output of 0.37 V a side (700 ohm loads) did
+not change that: with the larger input the first inverter still swung less than its input
+(0.30 V from 0.35 V), and the output only 0.86 to 1.05 V. A self-biased CMOS inverter cannot amplify at this corner,
 whatever its size. The way out is a conv whose gain stages stay in strong inversion at 1.08 V
 and -40 C, for example a CML stage with a large load swing (about 0.6 V a side, which costs
 about 1 mA at 25 fF and 30 ps) driving the PMOS output stage, or a larger swing from the
