@@ -26,12 +26,12 @@ Rclkn sn clkn 50
 
 * levels: reference -I (index 2) over the top of quadrant 0 and the bottom of quadrant 1, both
 * about the Q axis; the first and fifth levels sit at the ends of the vc window (0.75 V and
-* 0.2 V); the last three hold one state and switch the reference to I, Q and -Q
+* 0.2 V); the last three hold the eighth level's state and switch the reference to I, Q
+* and -Q
 Vvc vcs 0 PWL(0 {0.75} {ts+1*tl} {0.75} {ts+1*tl+50p} {vcmid-0.05} {ts+2*tl} {vcmid-0.05}
 + {ts+2*tl+50p} {vcmid+0.09} {ts+3*tl} {vcmid+0.09} {ts+3*tl+50p} {vcmid+0.23} {ts+4*tl}
 + {vcmid+0.23} {ts+4*tl+50p} {0.2} {ts+5*tl} {0.2} {ts+5*tl+50p} {vcmid-0.23} {ts+6*tl}
-+ {vcmid-0.23} {ts+6*tl+50p} {vcmid-0.09} {ts+7*tl} {vcmid-0.09} {ts+7*tl+50p} {vcmid+0.05}
-+ {ts+8*tl} {vcmid+0.05} {ts+8*tl+50p} {vcmid-0.09})
++ {vcmid-0.23} {ts+6*tl+50p} {vcmid+0.05} {ts+7*tl} {vcmid+0.05} {ts+7*tl+50p} {vcmid-0.09})
 VsI sI 0 PWL(0 {vdd} {ts+4*tl} {vdd} {ts+4*tl+50p} {0})
 VsIb sIb 0 PWL(0 {0} {ts+4*tl} {0} {ts+4*tl+50p} {vdd})
 VsQ sQ 0 PWL(0 {vdd})

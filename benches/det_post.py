@@ -25,7 +25,7 @@ WINDOW = 4
 SWEEP = (1, 2, 3, 5, 6, 7)
 TOP, BOTTOM = 0, 4
 # the same interpolator state with the references -I, I, Q and -Q
-SKEW = {'i': 8, 'q': 9, 'mi': 6, 'mq': 10}
+SKEW = {'i': 8, 'q': 9, 'mi': 7, 'mq': 10}
 
 # the string taps of code 15 give 31/64 of the replica's span
 TAP_FRACTION = 31 / 64

@@ -3,28 +3,30 @@
 + nb pda vdetp vdetn rep
 
 * reference mux, index 0..3 = I, Q, -I, -Q
-* a copy of the interpolator's summing stage: 40 units a tail (0.5 mA), 800 ohm loads
+* a copy of the interpolator's summing stage, 800 ohm loads; 30 units a tail (0.375 mA) so that
+* its output matches the summing node's amplitude at mid-quadrant (the summing node carries
+* a vector sum, about 0.75 of one pair's), since the limiter's delay moves with its input
 XMI0p muxn ip tail0 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI0n muxp in tail0 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMT0 tail0 gate0 vss vss sg13_lv_nmos w=40u l=0.5u ng=40
+XMT0 tail0 gate0 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
 XMS0 gate0 ref0 nb vss sg13_lv_nmos w=1u l=0.13u
 XMD0 gate0 refb0 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI1p muxn qp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI1n muxp qn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMT1 tail1 gate1 vss vss sg13_lv_nmos w=40u l=0.5u ng=40
+XMT1 tail1 gate1 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
 XMS1 gate1 ref1 nb vss sg13_lv_nmos w=1u l=0.13u
 XMD1 gate1 refb1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI2p muxn in tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI2n muxp ip tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMT2 tail2 gate2 vss vss sg13_lv_nmos w=40u l=0.5u ng=40
+XMT2 tail2 gate2 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
 XMS2 gate2 ref2 nb vss sg13_lv_nmos w=1u l=0.13u
 XMD2 gate2 refb2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI3p muxn qn tail3 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI3n muxp qp tail3 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMT3 tail3 gate3 vss vss sg13_lv_nmos w=40u l=0.5u ng=40
+XMT3 tail3 gate3 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
 XMS3 gate3 ref3 nb vss sg13_lv_nmos w=1u l=0.13u
 XMD3 gate3 refb3 vss vss sg13_lv_nmos w=1u l=0.13u
 
