@@ -44,7 +44,7 @@ Vswapb swapb 0 PWL(0 {vdd} {tstart+tqd} {vdd} {tstart+tqd+50p} 0 {tstart+2*tqd} 
 Xbias vdd 0 ibias pda nb pb duiker_bias
 Xbuf vdd 0 clkp clkn nb bp bn duiker_buf
 Xppf vdd 0 bp bn ip in qp qn duiker_ppf
-Xinterp vdd 0 ip in qp qn vc nb pb sI sIb sQ sQb swap swapb outp outn duiker_interp
+Xinterp vdd 0 ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn duiker_interp
 
 * loads: the detector's four mux pairs on the filter (estimate); on the output 40 fF of
 * next stage and wire plus 25 fF of the detector's XOR inputs (estimates)

@@ -62,7 +62,7 @@ Xvref vdd 0 des des des des des des des des des des des des des des des selb15
 Xbias vdd 0 ibias pda nb pb duiker_bias
 Xbuf vdd 0 clkp clkn nb bp bn duiker_buf
 Xppf vdd 0 bp bn ip in qp qn duiker_ppf
-Xinterp vdd 0 ip in qp qn vc nb pb sI sIb sQ sQb swap swapb outp outn duiker_interp
+Xinterp vdd 0 ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn duiker_interp
 Xdet vdd 0 outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb pda
 + vdetp vdetn rep duiker_det
 

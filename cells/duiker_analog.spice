@@ -11,7 +11,7 @@
 xbias vdd vss ibias pda nb pb duiker_bias
 xbuf vdd vss clkp clkn nb bp bn duiker_buf
 xppf vdd vss bp bn ip in qp qn duiker_ppf
-xinterp vdd vss ip in qp qn vc nb pb si sib sq sqb swap swapb outp outn duiker_interp
+xinterp vdd vss ip in qp qn vc nb pb pda si sib sq sqb swap swapb outp outn duiker_interp
 xdet vdd vss outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb pda
 + vdetp vdetn rep duiker_det
 xvref vdd vss

@@ -30,11 +30,14 @@ XMT3 tail3 gate3 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
 XMS3 gate3 ref3 nb vss sg13_lv_nmos w=1u l=0.13u
 XMD3 gate3 refb3 vss vss sg13_lv_nmos w=1u l=0.13u
 
-XRMp vdd muxp vss rppd w=2u l=5.95u
-XRMn vdd muxn vss rppd w=2u l=5.95u
+* mux loads behind a header that is off with pda (24u, about 0.4 mA); the XOR loads stay on
+* vdd like the string, whose taps must sit at their common mode
+XMH vddh pda vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XRMp vddh muxp vss rppd w=2u l=5.95u
+XRMn vddh muxn vss rppd w=2u l=5.95u
 
 * reference path: the output path's limiter, load and conv
-Xlim vdd vss muxp muxn nb refp refn duiker_lim
+Xlim vdd vss muxp muxn nb pda refp refn duiker_lim
 XCLp refp vss cap_cmim w=5.16u l=5.16u
 XCLn refn vss cap_cmim w=5.16u l=5.16u
 Xconvr vdd vss refp refn pda ra rab duiker_conv

@@ -1,5 +1,5 @@
 * duiker_interp: vector-sum interpolator and output limiter (junction areas from w and ng, as=0)
-.subckt duiker_interp vdd vss ip in qp qn vc nb pb sI sIb sQ sQb swap swapb outp outn
+.subckt duiker_interp vdd vss ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn
 
 * steering tail, 50 uA from a wide local PMOS line for a low saturation voltage
 XMN0 pl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
@@ -60,10 +60,11 @@ XMN26 cp qn tqp vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMN27 cp qp tqn vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMN28 cn qn tqn vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* summing loads, 800 ohm
-XRL1 vdd cp vss rppd w=2u l=5.95u
-XRL2 vdd cn vss rppd w=2u l=5.95u
+* summing loads, 800 ohm, behind a header that is off with pda (16u, about 0.5 mA)
+XMH vddh pda vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XRL1 vddh cp vss rppd w=2u l=5.95u
+XRL2 vddh cn vss rppd w=2u l=5.95u
 
 * output limiter
-Xlim vdd vss cp cn nb outp outn duiker_lim
+Xlim vdd vss cp cn nb pda outp outn duiker_lim
 .ends duiker_interp

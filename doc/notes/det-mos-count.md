@@ -5,10 +5,10 @@ take:
 
 | cell | MOS | instances |
 |---|---|---|
-| duiker_interp | 35 | 1 |
-| duiker_lim | 15 | 2 |
-| duiker_conv | 15 | 2 |
-| duiker_det (mux 20, XOR cells and bleeds 18, replica 10) | 48 | 1 |
+| duiker_interp | 36 | 1 |
+| duiker_lim | 16 | 2 |
+| duiker_conv | 13 | 2 |
+| duiker_det (mux 20, XOR cells and bleeds 18, replica 10, header 1) | 49 | 1 |
 | duiker_vref (tap switches) | 64 | 1 |
 
 The tap switches alone take 64, because each of the 32 taps of a side is selected by two codes

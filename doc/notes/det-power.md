@@ -30,7 +30,7 @@ schematic):
 | duiker_det with its duiker_lim and two duiker_conv | 6.7 |
 | duiker_vref | 0.01 |
 
-That is ten times the 1.5 uA these cells may take. The conv cells are off behind their pda
+That was ten times the 1.5 uA these cells may take. The conv cells are off behind their pda
 headers; what remains is subthreshold leakage of the CML tails and mux tails, whose gates sit at
 0 V on nb. The fix is an off device in series with each group of tails (an NMOS footer gated by
 the inverse of pda, or a PMOS header on the loads gated by pda), which needs a pda port on
@@ -41,5 +41,29 @@ tails, the bleeds and the replica's tails went to a shared node over one 40u NMO
 gate is pda inverted inside the cell (three MOS). The detector's share fell from 6.7 to 2.9 uA
 at fast_hot (same scratch testbench). The rest is its `duiker_lim`, which needs the same footer
 behind a pda port, and the interpolator with its own limiter (8.9 uA) is untouched. The footer
-was not taken into the drawn cell because its effect on eta at every corner has not been
-simulated yet. Status: open.
+was not taken into the drawn cell: a footer under mirror devices lowers their gate drive by
+its own drop, so it would also move the tail currents.
+
+## Load headers
+
+The drawn cells put a PMOS header, gated by pda itself, between vdd and the loads instead:
+the limiter's four stages (48u), the interpolator's summing loads (16u) and the detector's mux
+loads (24u). In power-down each leaking tail then sits in series with an off header.
+`duiker_interp` and `duiker_lim` gained a pda port for it. The headers drop a few tens of
+millivolts of common mode at the loads and leave the mirrors alone.
+
+A header on the XOR loads too brought the detector down to 0.74 uA, but it lowered eta at typ
+from 0.981 to 0.976 and at fast_hot from 0.996 to 0.988 (det bench, schematic, eta corrected
+for the header's drop in the operating-point load), because the XOR's upper drains sit lower
+while the string still hangs from vdd. The XOR loads therefore stay on vdd. The same scratch
+testbench at fast_hot then gives:
+
+| cell | uA |
+|---|---|
+| duiker_interp with its duiker_lim | 0.64 |
+| duiker_det with its duiker_lim and two duiker_conv | 0.95 |
+| duiker_vref | 0.01 |
+| all three | 1.60 |
+
+Status: about 0.1 uA over the 1.5 uA these cells may take. The XOR tails, bleeds and replica
+tails are what the detector leaves without a header.
