@@ -51,9 +51,9 @@ The det bench (schematic) with the conv and 3u XOR devices as drawn:
 
 | figure | typ | fast_hot | slow_cold |
 |---|---|---|---|
-| eta | 0.983 | 0.997 | no figure |
-| least slope, mV/deg | 3.66 | 2.90 | no figure |
-| zero, deg | 7.1 | 7.4 | no figure |
+| eta | 0.981 | 0.994 | no figure |
+| least slope, mV/deg | 3.66 | 3.06 | no figure |
+| zero, deg | 3.8 | 3.9 | no figure |
 | replica span, mV | 357 | 307 | no figure |
 
 Both tails and the replica carry about a third more than the nominal 12.5 uA a unit, because
@@ -76,4 +76,4 @@ limiter's output stage.
 
 ## Status
 
-Open. eta is 2% short at typ and the conv fails at slow_cold.
+Open. eta is 1.9% short at typ (0.6% at fast_hot) and the conv fails at slow_cold.

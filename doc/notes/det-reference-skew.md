@@ -20,9 +20,24 @@ difference has not been traced yet.
 Both paths now instance the one `duiker_lim` cell, each with 40 fF on its outputs, and each feeds
 its own `duiker_conv`. The det bench prints the skew of the reference path's limiter, load and
 conv against the output path's, from the mux node and the summing node to the two XOR levels,
-for each reference at one interpolator state. At typ (schematic) it is 5.4 deg on I, 1.1 deg
-on Q, 8.3 deg on -I and 1.8 deg on -Q, so the chains are not yet equal by reference. I and -I
-use the same filter outputs with the pair's inputs exchanged, so a 3 deg difference between
-them points at an imbalance between the two sides of a path (filter outputs, mux pair or the
-conv's unequal rise and fall) rather than at the limiter's amplitude dependence. Status: open,
-not traced.
+for each reference at one interpolator state (mid-quadrant).
+
+The limiter's delay follows its input amplitude. The mux's single pair at 40 units gave 95 mV
+of fundamental against 67 to 84 mV at the summing node, which carries a vector sum, and the
+skew came out at 5.4 deg on I, 1.1 on Q, 8.3 on -I and 1.8 on -Q (det bench, typ, schematic).
+With the mux at 30 units the two amplitudes agree at mid-quadrant:
+
+| reference | typ | fast_hot |
+|---|---|---|
+| I | 4.5 | 5.3 |
+| Q | -0.3 | 3.2 |
+| -I | 5.3 | 6.3 |
+| -Q | 0.2 | 3.0 |
+
+(deg, det bench, schematic; slow_cold has no figure because its conv does not switch.)
+The summing node's amplitude still moves by about 20% over a quadrant, so the skew also moves
+with the code. I and -I use the same filter outputs with the pair's inputs exchanged, so their
+1 deg difference points at an imbalance between the two sides of a path (filter outputs, mux
+pair or the conv's unequal rise and fall), and I sits 4 to 5 deg above Q at typ although the
+filter's I and Q amplitudes agree within 1%. Status: open, not traced. A limiter that limits
+harder ahead of its output stage would cut the amplitude dependence.

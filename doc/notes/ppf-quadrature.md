@@ -21,4 +21,5 @@ capacitance. That part scales with the last stage's impedance.
 
 The drawn filter costs 4.5 dB more than the two-stage one, which the limiter's gain covers.
 The det bench prints the large-signal figure (quad_err_deg, the worst over its eleven states
-and four references).
+and four references): 0.35 deg at typ and 0.27 deg at fast_hot (schematic). At slow_cold the
+bench gives no figure, because the detector's conv fails there; the AC figure above is -0.26 deg.
