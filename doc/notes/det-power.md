@@ -8,14 +8,14 @@ reference Q, mean over the last 5 ns of a 20 ns transient, schematic):
 
 | cell | mA |
 |---|---|
-| duiker_interp with its duiker_lim | 2.11 |
-| duiker_det with its duiker_lim and two duiker_conv | 3.07 |
+| duiker_interp with its duiker_lim | 2.06 |
+| duiker_det with its duiker_lim and two duiker_conv | 2.90 |
 | duiker_vref (the replica's current through the string) | 0.07 |
-| all three | 5.25 |
+| all three | 5.03 |
 
-The amp bench at typ gives 4.37 mA for the bias, buffer, interpolator and limiter together. The
+The amp bench at typ gives 4.33 mA for the bias, buffer, interpolator and limiter together. The
 limiter lost its third stage and its output stage dropped from 1.35 to 0.7 mA into 400 ohm, which
-still gives 269 mV of differential fundamental at the output (amp bench, typ) against the
+still gives 256 mV of differential fundamental at the output (amp bench, typ) against the
 0.12 V that the whole-circuit bench asks for.
 
 ## Power-down
