@@ -6,7 +6,7 @@ cmp_offset: comparator trip point at three references, kickback and current
 * +/-5 mV at 0.1 mV a period. The tap's switch and string settle with a time
 * constant of about 8 ns, so each reference step gets 50 ns.
 
-.param vcm = {vdd - 0.165}
+.param vcm = {vdd - 0.3}
 .param vref0 = 5.16m
 .param vrefhi = 160m
 .param span = 10m

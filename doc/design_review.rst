@@ -1,9 +1,12 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by reading and arithmetic, with no circuit simulation.
-A second reading of the plan and the specification added cases 11 to 14. Each row gives the failing
-case, how serious it is, what the design does about it and the test or run that covers it. The rows
+The plan was reviewed before any design work by reading and arithmetic, with no circuit simulation
+(cases 1 to 10). After the first cut the plan was revised (full-swing drive of the detector, one
+limiter cell in both paths, a loop budget with acquisition and tracking steps, power, power-down
+and comparator budgets), and the revision was read the same way (cases 11 to 15); case 16 was found
+in the first cut's cal waveforms. A second reading of the plan and the specification added cases 17
+to 20. Each row gives the failing case, how serious it is, what the design does about it and the test or run that covers it. The rows
 named in the last column are the specification's rows in ``signoff/duiker.limits.toml`` and the
 project's own benches; where such a row is still listed in ``signoff/pending``, the case is covered
 by a check that exists but does not pass yet, and the row says so.
@@ -86,6 +89,58 @@ by a check that exists but does not pass yet, and the row says so.
      - Corrected in the plan.
      - none needed
    * - 11
+     - Full swing alone leaves the XOR's main loss. After a lower device turns off, its upper
+       quad's source node floats and the upper device keeps charging it in weak inversion, about
+       6 uA of 100 uA a hundred picoseconds later, into the wrong load. eta is then about 0.94 and
+       codes 46 and 82 err by 2 to 3 deg.
+     - breaks phase_err
+     - Both XOR levels are driven by ``duiker_conv`` (one cell a path, gated by pda), each upper
+       quad's source node carries a bleed of three long-L units, and the replica copies their
+       common mode. eta is printed by the det bench at every corner.
+     - det bench (eta, at every corner); phase_err
+   * - 12
+     - Up and down steps cannot stay within 30% over the window with R_u to VDD and R_d to VSS,
+       because their ratio follows (VDD - vc)/vc. The limit cycle's mean then sits
+       D (s_up - s_dn) / (2 N T_cmp S) off the lock point, +0.11 deg at code 2 and -0.29 deg at
+       code 126 at typ with one step a decision.
+     - breaks the phase_err budget
+     - The 30% rule is dropped. While tracking the charge path steps on one decision in four
+       (``fine``), which divides the offset by four, the steps are equal near the window's centre,
+       and the charge bench takes the window's ends from the steering equation at each corner.
+     - charge bench (steps at the window's bottom, middle and top); phase_err
+   * - 13
+     - The loop delay, the step floor of the rppd's own capacitance and the steering slope give a
+       limit cycle of up to 1.6 deg peak to peak at slow_cold with one step a decision, and halving
+       the step rate everywhere would stretch wake to about 216 ns.
+     - breaks relock and wake
+     - A step on every decision until both decisions are seen after en rises (acquisition), then
+       one every fourth decision (tracking, ``fine`` from the sequencer), and back to every decision
+       at a code change, a refresh step or a wake.
+     - relock and wake at every corner; logic bench cases for fine (low at every make and wake,
+       never before both decisions, high within six cycles after them)
+   * - 14
+     - Each conv drives two outputs of about 45 fF of XOR gates and needs about 0.45 mA with its
+       predriver, which would take the first cut's 10.25 mW over the 11 mW limit.
+     - breaks active_power
+     - conv is fed from VDD through a pda header, and the limiters shed current.
+     - active_power (cal at typ)
+   * - 15
+     - The polyphase filter's quadrature error with its real loads reached 0.88 deg at slow_cold
+       (RC 20% high), 0.44 deg after the mean against 0.25 budgeted, because codes 2 and 126 lock
+       to Q and codes 46 and 82 to I.
+     - breaks the phase_err budget at slow_cold
+     - A third RC stage.
+     - det bench (quadrature error, at every corner); phase_err at slow_cold
+   * - 16
+     - In the first cut's cal waveforms at typ the lock point's vdet - vref was -0.33, -1.67, +1.05
+       and -0.15 mV at codes 2, 46, 82 and 126, about 1.1% of vref with the sign reversed, because
+       the comparator's vdet and vref pairs differed in gain at large vref.
+     - breaks the phase_err budget
+     - The preamplifier's pairs carry most of their current in PMOS bleeds, so the rppd loads can
+       drop less and the pairs stay out of compression; the trip point is printed at three vref
+       levels.
+     - cmp_offset bench (trip points at vref 0 and +/-160 mV); phase_err
+   * - 17
      - Skew and comparator offset put the end codes of each quadrant out of reach: with +3 deg of
        skew code 0 must lock at -1.6 deg, but a and b non-negative limit quadrant 0 to 0..90 deg, so
        vc runs to a rail and lock never rises at codes 0, 32, 64 and 96 (the other sign fails k = 31).
@@ -93,21 +148,21 @@ by a check that exists but does not pass yet, and the row says so.
      - The opposite-sign LO pair of each axis keeps a fixed current of about 8% of I_T, so each
        quadrant spans about -5 to 95 deg.
      - amp bench (phase span of each quadrant)
-   * - 12
+   * - 18
      - The charge current crossed the state switch through which the steering gate sensed vc, and
        shook the steering gate by about 0.4 deg per kilohm of switch.
      - breaks relock
      - Each state cell has a second, separate switch to a sense bus that drives only the steering
        gate, so no charge current crosses the sensing switch.
      - relock; hold bench (read back through the sense bus)
-   * - 13
+   * - 19
      - Alternating codes 0 and 31 every four clk_seq cycles moved each stored state towards the other
        by sharing on every make, and the loop never ran long enough to undo it.
      - erases calibration, no row sees it
      - A further code change waits until en has been high for eight clk_seq cycles, long enough to
        undo the worst sharing at the slowest step; the datasheet gives the minimum code interval.
      - logic bench (fast code toggling case)
-   * - 14
+   * - 20
      - The lock flag stayed high through power-down and wake-up.
      - wrong output, no row sees it
      - pd and reset clear lock asynchronously, and its window count restarts when en rises after
