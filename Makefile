@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 RTL := rtl/duiker_seq.sv
 VVP := $(BUILD)/rtl/duiker_seq.vvp
 
-.PHONY: all rtl venv generated test pytest logic cal clean
+.PHONY: all rtl venv generated test pytest logic cal crossed clean
 
 all: rtl
 
@@ -55,3 +55,13 @@ $(BUILD)/tb/duiker_seq_tb.vvp: tb/duiker_seq_tb.sv $(RTL)
 logic: $(BUILD)/tb/duiker_seq_tb.vvp
 	vvp -n $< | tee $(BUILD)/tb/logic.log | grep -E '^(FAIL|checks|failures)'
 	@grep -q '^failures = ' $(BUILD)/tb/logic.log
+
+# crossed corners, outside CI: each block's shortest bench at benches/crossed.toml's corners
+CROSSED_CORNERS := ss_cold_bcs ff_hot_low ff_hot_wcs
+CROSSED_BENCHES := det cmp_offset charge hold pd amp
+
+crossed: rtl venv
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
+	    --out $(BUILD)/crossed/$$bench-$$corner 2>&1 | head -n 2; \
+	done; done

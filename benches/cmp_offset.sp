@@ -6,6 +6,7 @@ cmp_offset: comparator trip point at three references, kickback and current
 * +/-5 mV at 0.1 mV a period. The tap's switch and string settle with a time
 * constant of about 8 ns, so each reference step gets 50 ns.
 
+* input common mode: the detector's loads and bleeds put vdet and vref about 0.3 V under vdd
 .param vcm = {vdd - 0.3}
 .param vref0 = 5.16m
 .param vrefhi = 160m
@@ -73,7 +74,7 @@ XCrefn vrefn vdd cap_cmim w=26u l=26u
 
 * comparator, loaded by the charge path on one 8 pF state
 Xcmp vddcmp vss vdetp vdetn vrefp vrefn clk up dn nb pb duiker_cmp
-Xcharge vdd vss up dn vdd clk vq duiker_charge
+Xcharge vdd vss up dn vdd vss clk vq duiker_charge
 XCstate vq vss cap_cmim w=74u l=74u
 
 * start from an up decision
