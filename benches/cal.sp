@@ -2,8 +2,9 @@ duiker cal: whole circuit and sequencer, codes 2, 46, 82 and 126 in turn
 .include ../cells/duiker_analog.spice
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 2 to t1, then 46, 82 and 126 for 230 ns each
-.param t1 = 270n t2 = 500n t3 = 730n
+* schedule: reset released at 10 ns, code 2 to t1, then 46, 82 and 126 for 320 ns each; a slot
+* leaves the loop about 180 ns to acquire from its preset before the lock window
+.param t1 = 420n t2 = 740n t3 = 1060n
 * raw clocks, 0 to 1 V
 vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
 vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
@@ -45,7 +46,7 @@ save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
 save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 960n 0 10p
+tran 1p 1380n 0 10p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc2_up = -1
