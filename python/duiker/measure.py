@@ -60,6 +60,18 @@ def whole_periods(t, f0, t0, t1):
     return t0, end
 
 
+def period_grid(t, v, f0, t0, t1):
+    """Whole periods of f0 in [t0, t1] and v on a grid of their ends and the samples between."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    start, end = whole_periods(t, f0, t0, t1)
+    inside = (t > start) & (t < end)
+    grid = np.concatenate(([start], t[inside], [end]))
+    return start, end, grid, np.interp(grid, t, v)
+
+
 def fundamental(t, v, f0, t0, t1):
     """Complex amplitude of the f0 component of v over whole periods in [t0, t1].
 
@@ -67,15 +79,7 @@ def fundamental(t, v, f0, t0, t1):
     product with exp(-j w t) is integrated exactly on each piece, so a non-uniform time step adds no
     error beyond that of the interpolation. v(t) = A cos(w t + p) gives A exp(j p).
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError("time and value differ in shape")
-    start, end = whole_periods(t, f0, t0, t1)
-
-    inside = (t > start) & (t < end)
-    grid = np.concatenate(([start], t[inside], [end]))
-    values = np.interp(grid, t, v)
+    start, end, grid, values = period_grid(t, v, f0, t0, t1)
     omega = 2 * math.pi * f0
 
     # exact integral of a line times exp(-j w t) over each piece
@@ -246,16 +250,10 @@ def count_steps(changes, sign, floor):
     threshold = max(moves.max() / 2, floor)
     return int(np.count_nonzero(moves > threshold))
 
+
 def period_mean(t, v, f0, t0, t1):
     """Mean of v over whole periods of f0 from t0, exact for the linear interpolation of v."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError("time and value differ in shape")
-    start, end = whole_periods(t, f0, t0, t1)
-    inside = (t > start) & (t < end)
-    grid = np.concatenate(([start], t[inside], [end]))
-    values = np.interp(grid, t, v)
+    start, end, grid, values = period_grid(t, v, f0, t0, t1)
     area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
     return float(area / (end - start))
 
