@@ -11,49 +11,77 @@ SystemVerilog sequencer makes and breaks the cells, sequences power-down and wak
 refreshes the states on request.
 
 ```
-clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─────────────────► out± (output and XOR input)
- 2.4 GHz  CML   2-stage │          fold mirrors ◄─ PMOS steering pair ◄─ vc (sense bus)
-                RC      └─ I±,Q± ─► det: 4:1 ref mux + limiter ─► XOR(out, ref) ─► 2-pole RC ─► vdet±
- ibias ─► bias (pda turns every mirror off)  vref: replica XOR branch + centred 32-tap string ─► vref±
- clk_cmp 600 MHz ─────────────────────────► cmp: preamplifier, StrongARM, SR latch ─► up/dn
- clk_seq 150 MHz ─► seq ─en─► charge: pulsed R_u from VDD, R_d to VSS ─► vq (charge bus)
-   code[6:0] pd refresh rst_n ─► seq ─► sel/selb, signs, swap, ref, pda, lock    state: 32 x 8.2 pF
+clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─► lim ─┬────────────────► out± (40 fF a side)
+ 2.4 GHz  CML   3-stage │  fold mirrors ◄─ PMOS    └─► conv ─► XOR level a
+                RC      │  steering pair ◄─ vc (sense bus)
+                        └─ I±,Q± ─► det: 4:1 ref mux ─► lim ─► 40 fF dummy ─► conv ─► XOR level b
+                   det: XOR with bleeds (levels a, b, full swing) ─► 2-pole RC ─► vdet±
+ ibias ─► bias (pda gates every mirror)    det replica (load, tail) ─► vref: centred 32-tap string ─► vref±
+ clk_cmp 600 MHz ──────────────────────► cmp: preamplifier, StrongARM, NAND latch ─► up/dn
+ clk_seq 150 MHz ─► seq ─en, fine─► charge: pulsed R_u from VDD, R_d to VSS ─► vq (charge bus)
+   code[6:0] pd refresh rst_n ─► seq ─► sel/selb, signs, swap, ref, pda, lock   state: 32 x 8.2 pF
 ```
+
+The loop takes a step on every comparator decision until it has seen both decisions after en
+rises (acquisition), then one step in four (tracking, while the sequencer holds `fine` high). A
+code change, a refresh step or a wake starts again at the full rate.
 
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-All come from one `.ci/run` on a clean clone (62 minutes, with another simulation sharing the
-eight cores for half of it). After that run the sequencer's lock detector changed from two windows
-of eight samples to one of sixteen (doc/notes/lock-window.md); that change moves only the lock
-flag, which only cal's count of locked codes reads, and cal has not been rerun with it. Rows not met
-are listed, with their reasons, in `signoff/pending`.
+Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design as it
+stands (the commits after it change only documents, the pending list and a refactor of the
+measurement code that leaves its results as they were). Rows not met are listed, with their
+reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| test codes locked, of 4 (4) | 3 | 0 | 0 | cal |
-| calibrated phase error, deg (1.5) | 11.9 | 13.9 | 16.2 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 13.8, 10.8 | | | cal |
-| active power, mW (11) | 10.25 | | | cal |
-| comparator offset sigma, 30 samples, mV (1.5) | 2.34 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 105 | 350 | 350 | relock |
-| wake after 10 us of power-down, ns (150) | 135 | 355 | 365 | wake |
-| power-down current, uA (5) | | | 25.5 | pd |
-| detector slope, least, mV/deg (3 at slow_cold) | 2.66 | no figure | | det |
-| state array read error, mV (5) | 2.98 | 26.2 | 5.67 | hold |
-| output amplitude flatness, dB (stretch, 1.5) | 0.089 | | | amp |
+| test codes locked, of 4 (4) | 2 | 1 | 2 | cal |
+| calibrated phase error, deg (1.5) | 5.81 | 23.2 | 2.08 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 2.14, 3.37 | | | cal |
+| active power, mW (11, typ) | 9.21 | 6.10 | 12.80 | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 1.05 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | 350 (whole window) | 350 (whole window) | 115 | relock |
+| wake after 10 us of power-down, ns (150) | 400 (whole window) | 400 (whole window) | 75 | wake |
+| power-down current, uA (5) | | | 2.71 | pd |
+| detector slope, least, mV/deg (3 at slow_cold) | 3.65 (a) | 0.081 | | det |
+| state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
+| output amplitude flatness, dB (stretch, 1.5) | 0.44 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 
-The 350 ns relock figures are the whole observed window: the phase never stayed within 0.5 deg.
-The model rows (RMS error over 128 codes, agreement with the transistors), the reset test and the
-OpenROAD flow are not built yet.
+(a) from `signoff sim signoff/duiker.toml det --corner typ` on the same design; CI runs det at
+slow_cold only, the row's corner. A relock or wake figure of the whole window means the phase did
+not stay within its tolerance to the end of the run.
 
-The loop works at typ: each code's state is preset near its lock point, the sequencer makes the
-cell, and the comparator's decisions dither the phase about the point where vdet meets vref; code
-126 dithered too, but its slow limit cycle kept the lock flag low in that run. The
-phase error is large because the detector's slope is 0.80 of the replica string's span at typ (det
-bench), so codes 46 and 82, near the edges of the detector's range, lock about 11 deg beyond their
-demanded phase. Each design failure met so far has a note in `doc/notes/`.
+The detector bench (det, schematic) at typ and slow_cold:
+
+| figure | typ (a) | slow_cold |
+|---|---|---|
+| eta, the slope against the replica string's span | 0.980 | 0.027 |
+| zero, deg | 3.6 | 4.5 |
+| skew between the XOR's levels, references I, Q, -I, -Q, deg | 4.4, -0.5, 5.1, 0.1 | -2.4, -6.5, 4.0, -1.1 |
+| the filter's quadrature error, deg (0.5) | 0.34 | 0.48 |
+
+The loop now tracks with one step in four decisions, and its limit cycle at typ is about 0.2 deg
+peak to peak (relock bench, last 40 ns). The first cut's detector slope error is gone at typ
+(eta 0.98 against 0.80), which took the phase error of the locked codes from about 12 deg to 2 to
+3 deg. What keeps the main rows open:
+
+- The presets from the steering equation sit 20 to 90 mV of vc from where the loop settles at
+  every corner, and the loop acquires at about 0.27 mV/ns, so codes 82 and 126 are still slewing
+  when their 320 ns slots end (function_typ: 2 of 4). The offsets, preset less the settled vc in
+  each code's window (cal, mV, codes 2, 46, 82, 126), were +2.8, -19.2, -71.1, -43.4 at typ,
+  -92.3, -76.9, +16.1, +72.6 at slow_cold and -4.4, -34.7, -65.3, -51.2 at fast_hot. Where a code
+  did not lock, the settled vc is where it had got to, not its lock point.
+- The skew between the XOR's levels differs by reference: 4 to 5 deg on I and -I against under
+  0.5 deg on Q and -Q at typ, so codes 46 and 82 land apart from codes 2 and 126.
+- At slow_cold the conv cells' self-biased inverters have no gain (ss, -40 C, 1.08 V), so the
+  XOR hardly switches and the loop has no phase information there.
+
+The comparator's input common mode is now about 0.3 V under vdd, set by the detector's loads
+and bleeds, and cmp_offset is run there. Each design failure met so far has a note in
+`doc/notes/`; the model rows, the reset test, the OpenROAD flow, the layout and the planted
+faults are not built yet.
 
 ## Running it
 
@@ -64,7 +92,7 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which is not a sign-off.
 
 The main job, calibrating the four test codes with the whole circuit at the typical corner and
-printing the phase of each:
+printing the phase of each (about 45 CPU-minutes):
 
     make cal
 
@@ -72,9 +100,18 @@ The tests (the measurement code's pytest cases and the sequencer's self-checking
 
     make test
 
-CI (`.ci/run`) installs the Python packages, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. One run took 62 minutes on 8 cores (with a second simulation sharing the cores for half of it),
-over the 40 minutes aimed at; the five cal runs, about 35 CPU-minutes each, dominate.
+Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest and matplotlib on
+first use, so a fresh clone needs nothing installed by hand beyond the tools above.
+
+CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
+`signoff run signoff/duiker.toml`. The run that made the figures above took 52 minutes on 8 cores
+(3124 s, with two low-priority scratch simulations beside it), against the 45 minutes aimed at. The
+five cal runs, about 32 CPU-minutes each for 1.38 us of the whole circuit, dominate, against the 15
+CPU-minutes a corner aimed at.
+
+The crossed corners (each block's shortest bench where the process, supply, temperature and
+passive corners cross, outside CI) run with `make crossed`; their table is in
+`doc/notes/crossed-corners.md`.
 
 ## Layout of the tree
 
@@ -84,7 +121,7 @@ over the 40 minutes aimed at; the five cal runs, about 35 CPU-minutes each, domi
 | benches/ | ngspice decks and their post scripts; `harness.inc` holds the whole-circuit bench's sources |
 | rtl/ | the sequencer and its d_cosim wrapper (generated by `rtl/make_cosim.py`) |
 | tb/ | the sequencer's self-checking bench |
-| python/duiker/ | phase, amplitude and settling measurement |
+| python/duiker/ | phase, amplitude, settling and step measurement |
 | tests/ | pytest cases; `tests/cases/` holds the inputs they write |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the review table (`design_review.rst`) and design notes (`notes/`) |

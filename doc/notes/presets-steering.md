@@ -1,0 +1,41 @@
+# State presets from the steering equation
+
+The whole-circuit decks (cal, relock, wake) start each test code's state cell near its lock point,
+so that the run spends its time tracking and not slewing. The preset is the vc at which the
+steering equation puts the code's in-quadrant angle, (k + 1/2) x 2.8125 deg, at the run's corner.
+The in-quadrant angle is atan(wq/wi) with wi = a - f/4 and wq = b - f/4, where a and b are the
+steering pair's fold currents and f the fixed line's current (each LO tail is ten fold units and
+two and a half fixed units). The deck evaluates it on a copy of the interpolator's steering stage
+(`duiker_steer`, the subcircuit the interpolator itself instances), on the bench supply with its
+own bias cell. The copy's fold diodes return through zero-volt sources, so a, b and f are read
+directly.
+
+## How the decks do it
+
+The copy's vc is swept up and down between 5 and 65 ns of the transient. The deck stops at 66 ns,
+finds each code's vc on both sweeps with `meas ... when angle = ...` and takes their mean, which
+cancels the copy's lag (the two sweeps differ by about 25 mV at 40 mV/ns). It then sets the preset
+sources with `alter` and resumes. Each preset source reaches its state cell through a bench switch
+of 100 ohm from 68 to 76 ns, before the first en (about 95 ns), and is open (1e15 ohm) otherwise.
+A sweep that misses an angle stops the run with an error.
+
+The first attempt ran a DC sweep before the transient and set `.ic` values with `alterparam` and
+`reset`. The d_cosim sequencer does not survive that: after the first analysis Icarus reports that
+its simulation "has already run and can not be reused", and the transient then runs with a dead
+sequencer (no port counts). Any analysis before the transient has the same effect, so the sweep
+now runs inside the one transient. The kit's cap_cmim also keeps its charge on an inner node,
+which `.ic` on the outer node does not set; driving the node through a resistor sets both.
+
+The charge bench, which has no sequencer, takes the window's bottom, middle and top (codes 0, 16
+and 31) the same way in a first transient. A DC sweep of the copy there did not converge at
+slow_cold (the TSPC counter has no defined operating point).
+
+## How far the presets sit from the lock points
+
+The equation knows nothing of the detector's zero, its skew by reference or the filter's errors,
+so the presets sit some way from the points where vdet meets vref. cal prints, for each test code,
+the preset less the mean vc over the code's settled window (preset_off_codeN_mv). At typ, in a
+first cal run with 230 ns slots (schematic), they were +1.8, -19.5, -47.7 and -39.9 mV at codes
+2, 46, 82 and 126. At the acquisition slew of about 0.27 mV/ns, 48 mV takes about 180 ns, and
+codes 82 and 126 did not lock within their slots. The slots are now 320 ns (cal) and the first
+slot of relock and wake 440 ns; the README gives the offsets at every corner from the CI run.
