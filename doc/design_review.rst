@@ -96,8 +96,9 @@ by a check that exists but does not pass yet, and the row says so.
      - breaks phase_err
      - Both XOR levels are driven by ``duiker_conv`` (one cell a path, gated by pda), each upper
        quad's source node carries a bleed of three long-L units, and the replica copies their
-       common mode. eta is printed by the det bench at every corner.
-     - det bench (eta, at every corner); phase_err
+       common mode. eta is 0.980 at typ and 0.027 at slow_cold, where the conv cells have no gain, so
+       the case is not closed.
+     - det bench (eta); phase_err
    * - 12
      - Up and down steps cannot stay within 30% over the window with R_u to VDD and R_d to VSS,
        because their ratio follows (VDD - vc)/vc. The limit cycle's mean then sits
@@ -106,7 +107,8 @@ by a check that exists but does not pass yet, and the row says so.
      - breaks the phase_err budget
      - The 30% rule is dropped. While tracking the charge path steps on one decision in four
        (``fine``), which divides the offset by four, the steps are equal near the window's centre,
-       and the charge bench takes the window's ends from the steering equation at each corner.
+       and the charge bench takes the window's ends from the steering equation at each corner
+       (6 of 6 steps within 0.1 to 1 mV at every corner).
      - charge bench (steps at the window's bottom, middle and top); phase_err
    * - 13
      - The loop delay, the step floor of the rppd's own capacitance and the steering slope give a
@@ -122,23 +124,24 @@ by a check that exists but does not pass yet, and the row says so.
      - Each conv drives two outputs of about 45 fF of XOR gates and needs about 0.45 mA with its
        predriver, which would take the first cut's 10.25 mW over the 11 mW limit.
      - breaks active_power
-     - conv is fed from VDD through a pda header, and the limiters shed current.
+     - conv is fed from VDD through a pda header, and the limiters shed current: 9.21 mW at typ.
      - active_power (cal at typ)
    * - 15
      - The polyphase filter's quadrature error with its real loads reached 0.88 deg at slow_cold
        (RC 20% high), 0.44 deg after the mean against 0.25 budgeted, because codes 2 and 126 lock
        to Q and codes 46 and 82 to I.
      - breaks the phase_err budget at slow_cold
-     - A third RC stage.
-     - det bench (quadrature error, at every corner); phase_err at slow_cold
+     - A third RC stage: 0.34 deg at typ and 0.48 deg at slow_cold (det bench).
+     - det bench (quadrature error); phase_err at slow_cold
    * - 16
      - In the first cut's cal waveforms at typ the lock point's vdet - vref was -0.33, -1.67, +1.05
        and -0.15 mV at codes 2, 46, 82 and 126, about 1.1% of vref with the sign reversed, because
        the comparator's vdet and vref pairs differed in gain at large vref.
      - breaks the phase_err budget
-     - The preamplifier's pairs carry most of their current in PMOS bleeds, so the rppd loads can
-       drop less and the pairs stay out of compression; the trip point is printed at three vref
-       levels.
+     - PMOS bleeds carry most of the preamplifier's current, so its rppd loads can be larger for
+       more gain, and the trip point is printed at three vref levels. It moves 0.11 mV at typ
+       with no mismatch but 0.88 mV on average over the 30 mismatch samples, so the case is not
+       closed (doc/notes/cmp-gain-match.md).
      - cmp_offset bench (trip points at vref 0 and +/-160 mV); phase_err
    * - 17
      - Skew and comparator offset put the end codes of each quadrant out of reach: with +3 deg of
