@@ -19,3 +19,24 @@ common to all codes leaves those figures; whether the difference between codes m
 0.05 deg has not been checked yet, because each halved cal run costs about 70 CPU-minutes. Until
 it is, the cal, relock and wake figures carry this caveat. The amp bench (2 ps maximum step) moved
 by 0.006 deg or less when halved.
+
+## Halving check of cal with the full-swing detector
+
+cal at typ (schematic, 1.38 us, 320 ns slots) was run once with its 10 ps maximum step (the CI
+run) and once with 5 ps, on the same design. Phase at each test code against clk_in, deg, and the
+error after the mean of the four:
+
+| code | phase, 10 ps | phase, 5 ps | error, 10 ps | error, 5 ps | error moved |
+|---|---|---|---|---|---|
+| 2 | 19.368 | 20.057 | -1.767 | -1.775 | -0.008 |
+| 46 | 141.634 | 142.239 | -3.252 | -3.344 | -0.092 |
+| 82 | -108.055 | -107.440 | 5.809 | 5.728 | -0.082 |
+| 126 | 9.095 | 9.973 | -0.790 | -0.609 | +0.181 |
+
+The absolute phase moves by 0.6 to 0.9 deg, as in the first cut, and most of that leaves with the
+mean. The error after the mean moves by up to 0.18 deg (code 126) and 0.09 deg at code 46, which
+locked in both runs, against the 0.05 deg wanted. Codes 82 and 126 did not lock in either run and
+their windows fall on a moving phase, so part of their difference is the loop's trajectory. The
+10 ps step therefore does not pass the check. A tighter step doubles cal's cost (the 5 ps run
+took about 60 CPU-minutes against 32) and was not taken yet; the cal, relock and wake figures carry
+this caveat, at about 0.1 deg.
