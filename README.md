@@ -51,7 +51,9 @@ reasons, in `signoff/pending`.
 
 (a) from `signoff sim signoff/duiker.toml det --corner typ` on the same design; CI runs det at
 slow_cold only, the row's corner. A relock or wake figure of the whole window means the phase did
-not stay within its tolerance to the end of the run.
+not stay within its tolerance to the end of the run. Halving cal's maximum time step at typ moved
+the errors after the mean by up to 0.18 deg (0.09 deg at a locked code), more than the 0.05 deg
+wanted, so the phase figures carry about 0.1 deg of time-step error (doc/notes/time-step.md).
 
 The detector bench (det, schematic) at typ and slow_cold:
 
