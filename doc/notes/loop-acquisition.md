@@ -27,7 +27,6 @@ and the phase after wake settled 4 deg from it (typ).
 |---|---|---|---|
 | 1 | full-swing detector and tracking steps, presets from the steering equation, 230 ns slots, 250 and 300 ns before the step and the power-down | 2 of 4, 2.39 deg | 350 ns (whole window), 400 ns (whole window) |
 | 2 | slots of 320 ns, 450 ns before the step and the power-down (the CI run) | 2 of 4, 5.81 deg | 350 ns (whole window; within 0.5 deg from about 150 ns), 400 ns (whole window) |
-
 | 3 | as 2, with R_u and R_d at a fifth of their lengths (a scratch copy, not kept): steps of 0.55 and 0.80 mV at mid window instead of 0.47 and 0.48 (charge bench), because the short pulse, not the resistor, sets most of the charge | 3 of 4 (code 126 locks, code 82 still slewing 84 mV from its preset), 7.68 deg | not run |
 
 Attempt 2 moved code 82's window onto a phase that was still moving, so its error grew. Longer
