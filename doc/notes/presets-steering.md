@@ -17,7 +17,9 @@ finds each code's vc on both sweeps with `meas ... when angle = ...` and takes t
 cancels the copy's lag (the two sweeps differ by about 25 mV at 40 mV/ns). It then sets the preset
 sources with `alter` and resumes. Each preset source reaches its state cell through a bench switch
 of 100 ohm from 68 to 76 ns, before the first en (about 95 ns), and is open (1e15 ohm) otherwise.
-A sweep that misses an angle stops the run with an error.
+A sweep that misses an angle stops the run with an error. The few control lines that do this
+stand in each of cal, relock, wake and charge: ngspice runs no `.control` block from an included
+file, and `source` of a script file replaces the loaded circuit, so they cannot live in one place.
 
 The first attempt ran a DC sweep before the transient and set `.ic` values with `alterparam` and
 `reset`. The d_cosim sequencer does not survive that: after the first analysis Icarus reports that
