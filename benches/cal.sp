@@ -2,9 +2,9 @@ duiker cal: whole circuit and sequencer, codes 2, 46, 82 and 126 in turn
 .include ../cells/duiker_analog.spice
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 2 to t1, then 46, 82 and 126 for 320 ns each; a slot
-* leaves the loop about 180 ns to acquire from its preset before the lock window
-.param t1 = 420n t2 = 740n t3 = 1060n
+* schedule: reset released at 10 ns, code 2 to t1, then 46, 82 and 126 for 400 ns each; a slot
+* leaves the loop about 260 ns to acquire from its preset before the lock window
+.param t1 = 500n t2 = 900n t3 = 1300n
 * raw clocks, 0 to 1 V
 vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
 vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
@@ -42,11 +42,11 @@ spreset30 preset30 xdut.xstate.s30 preset_on 0 preset_switch
 set num_threads=1
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
 save v(code5) v(code6) i(vdd) v(xdut.vc) v(dec) v(en) v(xdut.vdetp) v(xdut.vdetn)
-save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
+save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
 save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 1380n 0 10p
+tran 1p 1700n 0 10p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc2_up = -1
@@ -57,7 +57,7 @@ let vc18_up = -1
 let vc18_down = -1
 let vc30_up = -1
 let vc30_down = -1
-let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+let angle = 180 / pi * atan((i(vsteer_bp) - i(vsteer_bn) - i(vsteer_fp) + i(vsteer_fn)) / (i(vsteer_ap) - i(vsteer_an) - i(vsteer_fp) + i(vsteer_fn)))
 meas tran vc2_up find v(steer_vc) when angle = 7.03125 rise = 1 from = 5n to = 35n
 meas tran vc2_down find v(steer_vc) when angle = 7.03125 fall = 1 from = 35n to = 65n
 meas tran vc14_up find v(steer_vc) when angle = 40.78125 rise = 1 from = 5n to = 35n

@@ -3,6 +3,7 @@ charge: steps of the charge path on one selected state cell, at the bottom, midd
 .include ../cells/duiker_state.spice
 .include ../cells/duiker_interp.spice
 .include ../cells/duiker_bias.spice
+.include ../cells/duiker_buf.spice
 
 * The window's bottom, middle and top are the vc of codes 0, 16 and 31 from the steering equation
 * at this corner, found on the copy of the steering stage in a first transient (its sweep up and
@@ -36,7 +37,8 @@ Ven en_src 0 PWL(0 0
 + {rise0 + 12 * period + lead} {vdd} {rise0 + 12 * period + lead + 100p} 0
 + {rise0 + 16 * period + lead} 0 {rise0 + 16 * period + lead + 100p} {vdd}
 + {rise0 + 24 * period + lead} {vdd} {rise0 + 24 * period + lead + 100p} 0)
-Vfine fine_src 0 {finelevel * vdd}
+* fine starts low, which clears the ring as a code change does, and rises before en
+Vfine fine_src 0 PWL(0 0 {rise0 + 2 * period + lead} 0 {rise0 + 2 * period + lead + 100p} {finelevel * vdd})
 Rup up_src up 500
 Rdn dn_src dn 500
 Ren en_src en 500
@@ -71,7 +73,7 @@ Cwvq vq vss 10f
 .ic v(xstate.s25)={vmid} v(xstate.xc25.1)={vmid} v(xstate.s26)={vmid} v(xstate.xc26.1)={vmid} v(xstate.s27)={vmid} v(xstate.xc27.1)={vmid} v(xstate.s28)={vmid} v(xstate.xc28.1)={vmid}
 .ic v(xstate.s29)={vmid} v(xstate.xc29.1)={vmid} v(xstate.s30)={vmid} v(xstate.xc30.1)={vmid} v(xstate.s31)={vmid} v(xstate.xc31.1)={vmid}
 
-.save v(clk) v(xstate.s0) v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
+.save v(clk) v(xstate.s0) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
 
 * A 10 ps step bound keeps each 100 ps pulse resolved.
 .control
@@ -79,7 +81,7 @@ set num_threads=1
 
 * the corner's window from the steering equation; a sweep that misses an angle leaves its -1
 tran 10p 66n
-let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+let angle = 180 / pi * atan((i(vsteer_bp) - i(vsteer_bn) - i(vsteer_fp) + i(vsteer_fn)) / (i(vsteer_ap) - i(vsteer_an) - i(vsteer_fp) + i(vsteer_fn)))
 let vbot_up = -1
 let vbot_down = -1
 let vmid_up = -1

@@ -33,7 +33,7 @@ spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 
 .control
 set num_threads=1
-save v(steer_vc) i(vsteer_a) i(vsteer_b) i(vsteer_f)
+save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
 save v(code5) v(code6) v(xdut.vc) v(en)
 * stop before the first en and preset the state cells from the steering equation
@@ -43,7 +43,7 @@ tran 1p 800n 0 10p
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1
 let vc18_down = -1
-let angle = 180 / pi * atan((i(vsteer_b) - i(vsteer_f) / 4) / (i(vsteer_a) - i(vsteer_f) / 4))
+let angle = 180 / pi * atan((i(vsteer_bp) - i(vsteer_bn) - i(vsteer_fp) + i(vsteer_fn)) / (i(vsteer_ap) - i(vsteer_an) - i(vsteer_fp) + i(vsteer_fn)))
 meas tran vc18_up find v(steer_vc) when angle = 52.03125 rise = 1 from = 5n to = 35n
 meas tran vc18_down find v(steer_vc) when angle = 52.03125 fall = 1 from = 35n to = 65n
 let missing = (vc18_up lt 0) + (vc18_down lt 0)

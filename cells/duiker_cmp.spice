@@ -1,18 +1,24 @@
 * duiker_cmp: static preamplifier on vdet against vref, StrongARM latch, NAND latch (as=0: kit junction areas)
 .subckt duiker_cmp vdd vss vdetp vdetn vrefp vrefn clk up dn nb pb
 
-* preamplifier tail, 16 units of nb: 200 uA
-XMtail tail nb vss vss sg13_lv_nmos w=16u l=0.5u ng=16
+* preamplifier tails, 8 units of nb each: 100 uA
+XMtailp tailp nb vss vss sg13_lv_nmos w=8u l=0.5u ng=8
+XMtailn tailn nb vss vss sg13_lv_nmos w=8u l=0.5u ng=8
 
-* input pairs on one tail, pair 2 crossed
+* input pairs: vdetp against vrefp, vrefn against vdetn, each on its own tail
+* Each pair sees two gates that differ by vdet - vref at lock, so it works at its
+* centre whatever vref, and the two pairs take the common-mode difference between
+* vdet and vref with opposite signs. Two pairs of (vdetp, vdetn) and (vrefp, vrefn)
+* on one tail moved the trip point by about 0.15 vref with the string's centre
+* 19 mV under the detector's common mode.
 * 192 um2 a device gives 0.28 mV of threshold sigma, 0.56 mV for all four. The
 * long channel lifts Vgs, which leaves the drains room under the kickback from
 * the latch; with 96u/1.5u devices the drains touched triode on every clock and
 * the vdet and vref pairs took unequal kicks at +/-160 mV.
-XMdetp an vdetp tail vss sg13_lv_nmos w=64u l=3u ng=8
-XMdetn ap vdetn tail vss sg13_lv_nmos w=64u l=3u ng=8
-XMrefp ap vrefp tail vss sg13_lv_nmos w=64u l=3u ng=8
-XMrefn an vrefn tail vss sg13_lv_nmos w=64u l=3u ng=8
+XMdetp an vdetp tailp vss sg13_lv_nmos w=64u l=3u ng=8
+XMrefp ap vrefp tailp vss sg13_lv_nmos w=64u l=3u ng=8
+XMdetn ap vdetn tailn vss sg13_lv_nmos w=64u l=3u ng=8
+XMrefn an vrefn tailn vss sg13_lv_nmos w=64u l=3u ng=8
 
 * preamplifier loads
 * The PMOS bleeds carry about three quarters of each side's 100 uA, so the
@@ -61,7 +67,8 @@ XMdnc dn up dnm vss sg13_lv_nmos w=0.6u l=0.13u
 XMdnd dnm lp vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * wire estimates
-Cwtail tail vss 10f
+Cwtailp tailp vss 10f
+Cwtailn tailn vss 10f
 Cwap ap vss 8f
 Cwan an vss 8f
 Cwls ls vss 5f

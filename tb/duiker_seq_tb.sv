@@ -41,7 +41,7 @@ module duiker_seq_tb;
   // loop model: each cell holds a phase; while en is high, the 600 MHz comparator compares the
   // connected cell's phase with the demanded phase of its code, and each decision steps the cell
   // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle; while
-  // fine is high only every fourth decision steps, as in the charge path
+  // fine is high only every eighth decision steps, as in the charge path
   real  stored[32];
   logic loop_stuck = 1'b0;
   logic [15:0] decisions = '0;
@@ -67,7 +67,7 @@ module duiker_seq_tb;
       dec = loop_stuck || stored[connected_k] < (connected_k + 0.5) * 2.8125;
       if (en && (!fine || fine_phase == 0))
         stored[connected_k] += decisions[loop_delay - 1] ? step_up : -step_down;
-      fine_phase = fine ? (fine_phase + 1) % 4 : 0;
+      fine_phase = fine ? (fine_phase + 1) % 8 : 0;
       decisions = {decisions[14:0], dec};
       if (en) begin
         seen_up_model   |= dec;

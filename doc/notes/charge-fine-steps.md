@@ -1,20 +1,27 @@
 # Fine steps and steps over each corner's window
 
-## One step in four decisions while fine
+## One step in eight decisions while fine
 
 The step cannot go much below about 0.45 mV (charge-step-floor.md), so the loop takes fewer steps
 instead of smaller ones once it tracks. With `fine` high the charge path fires on one decision in
-four. A twisted ring of two TSPC flip-flops counts clk. Each flip-flop stores the complement of its
-input on the rising edge, so A takes B and B takes the complement of A, with an inverter giving
-B's complement to A. That makes four states. The pulse chain's first gate became a NAND of clk,
-en, A's complement and B's complement, so `a` falls and the pulse fires only in state A = B = 0.
-While fine is low, an NMOS in B's second stage keeps B at 0, the ring settles to A = B = 0 within
-two periods, and the path fires on every decision as before. A's complement is taken from A's
-second-stage node, which holds it while clk is high, the only time `a` looks at it.
+eight. A twisted ring of four TSPC flip-flops counts clk. Each flip-flop stores the complement of
+its input on the rising edge, and an inverter closes the ring, so the ring runs an eight-state
+Johnson count. The pulse chain's first gate is a NAND of clk, en, the first flip-flop's complement
+and the last flip-flop's output, so `a` falls and the pulse fires only in the count's all-zero
+state. While fine is low, an NMOS in the second stage of the first and third flip-flops keeps that
+stage high, the ring settles to the all-zero state within two periods, and the path fires on every
+decision. The first flip-flop's complement is taken from its second-stage node, which holds it
+while clk is high, the only time `a` looks at it. A four-flip-flop Johnson ring also has an
+invalid eight-state cycle; fine falls at every code change, refresh step and wake, which clears it.
+
+The first version counted to four with two flip-flops. The loop's limit cycle while tracking was
+then 0.69 deg peak to peak at typ, with a period of about 66 ns (relock, schematic, last 220 ns),
+over the 0.5 deg aimed at, and the relock figure's settled value, a 40 ns mean, could sit 0.3 deg
+off the cycle's centre. One step in eight halves the cycle's amplitude.
 
 fine only changes while en is low or at a clk_seq edge, so the ring is settled before en rises
 again. A fine edge that lands exactly on a clk edge can cost or add one step, which the loop
-absorbs. The cell has 45 MOS (the ring, its inverter and the wider NAND take 25).
+absorbs. The cell has 64 MOS (the ring, its inverter and the wider NAND take 44).
 
 ## Steps across the window
 

@@ -3,18 +3,31 @@
 The whole-circuit decks (cal, relock, wake) start each test code's state cell near its lock point,
 so that the run spends its time tracking and not slewing. The preset is the vc at which the
 steering equation puts the code's in-quadrant angle, (k + 1/2) x 2.8125 deg, at the run's corner.
-The in-quadrant angle is atan(wq/wi) with wi = a - f/4 and wq = b - f/4, where a and b are the
-steering pair's fold currents and f the fixed line's current (each LO tail is ten fold units and
-two and a half fixed units). The deck evaluates it on a copy of the interpolator's steering stage
-(`duiker_steer`, the subcircuit the interpolator itself instances), on the bench supply with its
-own bias cell. The copy's fold diodes return through zero-volt sources, so a, b and f are read
-directly.
+The in-quadrant angle is atan(wq/wi). Here wi is the transconductance of the LO pair on the I
+line less that of the opposite pair on the fixed line, and wq the same on the Q line. The deck
+evaluates it on a bench copy of the interpolator's steering stage (`duiker_steer`, the subcircuit
+the interpolator itself instances), on the bench supply with its own bias cell. The copy's fold
+lines drive quarter-size copies of the LO tails and pairs, whose gates sit 5 mV apart about the
+clock buffer's output common mode, so each pair's differential drain current gives its gm at the
+tail current the interpolator would set.
+
+## Tail current or transconductance
+
+The first form of the equation weighted each pair by its tail current (wi = a - f/4, wq = b - f/4,
+with a and b the fold currents and f the fixed line's). That holds for pairs that switch fully. At
+2.4 GHz the PPF drives the LO pairs with about 67 mV of fundamental, inside their linear range, so
+each pair's output follows its gm, which grows about as the tail current to the power 0.62 to 0.67
+over the window (kit model, typ). A scratch deck of the buffer, PPF and interpolator at twelve
+fixed vc from 0.20 to 0.75 V in each quadrant (typ, schematic) measured the fundamental phase of the
+summing node against the I input. After the common offset, the tail-current form missed that phase
+by -5.1 to +4.5 deg across the window, and the gm form by -1.8 to +0.8 deg (the worst at
+vc = 0.75 V, above code 31). The four quadrants agreed within 0.4 deg of each other.
 
 ## How the decks do it
 
 The copy's vc is swept up and down between 5 and 65 ns of the transient. The deck stops at 66 ns,
 finds each code's vc on both sweeps with `meas ... when angle = ...` and takes their mean, which
-cancels the copy's lag (the two sweeps differ by about 25 mV at 40 mV/ns). It then sets the preset
+cancels the copy's lag (the two sweeps differ by 30 to 70 mV at 40 mV/ns, most at the window's bottom, where the fold lines carry the least current). It then sets the preset
 sources with `alter` and resumes. Each preset source reaches its state cell through a bench switch
 of 100 ohm from 68 to 76 ns, before the first en (about 95 ns), and is open (1e15 ohm) otherwise.
 A sweep that misses an angle stops the run with an error. The few control lines that do this
