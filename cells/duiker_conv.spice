@@ -1,37 +1,26 @@
-* duiker_conv: CML to rail-to-rail CMOS for one XOR level
-.subckt duiker_conv vdd vss inp inn pda a ab
+* duiker_conv: two CML stages that drive one XOR level with a large swing
+.subckt duiker_conv vdd vss inp inn nb pda a ab
 
-* supply header, off with pda
-XMH vddc pda vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-XCD vddc vss cap_cmim w=12u l=12u
+* Both stages are CML from nb. A self-biased CMOS inverter sat at its own trip point,
+* which at ss, -40 C and 1.08 V is at or below both thresholds, and had no gain at 2.4 GHz.
+* The output stage swings about 0.45 V a side from vdd, so the XOR's gates see a high level
+* near vdd and a low level that turns its pairs off, as the PMOS output stage gave before.
 
-* coupling, 54 fF against about 4 fF of gate
-XCp gp inp cap_cmim w=6u l=6u
-XCn gn inn cap_cmim w=6u l=6u
+* load header, off with pda; 16u drops about 20 mV at 0.5 mA
+XMH vddc pda vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* self-biased first inverters; 20 kohm feedback, short enough that the resistor's own
-* capacitance leaves the first stage its gain (a 50 kohm rppd did not), and 1.1 ns with the
-* coupling capacitor
-XM1pn b1n gp vss vss sg13_lv_nmos w=2u l=0.13u
-XM1pp b1n gp vddc vddc sg13_lv_pmos w=4u l=0.13u
-XR1p gp b1n vss rppd w=0.5u l=33u
-XM1nn b1p gn vss vss sg13_lv_nmos w=2u l=0.13u
-XM1np b1p gn vddc vddc sg13_lv_pmos w=4u l=0.13u
-XR1n gn b1p vss rppd w=0.5u l=33u
+* gain stage: 12 units (0.15 mA) into 3.3 kohm, small pair to keep the limiter's load light
+XM1a cn inp t1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM1b cp inn t1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM1t t1 nb vss vss sg13_lv_nmos w=12u l=0.5u ng=12
+XR1a vddc cp vss rppd w=0.5u l=6.15u
+XR1b vddc cn vss rppd w=0.5u l=6.15u
 
-* second inverters
-XM2pn b2p b1n vss vss sg13_lv_nmos w=3u l=0.13u
-XM2pp b2p b1n vddc vddc sg13_lv_pmos w=6u l=0.13u
-XM2nn b2n b1p vss vss sg13_lv_nmos w=3u l=0.13u
-XM2np b2n b1p vddc vddc sg13_lv_pmos w=6u l=0.13u
-
-* output stages into the XOR gates: PMOS pull-ups, and PMOS pull-downs driven from the other
-* side, which stop one threshold above ground
-* With rail-to-rail levels the two XOR levels cross at VDD/2, where the stacked pairs cannot
-* carry the tail current and the tails fall into triode. A low level of one PMOS threshold
-* keeps the crossings near 0.8 V and still turns the pairs off.
-XM3pu ab b2p vddc vddc sg13_lv_pmos w=8u l=0.13u ng=2
-XM3pd vss b2n ab vddc sg13_lv_pmos w=16u l=0.13u ng=4
-XM3nu a b2n vddc vddc sg13_lv_pmos w=8u l=0.13u ng=2
-XM3nd vss b2p a vddc sg13_lv_pmos w=16u l=0.13u ng=4
+* output stage: 28 units (0.35 mA) into 1.6 kohm, about 0.45 V a side into 25 fF of XOR
+* gates and wire; the 6u pair steers fully from the gain stage at slow_cold
+XMa ab cp tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMb a cn tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMt tail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=28
+XRa vddc a vss rppd w=0.5u l=2.9u
+XRb vddc ab vss rppd w=0.5u l=2.9u
 .ends duiker_conv
