@@ -287,3 +287,43 @@ def test_zero_crossing_rising_only():
     assert measure.zero_crossing([10.0, 0.0, -10.0], [1.0, -1.0, -3.0]) == pytest.approx(5.0)
     with pytest.raises(measure.MeasureError):
         measure.zero_crossing([-10.0, 0.0, 10.0], [3.0, 1.0, -1.0])
+
+
+def test_edge_phase_of_sine_and_square():
+    t = uneven_time(10e-9)
+    for phase in (30.0, -75.0):
+        sine = np.cos(2 * math.pi * F0 * t + math.radians(phase))
+        assert measure.edge_phase_deg(t, sine, F0, 1e-9, 9e-9) == pytest.approx(phase, abs=0.05)
+        square = np.sign(sine)
+        assert measure.edge_phase_deg(t, square, F0, 1e-9, 9e-9) == pytest.approx(phase, abs=0.5)
+
+
+def test_edge_phase_follows_a_harmonic_and_its_sign():
+    # a third harmonic in quadrature moves the rising and the falling crossings alike, by the
+    # root d of sin(d) + 0.1 cos(3 d) = 0, while the fundamental stays put
+    t = uneven_time(10e-9)
+    w = 2 * math.pi * F0 * t
+    root = 0.0
+    for _ in range(20):
+        root -= (math.sin(root) + 0.1 * math.cos(3 * root)) / (
+            math.cos(root) - 0.3 * math.sin(3 * root))
+    for sign in (1, -1):
+        v = np.cos(w) + sign * 0.1 * np.sin(3 * w)
+        measured = measure.edge_phase_deg(t, v, F0, 1e-9, 9e-9)
+        assert measured == pytest.approx(-sign * math.degrees(root), abs=0.1)
+        assert measure.phase_deg(t, v, 0 * v, np.cos(w), 0 * v, F0, 1e-9, 9e-9) == pytest.approx(
+            0.0, abs=0.05)
+
+
+def test_edge_phase_refuses_flat_short_and_garbled():
+    t = uneven_time(10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phase_deg(t, np.full(t.shape, 0.2), F0, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phase_deg(t, np.cos(2 * math.pi * F0 * t), F0, 8e-9, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phase_deg(t, np.cos(2 * math.pi * F0 * t)[:-5], F0, 1e-9, 9e-9)
+    # a ringing waveform crosses more than once a half period
+    w = 2 * math.pi * F0 * t
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phase_deg(t, np.cos(w) + 1.2 * np.cos(5 * w), F0, 1e-9, 9e-9)

@@ -215,6 +215,36 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def edge_phase_deg(t, v, f0, t0, t1):
+    """Phase of the zero crossings of v over whole periods of f0 in [t0, t1], in degrees.
+
+    Given as the phase p of the cosine A cos(w t + p) with the same crossings, from the mean of
+    the rising and the falling crossings, so a limiter that switches on the crossings sees p. A
+    window without a crossing of each sense in every period fails.
+    """
+    start, end = whole_periods(np.asarray(t, dtype=float), f0, t0, t1)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise MeasureError("time and value differ in shape")
+    inside = (t >= start) & (t <= end)
+    periods = round((end - start) * f0)
+    try:
+        rising = rising_edges(t[inside], v[inside], 0.0)
+        falling = rising_edges(t[inside], -v[inside], 0.0)
+    except MeasureError as error:
+        raise MeasureError(f"no zero crossing in {start:.4g}..{end:.4g} s") from error
+    if rising.size != periods or falling.size != periods:
+        raise MeasureError(
+            f"{rising.size} rising and {falling.size} falling crossings in {periods} periods"
+        )
+
+    # a cosine rises through zero at w t + p = -90 deg and falls at +90 deg
+    omega = 2 * math.pi * f0
+    phases = np.concatenate((-math.pi / 2 - omega * rising, math.pi / 2 - omega * falling))
+    return wrap_deg(math.degrees(np.angle(np.mean(np.exp(1j * phases)))))
+
+
 def sample_at(t, v, times):
     """v interpolated at each of `times`, which must lie inside the record."""
     t = np.asarray(t, dtype=float)
