@@ -5,20 +5,20 @@
 Xsteer vdd vss vc nb pb fa fb nf vss vss vss duiker_steer
 
 * swap: fold lines to the I line (x) and Q line (y)
-XMN5 fa swapb x vss sg13_lv_nmos w=1u l=0.13u
-XMN6 fb swap x vss sg13_lv_nmos w=1u l=0.13u
-XMN7 fb swapb y vss sg13_lv_nmos w=1u l=0.13u
-XMN8 fa swap y vss sg13_lv_nmos w=1u l=0.13u
+XMN5 fa swapb x vss sg13_lv_nmos w=4u l=0.13u
+XMN6 fb swap x vss sg13_lv_nmos w=4u l=0.13u
+XMN7 fb swapb y vss sg13_lv_nmos w=4u l=0.13u
+XMN8 fa swap y vss sg13_lv_nmos w=4u l=0.13u
 
 * signs: the selected pair's tail takes the axis line, the other the fixed line
-XMN9 x sI gip vss sg13_lv_nmos w=1u l=0.13u
-XMN10 nf sIb gip vss sg13_lv_nmos w=1u l=0.13u
-XMN11 x sIb gin vss sg13_lv_nmos w=1u l=0.13u
-XMN12 nf sI gin vss sg13_lv_nmos w=1u l=0.13u
-XMN13 y sQ gqp vss sg13_lv_nmos w=1u l=0.13u
-XMN14 nf sQb gqp vss sg13_lv_nmos w=1u l=0.13u
-XMN15 y sQb gqn vss sg13_lv_nmos w=1u l=0.13u
-XMN16 nf sQ gqn vss sg13_lv_nmos w=1u l=0.13u
+XMN9 x sI gip vss sg13_lv_nmos w=4u l=0.13u
+XMN10 nf sIb gip vss sg13_lv_nmos w=4u l=0.13u
+XMN11 x sIb gin vss sg13_lv_nmos w=4u l=0.13u
+XMN12 nf sI gin vss sg13_lv_nmos w=4u l=0.13u
+XMN13 y sQ gqp vss sg13_lv_nmos w=4u l=0.13u
+XMN14 nf sQb gqp vss sg13_lv_nmos w=4u l=0.13u
+XMN15 y sQb gqn vss sg13_lv_nmos w=4u l=0.13u
+XMN16 nf sQ gqn vss sg13_lv_nmos w=4u l=0.13u
 
 * LO pair tails, 40 units: 10 x the fold diode (I_T 0.5 mA)
 XMN17 tip gip vss vss sg13_lv_nmos w=40u l=0.5u ng=40
