@@ -1,11 +1,11 @@
 det: detector slope, slope against the replica, skew by reference and quadrature at fixed phases
-* Eight levels of 40 periods, each a fixed interpolator state, then three of 10 periods that
+* Eight levels of 96 periods, each a fixed interpolator state, then three of 30 periods that
 * only switch the reference. The XOR's upper devices' drain currents are saved, and the post
 * script averages them over whole periods: that average is what the loads and the averaging
 * poles settle to. It follows the interpolator's own settling (about 2 ns), where vdet would
 * need about 50 ns a level.
 
-.param tp=416.6667p tl={40*tp} tr={10*tp} ts={24*tp}
+.param tp=416.6667p tl={96*tp} tr={30*tp} ts={24*tp}
 
 * centre of the steering window, which follows vdd and the PMOS threshold
 .param vcmid={0.445+1.9*(vdd-1.2)}
@@ -87,7 +87,7 @@ set num_threads=1
 op
 let load = (v(vdd) - v(xdet.xp)) / (@n.xdet.xau2.nsg13_lv_nmos[ids] + @n.xdet.xau3.nsg13_lv_nmos[ids] + @n.xdet.xbu2.nsg13_lv_nmos[ids] + @n.xdet.xbu3.nsg13_lv_nmos[ids])
 print load > det_load.txt
-tran 1p 155.834n 0 2p
+tran 1p 367.500n 0 2p
 let ixp = @n.xdet.xau2.nsg13_lv_nmos[ids] + @n.xdet.xau3.nsg13_lv_nmos[ids] + @n.xdet.xbu2.nsg13_lv_nmos[ids] + @n.xdet.xbu3.nsg13_lv_nmos[ids]
 let ixn = @n.xdet.xau1.nsg13_lv_nmos[ids] + @n.xdet.xau4.nsg13_lv_nmos[ids] + @n.xdet.xbu1.nsg13_lv_nmos[ids] + @n.xdet.xbu4.nsg13_lv_nmos[ids]
 wrdata det.dat v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn) ixp ixn

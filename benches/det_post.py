@@ -7,15 +7,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
 from duiker.measure import (  # noqa: E402
-    MeasureError, amplitude, least_slope, phase_deg, read_wrdata, settled_mean, wrap_deg,
-    zero_crossing)
+    MeasureError, amplitude, edge_phase_deg, fundamental, least_slope, phase_deg, read_wrdata,
+    settled_mean, wrap_deg, zero_crossing)
 
 # schedule of benches/det.sp
 F0 = 2.4e9
 PERIOD = 1 / F0
 START = 24 * PERIOD
-LEVEL = 40 * PERIOD
-REFERENCE = 10 * PERIOD
+LEVEL = 96 * PERIOD
+REFERENCE = 30 * PERIOD
 LEVELS = 11
 WINDOW = 4
 
@@ -24,6 +24,10 @@ WINDOW = 4
 # the far corners they lie outside the steering window and settle too slowly)
 SWEEP = (1, 2, 3, 5, 6, 7)
 TOP, BOTTOM = 0, 4
+# the string settles from the operating point over about 60 ns at slow_cold, where the
+# replica's static current lies 13% above its running one, so the span is read on the last
+# three levels of the sweep; it moves less than 0.2% with the phase
+SPAN = (5, 6, 7)
 # the same interpolator state with the references -I, I, Q and -Q
 SKEW = {'i': 8, 'q': 9, 'mi': 7, 'mq': 10}
 
@@ -77,10 +81,18 @@ def main():
                 'skew': wrap_deg(levels + output),
                 'quad': wrap_deg(quadrature - 90.0),
             }
+            if level in SKEW.values():
+                # the limiter switches on the mux node's crossings, which the filter's harmonics
+                # move away from its fundamental
+                mux = muxp - muxn
+                crossing = edge_phase_deg(t, mux, F0, begin, end)
+                row['edge'] = wrap_deg(crossing - np.degrees(np.angle(fundamental(t, mux, F0, begin,
+                                                                                    end))))
             if level in SWEEP:
                 # the reference levels are too short to settle vdet, and only their phases count
                 row['vdet'] = load * settled_mean(t, ixn - ixp, F0, end, WINDOW, TOLERANCE)
                 row['amp'] = amplitude(t, outp, outn, F0, begin, end)
+            if level in SPAN:
                 row['vref'] = settled_mean(t, vrefp - vrefn, F0, end, WINDOW, 1e-4)
             rows.append(row)
         x = np.array([rows[i]['x'] for i in SWEEP])
@@ -105,7 +117,7 @@ def main():
     if x[inside].min() > -20 or x[inside].max() < 20:
         sys.exit('det_post: the levels do not span the detector range')
     slope = np.polyfit(x[inside], v[inside], 1)[0]
-    span = np.mean([rows[i]['vref'] for i in SWEEP]) / TAP_FRACTION
+    span = np.mean([rows[i]['vref'] for i in SPAN]) / TAP_FRACTION
     if span <= 0:
         sys.exit('det_post: the string gives no span')
 
@@ -114,6 +126,8 @@ def main():
     print(f'zero_deg = {zero:.3f}')
     for name, level in SKEW.items():
         print(f'skew_{name}_deg = {rows[level]["skew"]:.3f}')
+    for name, level in SKEW.items():
+        print(f'mux_edge_{name}_deg = {rows[level]["edge"]:.3f}')
     print(f'quad_err_deg = {max(abs(row["quad"]) for row in rows):.4f}')
     print(f'k0_reach = {int(rows[BOTTOM]["x"] <= REACH_DEG)}')
     print(f'k31_reach = {int(rows[TOP]["x"] >= -REACH_DEG)}')

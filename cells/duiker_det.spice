@@ -3,31 +3,33 @@
 + nb pda vdetp vdetn rep
 
 * reference mux, index 0..3 = I, Q, -I, -Q
+* The gate switches are 4u: at ss, -40 C a 1u switch passes nb in weak inversion, and the
+* selected tail took longer than 4 ns to come up after a change of reference.
 * a copy of the interpolator's summing stage, 800 ohm loads; 30 units a tail (0.375 mA) so that
 * its output matches the summing node's amplitude at mid-quadrant (the summing node carries
 * a vector sum, about 0.75 of one pair's), since the limiter's delay moves with its input
 XMI0p muxn ip tail0 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI0n muxp in tail0 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMT0 tail0 gate0 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
-XMS0 gate0 ref0 nb vss sg13_lv_nmos w=1u l=0.13u
+XMS0 gate0 ref0 nb vss sg13_lv_nmos w=4u l=0.13u
 XMD0 gate0 refb0 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI1p muxn qp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI1n muxp qn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMT1 tail1 gate1 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
-XMS1 gate1 ref1 nb vss sg13_lv_nmos w=1u l=0.13u
+XMS1 gate1 ref1 nb vss sg13_lv_nmos w=4u l=0.13u
 XMD1 gate1 refb1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI2p muxn in tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI2n muxp ip tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMT2 tail2 gate2 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
-XMS2 gate2 ref2 nb vss sg13_lv_nmos w=1u l=0.13u
+XMS2 gate2 ref2 nb vss sg13_lv_nmos w=4u l=0.13u
 XMD2 gate2 refb2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 XMI3p muxn qn tail3 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMI3n muxp qp tail3 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMT3 tail3 gate3 vss vss sg13_lv_nmos w=30u l=0.5u ng=30
-XMS3 gate3 ref3 nb vss sg13_lv_nmos w=1u l=0.13u
+XMS3 gate3 ref3 nb vss sg13_lv_nmos w=4u l=0.13u
 XMD3 gate3 refb3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * mux loads behind a header that is off with pda (24u, about 0.4 mA); the XOR loads stay on
@@ -35,15 +37,22 @@ XMD3 gate3 refb3 vss vss sg13_lv_nmos w=1u l=0.13u
 XMH vddh pda vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XRMp vddh muxp vss rppd w=2u l=5.95u
 XRMn vddh muxn vss rppd w=2u l=5.95u
+* about 5 fF a side for part of the drain capacitance that the summing node carries and the
+* mux's smaller pairs do not
+XCMp muxp vss cap_cmim w=1.8u l=1.8u
+XCMn muxn vss cap_cmim w=1.8u l=1.8u
 
 * reference path: the output path's limiter, load and conv
+* The dummy is about 48 fF against the output's 40 fF. The limiter switches on the mux's
+* single pair earlier than on the summing node, and 8 fF more (about 2.4 deg) evens that out
+* at mid-quadrant.
 Xlim vdd vss muxp muxn nb pda refp refn duiker_lim
-XCLp refp vss cap_cmim w=5.16u l=5.16u
-XCLn refn vss cap_cmim w=5.16u l=5.16u
-Xconvr vdd vss refp refn pda ra rab duiker_conv
+XCLp refp vss cap_cmim w=5.7u l=5.7u
+XCLn refn vss cap_cmim w=5.7u l=5.7u
+Xconvr vdd vss refp refn nb pda ra rab duiker_conv
 
 * output level
-Xconvo vdd vss outp outn pda oa oab duiker_conv
+Xconvo vdd vss outp outn nb pda oa oab duiker_conv
 
 * XOR cell A: reference on the lower pair, output on the upper quad
 * xn collects the like-signed products, so in-phase inputs give vdet = +dV
@@ -80,12 +89,14 @@ XRAL1 ram ra rat vss sg13_lv_nmos w=0.75u l=0.13u
 XRAL2 ram rab rat vss sg13_lv_nmos w=0.75u l=0.13u
 XRAU1 rep oa ram vss sg13_lv_nmos w=0.547u l=0.13u
 XRAU2 rep oab ram vss sg13_lv_nmos w=0.547u l=0.13u
-XRAT rat nb vss vss sg13_lv_nmos w=6u l=2u ng=2
+* The tails are 6.8u, not 6u. With the CML levels the replica's tail dips deeper at the
+* crossings than the cells' tails do, and 6u read the span 8% short at typ.
+XRAT rat nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
 XRBL1 rbm oa rbt vss sg13_lv_nmos w=0.75u l=0.13u
 XRBL2 rbm oab rbt vss sg13_lv_nmos w=0.75u l=0.13u
 XRBU1 rep ra rbm vss sg13_lv_nmos w=0.547u l=0.13u
 XRBU2 rep rab rbm vss sg13_lv_nmos w=0.547u l=0.13u
-XRBT rbt nb vss vss sg13_lv_nmos w=6u l=2u ng=2
+XRBT rbt nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
 
 * joined loads, two halves a side; a string unit is a half made eight times as wide
 XRLp1 vdd xp1 vss rppd w=2u l=4.9u

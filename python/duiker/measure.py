@@ -227,13 +227,16 @@ def edge_phase_deg(t, v, f0, t0, t1):
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape:
         raise MeasureError("time and value differ in shape")
-    inside = (t >= start) & (t <= end)
     periods = round((end - start) * f0)
     try:
-        rising = rising_edges(t[inside], v[inside], 0.0)
-        falling = rising_edges(t[inside], -v[inside], 0.0)
+        rising = rising_edges(t, v, 0.0)
+        falling = rising_edges(t, -v, 0.0)
     except MeasureError as error:
         raise MeasureError(f"no zero crossing in {start:.4g}..{end:.4g} s") from error
+
+    # half open, so a crossing on the window's end is not counted twice
+    rising = rising[(rising >= start) & (rising < end)]
+    falling = falling[(falling >= start) & (falling < end)]
     if rising.size != periods or falling.size != periods:
         raise MeasureError(
             f"{rising.size} rising and {falling.size} falling crossings in {periods} periods"
