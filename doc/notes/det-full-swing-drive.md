@@ -74,6 +74,31 @@ and -40 C, for example a CML stage with a large load swing (about 0.6 V a side, 
 about 1 mA at 25 fF and 30 ps) driving the PMOS output stage, or a larger swing from the
 limiter's output stage.
 
+## CML drive for slow_cold
+
+The conv is now two CML stages from nb with no inverter: a gain stage of 0.15 mA into
+3.3 kohm and an output stage of 0.35 mA into 1.6 kohm (6u pair), whose outputs drive the XOR
+gates directly. Its levels (scratch testbench of the detector with sine sources, schematic) run
+from 0.55 to 1.01 V at slow_cold and from 0.60 to 1.13 V at typ. The high level sits near vdd
+and the low level turns the XOR pairs off, as the PMOS output stage's levels did, and both
+edges come from the same RC, so rise and fall are equal. The cell has 7 MOS instead of 13 and
+needs no start-up, because nothing in it is self-biased. It takes nb as a new port.
+
+Attempts on the way, each in the same scratch testbench at slow_cold:
+
+| conv | XOR level, V | why it failed |
+|---|---|---|
+| self-biased inverters as drawn | 0.93 to 1.02 | no gain at the inverters' trip point |
+| CML gain stage of 0.3 mA into 2.2 kohm ahead of the coupling capacitors | 0.89 to 1.01 | gain stage 0.62 to 0.97 V, inverters still at unity gain |
+| the same into 4.3 kohm | 0.86 to 1.03 | first inverter in 0.31 to 0.74 V, out 0.33 to 0.72 V |
+| one CML stage of 0.35 mA into 1.6 kohm on the XOR | 0.60 to 0.98 | the limiter's 0.22 V a side does not steer the pair fully |
+| two CML stages (drawn) | 0.55 to 1.01 | works |
+
+The inverters' failure holds for any size. At their trip point both devices carry a few
+microamperes in weak inversion, so an inverter's gain-bandwidth stays near 2 GHz however wide
+it is drawn, and even a 0.43 V input swing came out of the first inverter unamplified.
+
 ## Status
 
-Open. eta is 1.9% short at typ (0.6% at fast_hot) and the conv fails at slow_cold.
+The conv switches the XOR at slow_cold. The figures of the det bench are in
+det-replica-span.md and det-reference-skew.md.

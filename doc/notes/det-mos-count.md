@@ -17,3 +17,8 @@ lines from the sequencer, would save 32 but change the sequencer's outputs. With
 the replica can drop to one half-size cell (5 MOS saved, the two levels stay equally loaded
 because it puts one lower and one upper device on each), and the limiter's cross-coupled pair
 can go (6 saved) if the conv's gain allows. Status: open.
+
+## After the CML conv
+
+`duiker_conv` has 7 MOS (two CML stages and the header) instead of 13, so the two instances
+save 12 and the whole circuit holds 345 MOS, counted as instanced. Still open against 320.

@@ -67,3 +67,20 @@ testbench at fast_hot then gives:
 
 Status: about 0.1 uA over the 1.5 uA these cells may take. The XOR tails, bleeds and replica
 tails are what the detector leaves without a header.
+
+## CML conv
+
+The CML conv draws from nb (0.15 and 0.35 mA of tail), behind the same pda header. A scratch
+testbench of the bias, buffer, filter, interpolator, detector and string, with the
+interpolator and the detector each on its own supply (det bench's first levels, mean over
+15 to 20 ns, typ, schematic) gives:
+
+| cell | mA, inverter conv | mA, CML conv |
+|---|---|---|
+| duiker_interp with its duiker_lim | 2.007 | 2.007 |
+| duiker_det with its duiker_lim and two duiker_conv | 2.904 | 3.081 |
+| bias, buffer and string | 2.341 | 2.345 |
+
+Each conv draws about 0.48 mA at typ against 0.39 mA before, so the analog power rises by about
+0.2 mW. In power-down the conv's tails have nb at 0 V and their loads sit behind the off
+header. The pd bench gives 2.61 uA for the whole analog part at fast_hot (schematic).

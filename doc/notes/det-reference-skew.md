@@ -41,3 +41,26 @@ with the code. I and -I use the same filter outputs with the pair's inputs excha
 pair or the conv's unequal rise and fall), and I sits 4 to 5 deg above Q at typ although the
 filter's I and Q amplitudes agree within 1%. Status: open, not traced. A limiter that limits
 harder ahead of its output stage would cut the amplitude dependence.
+
+## Skew with the CML conv, and where I and -I differ
+
+With the CML conv (det bench, typ, schematic, replica tails 6u) the skew came out at 4.35 deg
+on I, 1.82 on Q, 5.28 on -I and 1.82 on -Q. The det bench now also prints the phase of the mux
+node's zero crossings less that of its fundamental (mux_edge). It is +5.0 deg on I and -I and
+-5.8 deg on Q and -Q at typ. The filter's outputs already differ the same way: from the same
+run, the crossings of ip - in lie 5.8 deg after their fundamental's and those of qp - qn 3.3 deg
+before it. Their harmonics (mostly the third of the buffer's square wave) leave the two stages
+of the filter with different phases on the I and the Q outputs, and the mux's single pair
+passes them on. The limiter switches on the crossings, so its output follows them, while the
+skew is taken against the mux node's fundamental. The summing node mixes I and Q, and its
+crossings move by -8 to +7 deg against its fundamental over a quadrant, but the output
+limiter's output follows the summing node's fundamental within 1.6 deg over the sweep.
+
+So about half of the 2.5 deg between the I and the Q references comes from the filter's
+harmonics. A low-pass on the mux node would cut them, but any capacitance there also delays
+the reference against the output (5 fF of cap_cmim a side moved the detector's zero by 0.8
+deg and the skew by less than 0.4 deg, det bench, typ).
+
+The common part of the skew (the reference leads) was set by the limiter's load. In a scratch
+testbench (typ, schematic) 10 fF more on the reference limiter's outputs delayed the
+reference path by 3.1 deg, so its dummy load went from 40 to about 48 fF (5.7u square).

@@ -26,3 +26,27 @@ included. The string's top now holds 40.5 units so that the taps centre on the l
 mode with the bleeds' 75 uA a side. The 16u string units measure 0.5% above an eighth of the
 2u load halves in the PDK's rppd at all three corners (operating point, schematic), so the
 string unit is drawn 0.5% shorter (4.875u).
+
+## Replica under the CML levels
+
+With the CML conv the replica read the span short: eta rose from 0.980 to 1.085 at typ (det
+bench, schematic, replica tails 6u), with the span at 335 mV against 357 mV before. In a
+scratch testbench of the detector (typ, schematic) the cells' tails carried 4.19 times the
+replica's current against 4.09 with the inverter conv, and the replica's tail node sat 40 mV
+under the cells' (0.19 against 0.23 V). The CML levels cross at about vdd less 0.22 V, lower
+than the PMOS output stage's crossings, and the replica's narrowed upper devices leave its
+tail less room there.
+
+| replica tails | corner | eta | span, mV | least slope, mV/deg |
+|---|---|---|---|---|
+| 6u | typ | 1.085 | 335 | 3.92 |
+| 6.5u, 5 fF on the mux node | typ | 1.042 | 358 | 3.79 |
+| 6.8u (drawn) | typ | 1.011 | 371 | 3.67 |
+| 6.8u (drawn) | slow_cold | 1.121 | 276 | 3.26 |
+
+(det bench, schematic.) At slow_cold the replica's current while switching lies 13% under its
+operating point (the string's span fell from 148 to 131 mV over the first 250 ns), so its
+tail loses much more at the crossings than the cells' tails do, and eta is 12% high. Widening
+the replica's tails only scales it, so the drawn width is a trim for typ. The replica has to
+see the cells' tail voltage at every crossing, for example by carrying the cells' bleeds in
+its upper quad, so that its upper devices need no narrowing. That is not done yet.
