@@ -327,3 +327,13 @@ def test_edge_phase_refuses_flat_short_and_garbled():
     w = 2 * math.pi * F0 * t
     with pytest.raises(measure.MeasureError):
         measure.edge_phase_deg(t, np.cos(w) + 1.2 * np.cos(5 * w), F0, 1e-9, 9e-9)
+
+
+def test_edge_phase_counts_a_crossing_on_the_window_end_once():
+    # sin rises through zero at 1 ns and again at the window's end, 8 periods later
+    t = np.linspace(0.0, 6e-9, 60001)
+    v = np.sin(2 * math.pi * F0 * (t - 1e-9))
+    measured = measure.edge_phase_deg(t, v, F0, 1e-9, 1e-9 + 8 / F0)
+    phase = math.degrees(math.atan2(np.sin(-math.pi / 2 - 2 * math.pi * F0 * 1e-9),
+                                    np.cos(-math.pi / 2 - 2 * math.pi * F0 * 1e-9)))
+    assert measured == pytest.approx(phase, abs=0.05)
