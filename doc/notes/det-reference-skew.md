@@ -64,3 +64,19 @@ deg and the skew by less than 0.4 deg, det bench, typ).
 The common part of the skew (the reference leads) was set by the limiter's load. In a scratch
 testbench (typ, schematic) 10 fF more on the reference limiter's outputs delayed the
 reference path by 3.1 deg, so its dummy load went from 40 to about 48 fF (5.7u square).
+
+With the drawn cells (det bench, schematic):
+
+| corner | I | Q | -I | -Q | mux_edge I | mux_edge Q | quadrature |
+|---|---|---|---|---|---|---|---|
+| typ | 2.17 | -0.56 | 2.20 | -0.56 | 5.11 | -5.92 | 0.32 |
+| slow_cold | -2.16 | -3.76 | -1.75 | -3.76 | 6.41 | -12.32 | 0.59 |
+| fast_hot | 1.96 | -0.30 | 1.95 | -0.29 | 3.11 | -0.78 | 0.27 |
+
+(deg.) I and -I now agree within 0.4 deg at every corner. The I to Q difference is 2.7 deg at
+typ, 1.6 at slow_cold and 2.3 at fast_hot, while the mux node's crossings on I and Q lie 11, 19
+and 3.9 deg apart, so the filter's harmonics explain part of it but not all. Q and -Q miss the
+3 deg limit at slow_cold by 0.76 deg, and the filter's quadrature error there is 0.59 deg
+against 0.5. Status: open. The next steps are to take the filter's third harmonic out of the mux path (or
+out of the filter) and to compare the two paths' delays against each limiter's input amplitude
+at slow_cold.

@@ -43,6 +43,7 @@ tail less room there.
 | 6.5u, 5 fF on the mux node | typ | 1.042 | 358 | 3.79 |
 | 6.8u (drawn) | typ | 1.011 | 371 | 3.67 |
 | 6.8u (drawn) | slow_cold | 1.121 | 276 | 3.26 |
+| 6.8u (drawn) | fast_hot | 0.842 | 344 | 2.45 |
 
 (det bench, schematic.) At slow_cold the replica's current while switching lies 13% under its
 operating point (the string's span fell from 148 to 131 mV over the first 250 ns), so its
@@ -50,3 +51,10 @@ tail loses much more at the crossings than the cells' tails do, and eta is 12% h
 the replica's tails only scales it, so the drawn width is a trim for typ. The replica has to
 see the cells' tail voltage at every crossing, for example by carrying the cells' bleeds in
 its upper quad, so that its upper devices need no narrowing. That is not done yet.
+
+At fast_hot eta fell to 0.842 (it was 0.994 with the inverter conv). The conv's output there
+runs from 0.72 to 1.21 V at vdd = 1.32 V (det bench, fast_hot, schematic, level 3), against
+0.61 to 1.12 V at typ and 0.57 to 1.00 V at slow_cold. Its high level stays 0.11 V under vdd,
+so the output stage does not steer fully, and with the low thresholds of the hot fast corner
+the XOR's off devices still conduct. The conv's swing and its steering at fast_hot have to be
+set together with the replica before eta can hold within 1% over the corners. Status: open.
