@@ -41,3 +41,13 @@ string settles from the operating point with a time constant of about 60 ns (it 
 0.21 mV every four periods at the end of level 1, det bench, slow_cold, schematic), because
 the replica's current at rest lies 13% above its current while switching. On levels 4 to 7
 the span agreed within 0.2%.
+
+## Crossed corner ss_cold_bcs
+
+At ss, 1.08 V, -40 C with bcs passives the conv now switches (XOR level 0.68 to 0.96 V) and the
+averaged XOR current settles within 0.02 uA on every level (det bench through
+`benches/crossed.toml`, schematic). The post script still gives no figure, because the
+bench's vc levels put the sweep's phases at -88, -53, -16, -13, -6 and +26 deg, and none lies
+between -50 and -20 deg. The levels' centre follows vdd alone, which does not hold where the
+supply and the transistors cross. That is the bench, not the circuit. ff_hot_low and
+ff_hot_wcs were not run with the drawn cells.
