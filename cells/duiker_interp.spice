@@ -5,6 +5,8 @@
 Xsteer vdd vss vc nb pb fa fb nf vss vss vss duiker_steer
 
 * swap: fold lines to the I line (x) and Q line (y)
+* The switches are 4u: at ss, -40 C they pass the diodes' gate voltage in weak inversion,
+* and at 1u the tails' gates took some 20 ns to follow a step of vc.
 XMN5 fa swapb x vss sg13_lv_nmos w=4u l=0.13u
 XMN6 fb swap x vss sg13_lv_nmos w=4u l=0.13u
 XMN7 fb swapb y vss sg13_lv_nmos w=4u l=0.13u
