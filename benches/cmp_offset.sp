@@ -3,11 +3,16 @@ cmp_offset: comparator trip point at three references, kickback and current
 * first dn decision brackets the trip point between two sampling edges. The
 * ramps run at +160 mV, at the tap nearest zero (the offset) and at -160 mV, in
 * one transient so that all three come from the same mismatch draw. Each spans
-* +/-5 mV at 0.1 mV a period. The tap's switch and string settle with a time
-* constant of about 8 ns, so each reference step gets 50 ns.
+* +/-5 mV at 0.1 mV a period. The reference settles through the tap's PMOS
+* switch and the comparator's input capacitance with a time constant of 12 ns
+* at typ and about 22 ns at slow_cold, so each reference step, and the clocked
+* start, gets 180 ns.
 
-* input common mode: the detector's loads and bleeds put vdet and vref about 0.3 V under vdd
-.param vcm = {vdd - 0.3}
+* input common mode: the detector's loads and bleeds put vdet and vref about 0.3 V under vdd.
+* The ends of the comparator's range are run with --at vcmdrop=0.15 and with vcmdrop set
+* for 0.70 V (0.38 at slow_cold, 0.62 at fast_hot).
+.param vcmdrop = 0.3
+.param vcm = {vdd - vcmdrop}
 .param vref0 = 5.16m
 .param vrefhi = 160m
 .param span = 10m
@@ -15,10 +20,10 @@ cmp_offset: comparator trip point at three references, kickback and current
 .param tclk = 1n
 .param ncycles = 100
 .param tramp = {ncycles*period}
-.param tsettle = 50n
+.param tsettle = 180n
 
 * ramp windows: +vrefhi from the start, then vref0 and -vrefhi after a settling time
-.param t0 = 10n
+.param t0 = {tsettle}
 .param t1 = {t0 + tramp + tsettle}
 .param t2 = {t1 + tramp + tsettle}
 
@@ -87,9 +92,9 @@ set num_threads=1
 let tclk = 1n
 let period = 1.6667n
 let tramp = 100*period
-let t0 = 10n
-let t1 = t0 + tramp + 50n
-let t2 = t1 + tramp + 50n
+let t0 = 180n
+let t1 = t0 + tramp + 180n
+let t2 = t1 + tramp + 180n
 let tend = t2 + tramp + 2n
 tran 10p $&tend 0 20p
 
@@ -142,7 +147,11 @@ echo "kick_ref_diff_mv = $&kick_ref_diff_mv"
 * trip point of each ramp: the sampling edge of the first dn decision and
 * the edge before it bracket vdet - vref. The input is averaged over the period
 * before each edge, because the kickback ripple differs between the two source
-* impedances and its average is what the loop sees.
+* impedances and its average is what the loop sees. The reference must hold
+* within 0.3 mV from the start of its ramp to the end. Once settled it still
+* moves by up to about 0.13 mV at slow_cold, as the decisions change the kickback
+* that the tap switch rectifies; a tap switch with too little gate drive has not
+* settled at all and moves by millivolts.
 let trips = vector(3)
 let index = 0
 foreach tstart $&t0 $&t1 $&t2
@@ -151,6 +160,15 @@ foreach tstart $&t0 $&t1 $&t2
   meas tran dnbefore max v(dn) from=$&tcheck to=$&ts
   if dnbefore > vhalf
     echo "cmp_offset: dn before a ramp; the trip point is outside the span"
+    quit 1
+  end
+  let tsettled = ts + period
+  let tlast = ts + tramp - period
+  let trampend = ts + tramp
+  meas tran rfirst avg refdiff from=$&ts to=$&tsettled
+  meas tran rlast avg refdiff from=$&tlast to=$&trampend
+  if abs(rlast - rfirst) > 0.3m
+    echo "cmp_offset: the reference moves during a ramp; it has not settled through the tap"
     quit 1
   end
   let tdn = 0

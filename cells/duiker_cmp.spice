@@ -1,8 +1,10 @@
 * duiker_cmp: static preamplifier on vdet against vref, StrongARM latch, NAND latch (as=0: kit junction areas)
 .subckt duiker_cmp vdd vss vdetp vdetn vrefp vrefn clk up dn nb pb
 
-* preamplifier tail, 16 units of nb: 200 uA
-XMtail tail nb vss vss sg13_lv_nmos w=16u l=0.5u ng=16
+* preamplifier tail: about 215 uA from nb
+* At 0.8 um the mirrored current stays within 2% across corners; the 0.5 um unit gave
+* 175 uA at slow_cold and 228 uA at fast_hot, and the loads' drop followed it fourfold.
+XMtail tail nb vss vss sg13_lv_nmos w=20u l=0.8u ng=10
 
 * input pairs on one tail, pair 2 crossed
 * 192 um2 a device gives 0.28 mV of threshold sigma, 0.56 mV for all four. The
@@ -15,21 +17,23 @@ XMrefp ap vrefp tail vss sg13_lv_nmos w=64u l=3u ng=8
 XMrefn an vrefn tail vss sg13_lv_nmos w=64u l=3u ng=8
 
 * preamplifier loads
-* The PMOS bleeds carry about three quarters of each side's 100 uA, so the
-* rppd loads can be about 9 kohm for a drop of about 0.25 V: gain 3.6 at typ,
-* 2.1 at fast_hot, where the drop must stay under the input devices' Vgs.
+* The PMOS bleeds carry about 77 uA of each side's 108 uA, within 2% across corners,
+* so the rppd loads of about 8 kohm drop 0.24 to 0.25 V at every corner: gain 3.0
+* at typ, 3.8 at slow_cold and 2.3 at fast_hot. A larger drop puts the input devices
+* in triode under the latch's kick at fast_hot; a smaller one leaves the bleeds in triode.
 * 216 um2 a bleed keeps its share of the offset near 0.06 mV.
 XMbp ap pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
 XMbn an pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
-XRap vdd ap vss rppd w=4u l=135u
-XRan vdd an vss rppd w=4u l=135u
+XRap vdd ap vss rppd w=4u l=120u
+XRan vdd an vss rppd w=4u l=120u
 
-* latch tail: clock switch over a 350 uA source
+* latch tail: clock switch over a 410 uA source
 * The source keeps the common node up while the inputs integrate, which
 * raises their gm/Id and so the gain ahead of the cross pairs. A smaller source
-* kicks the preamplifier less but decides too late at slow_cold.
-XMltail ls clk ltail vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMlsrc ltail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=28
+* leaves 1 mV unresolved at the end of the half period at slow_cold; a larger one
+* kicks the preamplifier harder and moves the trip point at fast_hot.
+XMltail ls clk ltail vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMlsrc ltail nb vss vss sg13_lv_nmos w=34u l=0.5u ng=34
 
 * latch inputs, 12 um2 a device: 1.1 mV, divided by the preamplifier's gain
 XMlinp xp ap ls vss sg13_lv_nmos w=24u l=0.5u ng=6
