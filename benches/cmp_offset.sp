@@ -12,7 +12,8 @@ cmp_offset: comparator trip point at three references, kickback and current
 * The ends of the comparator's range are run with --at vcmdrop=0.15 and with vcmdrop set
 * for 0.70 V (0.38 at slow_cold, 0.62 at fast_hot).
 .param vcmdrop = 0.3
-.param vcm = {vdd - vcmdrop}
+.param vcmbelow = {vcmdrop}
+.param vcm = {vdd - vcmbelow}
 .param vref0 = 5.16m
 .param vrefhi = 160m
 .param span = 10m

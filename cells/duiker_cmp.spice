@@ -18,14 +18,14 @@ XMrefn an vrefn tail vss sg13_lv_nmos w=64u l=3u ng=8
 
 * preamplifier loads
 * The PMOS bleeds carry about 77 uA of each side's 108 uA, within 2% across corners,
-* so the rppd loads of about 8 kohm drop 0.24 to 0.25 V at every corner: gain 3.0
-* at typ, 3.8 at slow_cold and 2.3 at fast_hot. A larger drop puts the input devices
+* so the rppd loads of about 8.7 kohm drop 0.25 to 0.27 V at every corner: gain 3.3
+* at typ, 4.1 at slow_cold and 2.5 at fast_hot. A larger drop puts the input devices
 * in triode under the latch's kick at fast_hot; a smaller one leaves the bleeds in triode.
 * 216 um2 a bleed keeps its share of the offset near 0.06 mV.
 XMbp ap pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
 XMbn an pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
-XRap vdd ap vss rppd w=4u l=120u
-XRan vdd an vss rppd w=4u l=120u
+XRap vdd ap vss rppd w=4u l=130u
+XRan vdd an vss rppd w=4u l=130u
 
 * latch tail: clock switch over a 410 uA source
 * The source keeps the common node up while the inputs integrate, which
