@@ -33,6 +33,18 @@ impedance to the detector's would remove the rest (0.01 mV in the same test).
 | slow_cold | 3.09 | 2.79 | 3.19 | 0.40 |
 | fast_hot | 0.01 | 0.25 | 0.94 | 0.92 |
 
+That table is for the input common mode of vdd - 0.165 V. At vdd - 0.3 V, with the corner-flat
+preamplifier tail, the 410 uA latch tail and the reference settled for 180 ns before each ramp,
+the figures are (cmp_offset, schematic, no mismatch):
+
+| corner (no mismatch) | +160 mV | tap nearest zero | -160 mV | gain_match_mv |
+|---|---|---|---|---|
+| typ | -0.39 | -0.29 | -0.28 | 0.11 |
+| slow_cold | 0.63 | 0.53 | 0.74 | 0.21 |
+| fast_hot | -0.46 | -0.36 | -0.28 | 0.19 |
+
+The crossed corners are in crossed-corners.md and the attempts on the way in cmp-slow-corners.md.
+
 ## Threshold mismatch of the input devices
 
 Unmet. Over the 30 fixed-seed samples at typ (cmp_offset, schematic) gain_match_mv has a mean of

@@ -13,8 +13,8 @@ was also run once, outside CI, where these cross (`make crossed`, configuration
 
 | bench, figure (limit) | ss_cold_bcs | ff_hot_low | ff_hot_wcs |
 |---|---|---|---|
-| cmp_offset, trip point at the tap nearest zero, mV | no figure | -0.16 | +0.08 |
-| cmp_offset, trip point spread over vref +/-160 mV, mV (0.3) | no figure | 0.10 | 0.34 |
+| cmp_offset, trip point at the tap nearest zero, mV | +0.71 | -1.25 | -0.36 |
+| cmp_offset, trip point spread over vref +/-160 mV, mV (0.3) | 0.21 | 0.19 | 0.08 |
 | charge, steps within 0.1 to 1 mV, of 6 (6) | 6 | 6 | 6 |
 | hold, read error, mV (5) | 3.43 | 4.42 | 3.72 |
 | pd, power-down current, uA (5) | 0.009 | 2.32 | 2.71 |
@@ -37,12 +37,10 @@ transistors cross: its quadrant spans of 52 to 85 deg at all three corners say m
 the bench's levels than about the interpolator, and the stretch row's 1.70 dB at ss_cold_bcs comes
 from the same levels.
 
-At ss_cold_bcs the comparator's trip point at +160 mV lies outside the bench's +/-5 mV ramp, so
-cmp_offset stops with no figure. The input common mode there is 0.78 V (the detector's loads put
-vdet and vref about 0.3 V under vdd), where the NMOS preamplifier has little headroom left. The
-same comparator gave +2.8 mV at slow_cold with the earlier common mode of vdd - 0.165 V
-(doc/notes/cmp-offset-budget.md). It is listed in signoff/pending and not mended yet: the
-comparator's input stage has to follow the detector's lower common mode at slow supply.
-
-At ff_hot_wcs the trip point moves 0.34 mV over the vref range, just over the 0.3 mV budget of the
-pairs' gain match.
+The comparator's rows are for the version with a corner-flat preamplifier tail and a 410 uA latch
+tail, with the reference given 180 ns to settle (doc/notes/cmp-slow-corners.md). Its previous
+version gave no figure at ss_cold_bcs, where the trip point at +160 mV lay outside the bench's
++/-5 mV ramp: at 0.78 V common mode its preamplifier's gain had fallen to 1.6 and its latch left
+inputs of a few millivolts unresolved at the end of the half period. At ff_hot_wcs its trip point
+moved 0.34 mV over the vref range. At ff_hot_low the trip point now sits at -1.25 mV, the furthest
+from zero of all six corners, because the stronger latch tail kicks the preamplifier harder.
