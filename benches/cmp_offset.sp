@@ -150,9 +150,8 @@ echo "kick_ref_diff_mv = $&kick_ref_diff_mv"
 * before each edge, because the kickback ripple differs between the two source
 * impedances and its average is what the loop sees. The reference must hold
 * within 0.3 mV from the start of its ramp to the end. Once settled it still
-* moves by up to about 0.13 mV at slow_cold, as the decisions change the kickback
-* that the tap switch rectifies; a tap switch with too little gate drive has not
-* settled at all and moves by millivolts.
+* moves by up to about 0.13 mV at slow_cold as the decisions change the kickback;
+* a tap switch with too little gate drive has not settled and moves by millivolts.
 let trips = vector(3)
 let index = 0
 foreach tstart $&t0 $&t1 $&t2
