@@ -60,6 +60,9 @@ leave the preamplifier's tail without headroom at slow_cold. Longer devices (40u
 weight of 1.56 for a quarter less gain. Larger input devices cut this in proportion to their
 threshold sigma.
 
+With the inputs at vdd - 0.3 V and the corner-flat tail (30 samples at typ, schematic), gain_match_mv has
+a mean of 0.87 mV and a range of 0.10 to 2.61 mV, and 3 samples are within 0.3 mV. This is still unmet.
+
 ## Common mode of vdet against vref
 
 With the shared tail, a difference between the common modes of vdet and vref makes the pairs'

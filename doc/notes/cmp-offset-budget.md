@@ -74,6 +74,17 @@ more; the figure is a one-sided trip point and includes that hysteresis.
 The comparator draws 375 uA at typ with no mismatch (354 to 393 uA over the samples), 303 uA at
 slow_cold and 450 uA at fast_hot. It has 27 MOS.
 
+## Samples at the detector's common mode
+
+With the inputs at vdd - 0.3 V the preamplifier tail became 20u/0.8u, the loads 8.7 kohm and the
+latch tail an 8u/0.13u switch over 410 uA (cmp-slow-corners.md). The input devices, latch inputs
+and cross pairs are as in the table above, and the preamplifier's gain at typ is 3.3 at 0.9 V.
+The 30 fixed-seed samples of cmp_offset at typ (schematic) give an offset sigma of 0.93 mV, with a
+mean of -0.37 mV and a range of -1.89 to +1.41 mV, and draw 385 to 415 uA.
+
+The comparator draws 401 uA at typ with no mismatch, 344 uA at slow_cold and 462 uA at fast_hot
+(cmp_offset, schematic). It still has 27 MOS.
+
 ## Attempts on the way
 
 Each was run on the schematic at typ unless a corner is named.
