@@ -14,6 +14,8 @@ cmp_offset: comparator trip point at three references, kickback and current
 .param vcmdrop = 0.3
 .param vcmbelow = {vcmdrop}
 .param vcm = {vdd - vcmbelow}
+* the string's centre can sit under the detector's common mode: run with --at refbelow=V
+.param refbelow = 0
 .param vref0 = 5.16m
 .param vrefhi = 160m
 .param span = 10m
@@ -43,12 +45,12 @@ Ribias vdd ibias 1meg
 Xbias vdd vss ibias pda nb pb duiker_bias
 
 * reference steps, 1 ns each, before the second and third ramps
-Vrefp refsrcp 0 PWL(0 {vcm + vrefhi/2} {t1 - tsettle} {vcm + vrefhi/2}
-+ {t1 - tsettle + 1n} {vcm + vref0/2} {t2 - tsettle} {vcm + vref0/2}
-+ {t2 - tsettle + 1n} {vcm - vrefhi/2})
-Vrefn refsrcn 0 PWL(0 {vcm - vrefhi/2} {t1 - tsettle} {vcm - vrefhi/2}
-+ {t1 - tsettle + 1n} {vcm - vref0/2} {t2 - tsettle} {vcm - vref0/2}
-+ {t2 - tsettle + 1n} {vcm + vrefhi/2})
+Vrefp refsrcp 0 PWL(0 {vcm - refbelow + vrefhi/2} {t1 - tsettle} {vcm - refbelow + vrefhi/2}
++ {t1 - tsettle + 1n} {vcm - refbelow + vref0/2} {t2 - tsettle} {vcm - refbelow + vref0/2}
++ {t2 - tsettle + 1n} {vcm - refbelow - vrefhi/2})
+Vrefn refsrcn 0 PWL(0 {vcm - refbelow - vrefhi/2} {t1 - tsettle} {vcm - refbelow - vrefhi/2}
++ {t1 - tsettle + 1n} {vcm - refbelow - vref0/2} {t2 - tsettle} {vcm - refbelow - vref0/2}
++ {t2 - tsettle + 1n} {vcm - refbelow + vrefhi/2})
 
 * detector input: from span/2 below each reference to span/2 above it
 Vdetp detsrcp 0 PWL(0 {vcm + (vrefhi - span/2)/2} {t0} {vcm + (vrefhi - span/2)/2}

@@ -96,8 +96,8 @@ by a check that exists but does not pass yet, and the row says so.
      - breaks phase_err
      - Both XOR levels are driven by ``duiker_conv`` (one cell a path, gated by pda), each upper
        quad's source node carries a bleed of three long-L units, and the replica copies their
-       common mode. eta is 0.980 at typ and 0.027 at slow_cold, where the conv cells have no gain, so
-       the case is not closed.
+       common mode. conv is two CML stages from the bias line, which switch at slow_cold too. eta is
+       1.011 at typ, 1.121 at slow_cold and 0.842 at fast_hot (det bench), so the case is not closed.
      - det bench (eta); phase_err
    * - 12
      - Up and down steps cannot stay within 30% over the window with R_u to VDD and R_d to VSS,
@@ -105,8 +105,8 @@ by a check that exists but does not pass yet, and the row says so.
        D (s_up - s_dn) / (2 N T_cmp S) off the lock point, +0.11 deg at code 2 and -0.29 deg at
        code 126 at typ with one step a decision.
      - breaks the phase_err budget
-     - The 30% rule is dropped. While tracking the charge path steps on one decision in four
-       (``fine``), which divides the offset by four, the steps are equal near the window's centre,
+     - The 30% rule is dropped. While tracking the charge path steps on one decision in eight
+       (``fine``), which divides the offset by eight, the steps are equal near the window's centre,
        and the charge bench takes the window's ends from the steering equation at each corner
        (6 of 6 steps within 0.1 to 1 mV at every corner).
      - charge bench (steps at the window's bottom, middle and top); phase_err
@@ -116,7 +116,7 @@ by a check that exists but does not pass yet, and the row says so.
        the step rate everywhere would stretch wake to about 216 ns.
      - breaks relock and wake
      - A step on every decision until both decisions are seen after en rises (acquisition), then
-       one every fourth decision (tracking, ``fine`` from the sequencer), and back to every decision
+       one every eighth decision (tracking, ``fine`` from the sequencer), and back to every decision
        at a code change, a refresh step or a wake.
      - relock and wake at every corner; logic bench cases for fine (low at every make and wake,
        never before both decisions, high within six cycles after them)
@@ -139,9 +139,12 @@ by a check that exists but does not pass yet, and the row says so.
        the comparator's vdet and vref pairs differed in gain at large vref.
      - breaks the phase_err budget
      - PMOS bleeds carry most of the preamplifier's current, so its rppd loads can be larger for
-       more gain, and the trip point is printed at three vref levels. It moves 0.11 mV at typ
-       with no mismatch but 0.88 mV on average over the 30 mismatch samples, so the case is not
-       closed (doc/notes/cmp-gain-match.md).
+       more gain, and the trip point is printed at three vref levels. In the whole circuit the
+       string's centre sat 19 to 45 mV under the detector's common mode, and with both pairs on one
+       tail the trip point moved by about 0.15 vref. Each pair now compares vdetp with vrefp or vrefn
+       with vdetn on its own tail, so it works at its centre whatever vref: the trip point moves
+       0.01 mV over vref with equal common modes and 2.6 mV with the string 45 mV lower (cmp_offset,
+       typ), so the case is not closed (doc/notes/cmp-common-mode.md).
      - cmp_offset bench (trip points at vref 0 and +/-160 mV); phase_err
    * - 17
      - Skew and comparator offset put the end codes of each quadrant out of reach: with +3 deg of

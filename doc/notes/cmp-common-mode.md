@@ -42,3 +42,20 @@ signs, which cancels it at the summing loads.
 differing because they sit about 160 mV apart in common mode, through their tails' output
 resistance. The differential kick on the inputs also fell, from 2.1 to 0.67 mV on vdet
 (cmp_offset, typ, schematic).
+
+## With the detector's CML conv
+
+The comparator as merged (tails of 10u/0.8u, about 108 uA each, on the corner-flat bias of
+cmp-slow-corners.md) trips 0.01 mV apart over vref with equal common modes (cmp_offset, typ,
+schematic). The detector with its CML conv moved its outputs' common mode, and the string's
+centre now sits under it by about 45 mV at typ and fast_hot and within a few millivolts at
+slow_cold (scratch det decks at each corner, schematic, tap 15, 60 ns in; the string at
+slow_cold was still settling). With `--at refbelow=0.045` cmp_offset gives -1.64 mV at +160 mV,
+-0.42 mV near zero and +0.97 mV at -160 mV (typ, schematic), about 0.35 deg each way at the
+detector's slope.
+
+The string's centre cannot be moved to fit all three corners: in string units (dV/64) the
+detector's drop is about 49 at typ, 48 at fast_hot and 63 at slow_cold, against 56 for the
+string's centre. What is left is the two pairs' gm differing with their common modes, which
+sit about vref apart. Open: a string centred on a copy of the XOR loads' actual common mode,
+or tails with a higher output resistance.

@@ -28,18 +28,25 @@ and the phase after wake settled 4 deg from it (typ).
 | 1 | full-swing detector and tracking steps, presets from the steering equation, 230 ns slots, 250 and 300 ns before the step and the power-down | 2 of 4, 2.39 deg | 350 ns (whole window), 400 ns (whole window) |
 | 2 | slots of 320 ns, 450 ns before the step and the power-down (the CI run) | 2 of 4, 5.81 deg | 350 ns (whole window; within 0.5 deg from about 150 ns), 400 ns (whole window) |
 | 3 | as 2, with R_u and R_d at a fifth of their lengths (a scratch copy, not kept): steps of 0.55 and 0.80 mV at mid window instead of 0.47 and 0.48 (charge bench), because the short pulse, not the resistor, sets most of the charge | 3 of 4 (code 126 locks, code 82 still slewing 84 mV from its preset), 7.68 deg | not run |
+| 4 | as 2, presets from the LO pairs' gm (presets-steering.md) | 3 of 4 (code 82 still slewing 71 mV from its preset), 7.18 deg | not run |
+| 5 | as 4, with the comparator's pairs crossed on separate tails (cmp-common-mode.md) | 2 of 4 (codes 46 and 82 still slewing about 50 mV from their presets), 2.34 deg | relock: 350 ns (whole window; the phase came within 0.5 deg of its final value about 130 ns after the step, but the tracking limit cycle, 0.69 deg peak to peak, left it at 275 ns), wake: 355 ns |
 
-Attempt 2 moved code 82's window onto a phase that was still moving, so its error grew. Longer
+Attempt 2 moved code 82's window onto a phase that was still moving, so its error grew. Attempt 4
+locked code 126 but code 82 kept slewing for another reason: the comparator was tripping about
+18 mV off at its reference (cmp-common-mode.md), so the loop ran past the lock point. With that
+mended (attempt 5) every code's preset sat 28 to 51 mV below its lock point, because the
+detector's zero and its skew on I and -I, which the steering equation does not know, move every
+lock point up. The cal slots are now 400 ns, and the detector's zero at typ is -0.3 deg with the
+CML conv (det-full-swing-drive.md). Longer
 slots only move the problem: each 100 ns of slot costs about 2.3 CPU-minutes a run at 1.38 us for
 32 CPU-minutes.
 
-## What comes next
+## A larger step while acquiring
 
-- A faster acquisition: a larger step while fine is low (a second, lower resistor pair in the
-  charge path, gated by fine's complement), so that 90 mV takes about 30 ns; the tracking step
-  stays as it is.
-- Presets nearer the lock points: the steering equation misses the interpolator's behaviour at
-  2.4 GHz (the LO pairs are not fully switched) and the detector's skew by reference.
-- The skew between the XOR's levels by reference (4 to 5 deg on I and -I at typ,
-  doc/notes/det-reference-skew.md), which separates the lock points of the two references of a
-  90-degree step and limits relock even from a locked start.
+A scratch copy of the charge path with a longer pulse while fine is low (the delay chain's
+pull-down weakened when fine is low) gave 0.98 and 0.85 mV up and down at mid window, twice the
+tracking step, but 1.23 mV up at the window's bottom and 1.19 mV down at its top (charge, typ,
+schematic). The charge path's row allows 0.1 to 1 mV a decision, and at fast_hot the down step
+at the top is already 0.81 mV, so no acquisition step much larger than the tracking step fits.
+It was not kept. The acquisition slew stays at about 0.27 mV/ns, and the presets and the
+detector's zero set how long a code takes to lock.
