@@ -58,3 +58,56 @@ runs from 0.72 to 1.21 V at vdd = 1.32 V (det bench, fast_hot, schematic, level 
 so the output stage does not steer fully, and with the low thresholds of the hot fast corner
 the XOR's off devices still conduct. The conv's swing and its steering at fast_hot have to be
 set together with the replica before eta can hold within 1% over the corners. Status: open.
+
+## Replica width and conv swing over the corners
+
+We traded the two faults above against each other in a scratch testbench of the detector alone:
+bias, reference mux, both limiters, both convs, XOR, replica and string, with sine sources on the
+quadrature inputs and a limiter on the output path fed 60 deg and then 120 deg from the reference
+(schematic). It averages the XOR's upper-device currents and the replica's current over the last
+5 ns of each 12 ns phase, and gives p, the cells' slope over 90 deg divided by the replica's
+current. p is not eta, but its ratio between corners follows eta's: with the cells as they were
+p gave slow_cold/typ = 1.115 against 1.109 from the det bench. At fast_hot it reads the fault
+short (0.911 against 0.833), because the det bench's fit spans the whole detector range.
+
+| replica upper devices | conv loads (gain, output) | p typ | p slow_cold | p fast_hot | slow_cold/typ | fast_hot/typ |
+|---|---|---|---|---|---|---|
+| 0.547u (was drawn) | 3.3k, 1.6k | 0.895 | 0.998 | 0.816 | 1.115 | 0.911 |
+| 0.75u | 3.3k, 1.6k | 0.862 | 0.905 | 0.809 | 1.050 | 0.939 |
+| 1.5u | 3.3k, 1.6k | 0.828 | 0.787 | | 0.951 | |
+| 0.75u | 4.4k, 1.6k | | | 0.826 | | |
+| 0.75u | 3.3k, 2k | | | 0.855 | | |
+| 1.05u | 4.4k, 2k | 0.907 | 0.869 | 0.863 | 0.957 | 0.951 |
+| 0.8u | 4.4k, 2k | | 0.925 | | | |
+| 0.9u, tails 7.1u (drawn) | 4.4k, 2k | 0.885 | 0.879 | | 0.994 | |
+
+(scratch testbench, replica tails 6.8u unless given, schematic.) Widening the replica's upper
+devices removes most of the slow_cold fault. At the lower level's crossings the cells' upper
+sources carry half of their tail each and rise, while the replica's joined node carries all of
+its tail through one narrow device and stays low, so the replica's tail is squeezed more, and
+most at ss, -40 C. The narrowing to the cells' current density matched the steady state only.
+
+At fast_hot a larger conv swing helps more than a larger gain stage swing: 2 kohm output loads
+(0.55 V a side) took the low level from 0.71 to 0.61 V (scratch testbench, fast_hot) and gave
+p 6% more, against 2% from 4.4 kohm in the gain stage. Both were kept, at no current or MOS. The
+low level falls to 0.52 V at typ and 0.49 V at slow_cold, where the cells' current at 60 deg
+moved by less than 1% (scratch testbench).
+
+With the drawn cut (replica upper devices 0.9u, tails 7.1u, conv loads 4.4 and 2 kohm) the det
+bench gives (schematic, no mismatch):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| eta | TYP_ETA | 0.999 | 0.892 |
+| least slope, mV/deg | TYP_SLOPE | 3.330 | 2.713 |
+| zero, deg | TYP_ZERO | -2.47 | 1.49 |
+| skew I / Q / -I / -Q, deg | TYP_SKEW | -2.20/-3.79/-1.78/-3.80 | 2.09/-0.16/2.08/-0.15 |
+| replica span, mV | TYP_SPAN | 315 | 360 |
+
+Before this change eta was 1.011, 1.121 and 0.842 and the least slope 3.67, 3.26 and 2.45 mV/deg
+at typ, slow_cold and fast_hot (det bench, schematic).
+
+eta at fast_hot is still 11% low. The replica sums both upper devices' currents, so it cannot
+see what the cells lose to incomplete steering and to the leakage of their off devices, which
+is largest at ff, 105 C. A larger conv swing would help further, but the low level at slow_cold
+(0.49 V) leaves little room for the tails. Status: open at fast_hot.
