@@ -84,22 +84,19 @@ XBB2 bn nb vss vss sg13_lv_nmos w=4.5u l=1u ng=3
 * replica: a quarter of each cell with its upper pair's drains joined, into the string of
 * duiker_vref (rep). Its lower and upper pairs see the same conv waveforms as the cell, so its
 * tail dips at the same crossings and its current follows the cells' average tail current.
-* The upper devices are 0.9u, wider than the cells' current density (0.547u) would give. At
-* the lower level's crossings the cells' upper sources carry half the tail and rise, while
-* ram carries all of it, so a narrow pair squeezed the replica's tail more than the cells'
-* at ss, -40 C. The width sets the replica's loss at the crossings against the cells'.
+* The upper devices are narrowed to the cells' current density with the bleeds included.
 XRAL1 ram ra rat vss sg13_lv_nmos w=0.75u l=0.13u
 XRAL2 ram rab rat vss sg13_lv_nmos w=0.75u l=0.13u
-XRAU1 rep oa ram vss sg13_lv_nmos w=0.9u l=0.13u
-XRAU2 rep oab ram vss sg13_lv_nmos w=0.9u l=0.13u
-* The tails are 7.1u, not 6u, a trim of the span at typ: the replica still loses more at
-* the crossings than the cells do.
-XRAT rat nb vss vss sg13_lv_nmos w=7.1u l=2u ng=2
+XRAU1 rep oa ram vss sg13_lv_nmos w=0.547u l=0.13u
+XRAU2 rep oab ram vss sg13_lv_nmos w=0.547u l=0.13u
+* The tails are 6.8u, not 6u. With the CML levels the replica's tail dips deeper at the
+* crossings than the cells' tails do, and 6u read the span 8% short at typ.
+XRAT rat nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
 XRBL1 rbm oa rbt vss sg13_lv_nmos w=0.75u l=0.13u
 XRBL2 rbm oab rbt vss sg13_lv_nmos w=0.75u l=0.13u
-XRBU1 rep ra rbm vss sg13_lv_nmos w=0.9u l=0.13u
-XRBU2 rep rab rbm vss sg13_lv_nmos w=0.9u l=0.13u
-XRBT rbt nb vss vss sg13_lv_nmos w=7.1u l=2u ng=2
+XRBU1 rep ra rbm vss sg13_lv_nmos w=0.547u l=0.13u
+XRBU2 rep rab rbm vss sg13_lv_nmos w=0.547u l=0.13u
+XRBT rbt nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
 
 * joined loads, two halves a side; a string unit is a half made eight times as wide
 XRLp1 vdd xp1 vss rppd w=2u l=4.9u

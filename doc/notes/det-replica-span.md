@@ -72,14 +72,14 @@ short (0.911 against 0.833), because the det bench's fit spans the whole detecto
 
 | replica upper devices | conv loads (gain, output) | p typ | p slow_cold | p fast_hot | slow_cold/typ | fast_hot/typ |
 |---|---|---|---|---|---|---|
-| 0.547u (was drawn) | 3.3k, 1.6k | 0.895 | 0.998 | 0.816 | 1.115 | 0.911 |
+| 0.547u (drawn) | 3.3k, 1.6k | 0.895 | 0.998 | 0.816 | 1.115 | 0.911 |
 | 0.75u | 3.3k, 1.6k | 0.862 | 0.905 | 0.809 | 1.050 | 0.939 |
 | 1.5u | 3.3k, 1.6k | 0.828 | 0.787 | | 0.951 | |
 | 0.75u | 4.4k, 1.6k | | | 0.826 | | |
 | 0.75u | 3.3k, 2k | | | 0.855 | | |
 | 1.05u | 4.4k, 2k | 0.907 | 0.869 | 0.863 | 0.957 | 0.951 |
 | 0.8u | 4.4k, 2k | | 0.925 | | | |
-| 0.9u, tails 7.1u (drawn) | 4.4k, 2k | 0.885 | 0.879 | | 0.994 | |
+| 0.9u, tails 7.1u (tried) | 4.4k, 2k | 0.885 | 0.879 | 0.828 | 0.994 | 0.935 |
 
 (scratch testbench, replica tails 6.8u unless given, schematic.) Widening the replica's upper
 devices removes most of the slow_cold fault. At the lower level's crossings the cells' upper
@@ -89,25 +89,36 @@ most at ss, -40 C. The narrowing to the cells' current density matched the stead
 
 At fast_hot a larger conv swing helps more than a larger gain stage swing: 2 kohm output loads
 (0.55 V a side) took the low level from 0.71 to 0.61 V (scratch testbench, fast_hot) and gave
-p 6% more, against 2% from 4.4 kohm in the gain stage. Both were kept, at no current or MOS. The
+p 6% more, against 2% from 4.4 kohm in the gain stage. Both cost no current and no MOS. The
 low level falls to 0.52 V at typ and 0.49 V at slow_cold, where the cells' current at 60 deg
 moved by less than 1% (scratch testbench).
 
-With the drawn cut (replica upper devices 0.9u, tails 7.1u, conv loads 4.4 and 2 kohm) the det
+With both changes (replica upper devices 0.9u, tails 7.1u, conv loads 4.4 and 2 kohm) the det
 bench gives (schematic, no mismatch):
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| eta | TYP_ETA | 0.999 | 0.892 |
-| least slope, mV/deg | TYP_SLOPE | 3.330 | 2.713 |
-| zero, deg | TYP_ZERO | -2.47 | 1.49 |
-| skew I / Q / -I / -Q, deg | TYP_SKEW | -2.20/-3.79/-1.78/-3.80 | 2.09/-0.16/2.08/-0.15 |
-| replica span, mV | TYP_SPAN | 315 | 360 |
+| eta | 1.037 | 0.999 | 0.892 |
+| least slope, mV/deg | 3.880 | 3.330 | 2.713 |
+| zero, deg | -0.36 | -2.47 | 1.49 |
+| skew I / Q / -I / -Q, deg | 2.30/-0.60/2.34/-0.60 | -2.20/-3.79/-1.78/-3.80 | 2.09/-0.16/2.08/-0.15 |
+| replica span, mV | 392 | 315 | 360 |
 
-Before this change eta was 1.011, 1.121 and 0.842 and the least slope 3.67, 3.26 and 2.45 mV/deg
+Without them eta was 1.011, 1.121 and 0.842 and the least slope 3.67, 3.26 and 2.45 mV/deg
 at typ, slow_cold and fast_hot (det bench, schematic).
 
-eta at fast_hot is still 11% low. The replica sums both upper devices' currents, so it cannot
+The scratch testbench put eta at typ near 1.00, but the det bench read 1.037, worse than the
+1.011 before, and the skews at typ moved by 0.04 to 0.14 deg. The cells were therefore left as
+they were. The replica's tails set eta at all corners together, and the note above found about
+half of a tail change in eta at typ, so tails near 7.6u should bring typ back to about 1.00 and
+move slow_cold and fast_hot down by about as much (near 0.96 and 0.86). That has not been run.
+
+eta at fast_hot is still 11% low with both changes. The replica sums both upper devices'
+currents, so it cannot
 see what the cells lose to incomplete steering and to the leakage of their off devices, which
 is largest at ff, 105 C. A larger conv swing would help further, but the low level at slow_cold
-(0.49 V) leaves little room for the tails. Status: open at fast_hot.
+(0.49 V) leaves little room for the tails. With 2.3 kohm output loads p rose 4% at fast_hot
+(0.864), but at slow_cold the low level fell to 0.43 V, the cells' current at 60 deg dropped by
+8% and p rose to 0.925 (scratch testbench, schematic), which would take the least slope at
+slow_cold close to its 3 mV/deg and eta there up by 5%, so 2 kohm is the larger swing to try.
+Status: open at all three corners, the cells unchanged.
