@@ -13,8 +13,8 @@ was also run once, outside CI, where these cross (`make crossed`, configuration
 
 | bench, figure (limit) | ss_cold_bcs | ff_hot_low | ff_hot_wcs |
 |---|---|---|---|
-| cmp_offset, trip point at the tap nearest zero, mV | +0.71 | -1.25 | -0.36 |
-| cmp_offset, trip point spread over vref +/-160 mV, mV (0.3) | 0.21 | 0.19 | 0.08 |
+| cmp_offset, trip point at the tap nearest zero, mV | no figure | -1.26 | -0.35 |
+| cmp_offset, trip point spread over vref +/-160 mV, mV (0.3) | no figure | 0.01 | 0.06 |
 | charge, steps within 0.1 to 1 mV, of 6 (6) | 6 | 6 | 6 |
 | hold, read error, mV (5) | 3.43 | 4.42 | 3.72 |
 | pd, power-down current, uA (5) | 0.009 | 2.32 | 2.71 |
@@ -26,19 +26,29 @@ was also run once, outside CI, where these cross (`make crossed`, configuration
 
 ## What failed
 
-The detector fails at two of the three. At ss_cold_bcs the conv cells do not switch, as at the
-locked slow_cold (doc/notes/det-full-swing-drive.md), and det stops because its levels do not
-span the detector's range. At ff_hot_low (fast transistors at 1.08 V) the XOR's averaged current
-had not settled within the bench's 0.2 uA by the end of a level, so det gives no figure; the run
-was not taken further. At ff_hot_wcs eta is 0.971, below the 0.985 that the plan allows, and the
-skew on I and -I is over 3 deg as at the locked corners. The amp bench takes its vc levels from a
-fixed window that moves 1.9 V per volt of vdd, which does not hold where the supply and the
+The detector rows come from the earlier conv of self-biased inverters. At ss_cold_bcs those
+inverters did not switch, as at the locked slow_cold, and det stopped because its levels did not
+span the detector's range. At ff_hot_low the XOR's averaged current had not settled within the
+bench's 0.2 uA by the end of a level, so det gave no figure. At ff_hot_wcs eta was 0.971 and the
+skew on I and -I over 3 deg. With the CML conv now in the detector, ss_cold_bcs switches (levels
+0.68 to 0.96 V) and every level settles, but det still prints no figure, because the bench's vc
+levels, whose centre follows vdd only, leave no point between -50 and -20 deg there
+(doc/notes/det-bench-settling.md). ff_hot_low and ff_hot_wcs were not rerun with the CML conv.
+The charge, hold, pd and amp rows were not rerun either after the charge path's eight-state
+counter and the CML conv.
+
+The amp bench takes its vc levels from a fixed window that moves 1.9 V per volt of vdd, which does not hold where the supply and the
 transistors cross: its quadrant spans of 52 to 85 deg at all three corners say more about
 the bench's levels than about the interpolator, and the stretch row's 1.70 dB at ss_cold_bcs comes
 from the same levels.
 
-The comparator's rows are for the version with a corner-flat preamplifier tail and a 410 uA latch
-tail, with the reference given 180 ns to settle (doc/notes/cmp-slow-corners.md). Its previous
+The comparator's rows are for the version with crossed pairs on separate tails
+(doc/notes/cmp-common-mode.md), a corner-flat bias and a 410 uA latch tail, with the reference
+given 180 ns to settle (doc/notes/cmp-slow-corners.md). At ss_cold_bcs cmp_offset stops because
+the reference moves by more than 0.3 mV during a ramp: with the crossed pairs each vref device
+shares its tail with a vdet device, so its gate load changes as vdet ramps through it, and the
+string tap behind the PMOS switch at ss and -40 C is slow to follow. The same comparator with
+both pairs on one tail gave +0.71 mV there, with a spread of 0.21 mV over vref. Not mended. Its previous
 version gave no figure at ss_cold_bcs, where the trip point at +160 mV lay outside the bench's
 +/-5 mV ramp: at 0.78 V common mode its preamplifier's gain had fallen to 1.6 and its latch left
 inputs of a few millivolts unresolved at the end of the half period. At ff_hot_wcs its trip point
