@@ -23,70 +23,80 @@ clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─► lim ─┬
 ```
 
 The loop takes a step on every comparator decision until it has seen both decisions after en
-rises (acquisition), then one step in four (tracking, while the sequencer holds `fine` high). A
+rises (acquisition), then one step in eight (tracking, while the sequencer holds `fine` high). A
 code change, a refresh step or a wake starts again at the full rate.
 
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
 Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design as it
-stands (the commits after it change only documents, the pending list and a refactor of the
-measurement code that leaves its results as they were). Rows not met are listed, with their
-reasons, in `signoff/pending`.
+stands (the commits after it change only documents, the pending list and a test's reason text).
+Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| test codes locked, of 4 (4) | 2 | 1 | 2 | cal |
-| calibrated phase error, deg (1.5) | 5.81 | 23.2 | 2.08 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 2.14, 3.37 | | | cal |
-| active power, mW (11, typ) | 9.21 | 6.10 | 12.80 | cal |
-| comparator offset sigma, 30 samples, mV (1.5) | 1.05 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 350 (whole window) | 350 (whole window) | 115 | relock |
-| wake after 10 us of power-down, ns (150) | 400 (whole window) | 400 (whole window) | 75 | wake |
-| power-down current, uA (5) | | | 2.71 | pd |
-| detector slope, least, mV/deg (3 at slow_cold) | 3.65 (a) | 0.081 | | det |
-| state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
-| output amplitude flatness, dB (stretch, 1.5) | 0.44 | | | amp |
+| test codes locked, of 4 (4) | 4 | 4 | 3 | cal |
+| calibrated phase error, deg (1.5) | 2.13 | 6.23 | 12.32 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | no figure (a) | | | cal |
+| active power, mW (11, typ) | 9.47 | 6.65 | 12.41 | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 1.16 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | 88.33 | 71.67 | 91.67 | relock |
+| wake after 10 us of power-down, ns (150) | 131.67 | 158.33 | 131.67 | wake |
+| power-down current, uA (5) | | | 2.75 | pd |
+| detector slope, least, mV/deg (3 at slow_cold) | 3.67 (b) | 3.26 | 2.45 (b) | det |
+| state array read error, mV (5) | 3.11 | 3.09 | 4.53 | hold |
+| output amplitude flatness, dB (stretch, 1.5) | 0.45 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 
-(a) from `signoff sim signoff/duiker.toml det --corner typ` on the same design; CI runs det at
-slow_cold only, the row's corner. A relock or wake figure of the whole window means the phase did
-not stay within its tolerance to the end of the run. Halving cal's maximum time step at typ moved
-the errors after the mean by up to 0.18 deg (0.09 deg at a locked code), more than the 0.05 deg
-wanted, so the phase figures carry about 0.1 deg of time-step error (doc/notes/time-step.md).
+(a) Both mismatch runs stopped at the presets, because the steering sweep missed every code's
+angle. The likely cause, not yet checked, is that the steering copy measures each LO pair's gm
+with 5 mV across a quarter-size pair, which the copy's own threshold mismatch can swamp. (b) From `signoff sim signoff/duiker.toml det --corner C` on
+the same detector; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
+fast_hot is printed for reading; the row is judged at typ. Halving cal's maximum time step at
+typ, on an earlier version of the design, moved the errors after the mean by up to 0.18 deg, more
+than the 0.05 deg wanted (doc/notes/time-step.md); it has not been repeated on this one.
 
-The detector bench (det, schematic) at typ and slow_cold:
+The detector bench (det, schematic):
 
-| figure | typ (a) | slow_cold |
-|---|---|---|
-| eta, the slope against the replica string's span | 0.980 | 0.027 |
-| zero, deg | 3.6 | 4.5 |
-| skew between the XOR's levels, references I, Q, -I, -Q, deg | 4.4, -0.5, 5.1, 0.1 | -2.4, -6.5, 4.0, -1.1 |
-| the filter's quadrature error, deg (0.5) | 0.34 | 0.48 |
+| figure | typ (b) | slow_cold | fast_hot (b) |
+|---|---|---|---|
+| eta, the slope against the replica string's span | 1.011 | 1.121 | 0.842 |
+| zero, deg | -0.27 | -2.47 | 1.56 |
+| skew between the XOR's levels, references I, Q, -I, -Q, deg | 2.17, -0.56, 2.20, -0.56 | -2.16, -3.76, -1.75, -3.76 | 1.96, -0.30, 1.95, -0.29 |
+| the filter's quadrature error, deg (0.5) | 0.32 | 0.59 | 0.27 |
 
-The loop now tracks with one step in four decisions, and its limit cycle at typ is about 0.2 deg
-peak to peak (relock bench, last 40 ns). The detector's slope is 0.980 of the replica string's
-span at typ against 0.805 in the first cut, still short of the 1% aimed at. Where the codes end
-their slots near their lock points (fast_hot and the two mismatch samples) the phase error is 2.1
-to 3.4 deg against the first cut's 12 to 16 deg; at typ it is 5.8 deg because code 82 was still
-slewing. What keeps the main rows open:
+The whole circuit now locks every test code at typ and slow_cold, and relocks after a 90-degree
+step within 100 ns at every corner. Three changes made the difference. The comparator's pairs
+compare vdetp with vrefp and vrefn with vdetn on separate tails, because the string's centre sits
+up to 45 mV under the detector's common mode and two pairs on one tail had moved the trip point by
+about 0.15 vref, 7 deg at the large references (doc/notes/cmp-common-mode.md). The conv cells are
+two CML stages from the bias line, so the detector works at slow_cold. The presets weight the LO
+pairs by their gm, which the PPF's 70 mV drive sets, not by their tail currents
+(doc/notes/presets-steering.md). The charge path tracks with one step in eight decisions, and the
+limit cycle is 0.10 to 0.33 deg peak to peak (relock, last 40 ns).
 
-- The presets from the steering equation sit 20 to 90 mV of vc from where the loop settles at
-  every corner, and the loop acquires at about 0.27 mV/ns, so codes 82 and 126 are still slewing
-  when their 320 ns slots end (function_typ: 2 of 4). The offsets, preset less the settled vc in
-  each code's window (cal, mV, codes 2, 46, 82, 126), were +2.8, -19.2, -71.1, -43.4 at typ,
-  -92.3, -76.9, +16.1, +72.6 at slow_cold and -4.4, -34.7, -65.3, -51.2 at fast_hot. Where a code
-  did not lock, the settled vc is where it had got to, not its lock point.
-- The skew between the XOR's levels differs by reference: 4 to 5 deg on I and -I against under
-  0.5 deg on Q and -Q at typ, so codes 46 and 82 land apart from codes 2 and 126.
-- At slow_cold the conv cells' self-biased inverters have no gain (ss, -40 C, 1.08 V), so the
-  XOR hardly switches and the loop has no phase information there.
+What keeps the main rows open:
 
-The comparator's input common mode is now about 0.3 V under vdd, set by the detector's loads
-and bleeds, and cmp_offset is run there. Each design failure met so far has a note in
-`doc/notes/`. The circuit holds 357 MOS, counted as instanced, against the 320 the plan allows;
-the test that checks it stands as a listed miss (doc/notes/mos-count.md). The model rows, the
-reset test, the OpenROAD flow, the layout and the planted faults are not built yet.
+- The detector's slope against the replica (eta) follows the corner: 1.011 at typ, 1.121 at
+  slow_cold and 0.842 at fast_hot. Codes 46 and 82 sit 40 deg from their axes, so they land
+  (1/eta - 1) x 40 deg off, which sets most of the phase error at slow_cold and fast_hot
+  (doc/notes/det-replica-span.md). At typ what is left is the skew between the references (I and
+  -I about 2.2 deg, Q and -Q -0.6 deg) and the comparator's residual sensitivity to the common-mode
+  difference (about 0.35 deg at the large references).
+- The presets sit up to 85 mV from the lock points (preset less the settled vc, cal, mV, codes 2,
+  46, 82, 126: +7.7, -27.0, -21.3, +0.1 at typ, +2.8, +2.6, -33.4, -10.2 at slow_cold and -5.2,
+  -84.8, +38.7, +6.3 at fast_hot), because the steering equation knows nothing of the detector's
+  zero, eta and skew. The loop acquires at about 0.27 mV/ns, and a larger acquisition step does not
+  fit the charge path's 1 mV a decision (doc/notes/loop-acquisition.md), so code 46 at fast_hot did
+  not lock within its 400 ns slot.
+- At slow_cold the first decisions after a wake, taken before the detector's averaging has
+  settled, push the state about 2 deg away, and the tracking steps bring it back in 158 ns.
+- The mismatch samples give no figure (note a above).
+
+Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
+instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
+(doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD flow, the layout, the
+datasheet and the planted faults are not built yet.
 
 ## Running it
 
@@ -97,7 +107,7 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which is not a sign-off.
 
 The main job, calibrating the four test codes with the whole circuit at the typical corner and
-printing the phase of each (about 32 CPU-minutes):
+printing the phase of each (about 40 CPU-minutes):
 
     make cal
 
@@ -109,10 +119,10 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run that made the figures above took 52 minutes on 8 cores
-(3124 s, with two low-priority scratch simulations beside it), against the 45 minutes aimed at. The
-five cal runs, about 32 CPU-minutes each for 1.38 us of the whole circuit, dominate, against the 15
-CPU-minutes a corner aimed at.
+`signoff run signoff/duiker.toml`. The run that made the figures above took 57 minutes on 8 cores
+(3391 s, with three short comparator runs beside it for part of the time), against the 45 minutes
+aimed at. The five cal runs, about 40 CPU-minutes each for 1.7 us of the whole circuit, dominate,
+against the 15 CPU-minutes a corner aimed at.
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, outside CI) run with `make crossed`; their table is in

@@ -54,3 +54,17 @@ first cal run with 230 ns slots (schematic), they were +1.8, -19.5, -47.7 and -3
 2, 46, 82 and 126. At the acquisition slew of about 0.27 mV/ns, 48 mV takes about 180 ns, and
 codes 82 and 126 did not lock within their slots. The slots are now 320 ns (cal) and the first
 slot of relock and wake 440 ns; the README gives the offsets at every corner from the CI run.
+
+## Presets with mismatch
+
+In the CI run the two fixed-seed mismatch samples of cal stopped at the presets: every `meas`
+of the steering sweep was out of interval, so no code's angle was found (cal, typ samples 1 and 2,
+schematic). The likely cause, not yet checked, is the gm probe itself: 5 mV across a quarter-size
+LO pair (4u by 0.13u a device) is of the order of that pair's own threshold mismatch, which the
+sample draws for the bench copy too, so the differences of drain currents no longer follow the
+pairs' gm. A probe that does not depend on the copy's pair offsets (for example the same pair
+read at two probe signs, or full-size pairs with a larger probe) is the next step.
+
+Where the presets sat from the lock points in the CI run (preset less the settled vc, cal,
+schematic, mV, codes 2, 46, 82 and 126): +7.7, -27.0, -21.3 and +0.1 at typ, +2.8, +2.6, -33.4
+and -10.2 at slow_cold, -5.2, -84.8, +38.7 and +6.3 at fast_hot.
