@@ -124,14 +124,16 @@ by a check that exists but does not pass yet, and the row says so.
      - Each conv drives two outputs of about 45 fF of XOR gates and needs about 0.45 mA with its
        predriver, which would take the first cut's 10.25 mW over the 11 mW limit.
      - breaks active_power
-     - conv is fed from VDD through a pda header, and the limiters shed current: 9.21 mW at typ.
+     - conv is fed from VDD through a pda header, and the limiters shed current: 9.47 mW at typ with
+       the CML conv (cal, CI run).
      - active_power (cal at typ)
    * - 15
      - The polyphase filter's quadrature error with its real loads reached 0.88 deg at slow_cold
        (RC 20% high), 0.44 deg after the mean against 0.25 budgeted, because codes 2 and 126 lock
        to Q and codes 46 and 82 to I.
      - breaks the phase_err budget at slow_cold
-     - A third RC stage: 0.34 deg at typ and 0.48 deg at slow_cold (det bench).
+     - A third RC stage: 0.32 deg at typ, 0.59 deg at slow_cold and 0.27 deg at fast_hot (det
+       bench, with the CML conv), so slow_cold is still over the 0.5 deg aimed at.
      - det bench (quadrature error); phase_err at slow_cold
    * - 16
      - In the first cut's cal waveforms at typ the lock point's vdet - vref was -0.33, -1.67, +1.05
