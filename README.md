@@ -49,8 +49,9 @@ Rows not met are listed, with their reasons, in `signoff/pending`.
 | sequencer bench failures (0) | 0 | | | logic |
 
 (a) Both mismatch runs stopped at the presets, because the steering sweep missed every code's
-angle. The likely cause, not yet checked, is that the steering copy measures each LO pair's gm
-with 5 mV across a quarter-size pair, which the copy's own threshold mismatch can swamp. (b) From `signoff sim signoff/duiker.toml det --corner C` on
+angle. The steering copy measures each LO pair's gm with 5 mV across a quarter-size pair, and the
+copy's own threshold mismatch swamps it: in sample 1's deck rerun to 35 ns, the I line's pair
+gave 0.02 to 0.14 uA against 0.86 uA on the fixed line, so the angle never left -48 to +45 deg. (b) From `signoff sim signoff/duiker.toml det --corner C` on
 the same detector; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
 fast_hot is printed for reading; the row is judged at typ. Halving cal's maximum time step at
 typ, on an earlier version of the design, moved the errors after the mean by up to 0.18 deg, more

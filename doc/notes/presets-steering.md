@@ -59,10 +59,12 @@ slot of relock and wake 440 ns; the README gives the offsets at every corner fro
 
 In the CI run the two fixed-seed mismatch samples of cal stopped at the presets: every `meas`
 of the steering sweep was out of interval, so no code's angle was found (cal, typ samples 1 and 2,
-schematic). The likely cause, not yet checked, is the gm probe itself: 5 mV across a quarter-size
-LO pair (4u by 0.13u a device) is of the order of that pair's own threshold mismatch, which the
-sample draws for the bench copy too, so the differences of drain currents no longer follow the
-pairs' gm. A probe that does not depend on the copy's pair offsets (for example the same pair
+schematic). The cause is the gm probe itself: 5 mV across a quarter-size LO pair (4u by 0.13u a
+device) is of the order of that pair's own threshold mismatch, which the sample draws for the
+bench copy too, so the differences of drain currents no longer follow the pairs' gm. Sample 1's
+deck, rerun to 35 ns with the differences measured, gave 0.02 to 0.14 uA on the I line's pair
+and 0.86 uA on average on the fixed line's, so wi stayed negative and the angle stayed within
+-48 to +45 deg over the whole sweep. A probe that does not depend on the copy's pair offsets (for example the same pair
 read at two probe signs, or full-size pairs with a larger probe) is the next step.
 
 Where the presets sat from the lock points in the CI run (preset less the settled vc, cal,
