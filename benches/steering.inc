@@ -6,9 +6,10 @@
 * A bench copy of the interpolator's steering stage, with its own bias cell on the bench supply,
 * sets three tails at a quarter of the interpolator's size from its fold lines (2.5 a, 2.5 b and
 * 0.625 f), so that the fold diodes see a quarter of the gate load and lag less in the sweep. Each
-* tail carries a quarter-size copy of an LO pair (the same fingers, at the same current density) whose gates sit 5 mV apart about the clock buffer's output
-* common mode (a copy of the buffer with its inputs at the clock's common mode), so the pair's
-* differential drain current over 5 mV is its gm at that tail. The copy is swept up and down
+* tail carries a quarter-size copy of an LO pair (the same fingers, at the same current density)
+* whose gates sit 5 mV apart about the clock buffer's output common mode (a copy of the buffer
+* with its inputs at the clock's common mode), so the pair's differential drain current over 5 mV
+* is its gm at that tail. The copy is swept up and down
 * before the first en; the deck stops at 66 ns, finds each code's vc (mean of the two sweeps,
 * which cancels the copy's lag) and sets the preset sources, which reach their state cells
 * through 100 ohm from 68 to 76 ns, before the first en.

@@ -47,8 +47,9 @@ XRL2 vddh cn vss rppd w=2u l=5.95u
 Xlim vdd vss cp cn nb pda outp outn duiker_lim
 .ends duiker_interp
 
-* duiker_steer: steering pair, its centre and the fold diodes; the diodes return through ra, rb
-* and rf (vss in the interpolator), so a bench copy can read the fold currents a, b and f
+* duiker_steer: steering pair, its centre and the fold diodes, a subcircuit of its own so that
+* the whole-circuit decks can evaluate the steering equation on a bench copy; every instance now
+* ties the diodes' returns ra, rb and rf to vss
 .subckt duiker_steer vdd vss vc nb pb fa fb nf ra rb rf
 
 * steering tail, 50 uA from a wide local PMOS line for a low saturation voltage
