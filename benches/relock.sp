@@ -43,7 +43,26 @@ tran 1p 800n 0 10p
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1
 let vc18_down = -1
-let angle = 180 / pi * atan((i(vsteer_bp) - i(vsteer_bn) - i(vsteer_fp) + i(vsteer_fn)) / (i(vsteer_ap) - i(vsteer_an) - i(vsteer_fp) + i(vsteer_fn)))
+* each copy pair's factor k from the probe's two signs at vc = 0 (steering.inc)
+let dsa = i(vsteer_ap) - i(vsteer_an)
+let dsb = i(vsteer_bp) - i(vsteer_bn)
+let dsf = i(vsteer_fp) - i(vsteer_fn)
+meas tran dsa_m avg dsa from = 1n to = 2n
+meas tran dsa_p avg dsa from = 3.5n to = 4.5n
+meas tran dsb_m avg dsb from = 1n to = 2n
+meas tran dsb_p avg dsb from = 3.5n to = 4.5n
+meas tran dsf_m avg dsf from = 1n to = 2n
+meas tran dsf_p avg dsf from = 3.5n to = 4.5n
+let ka = dsa_p / (dsa_p - dsa_m)
+let kb = dsb_p / (dsb_p - dsb_m)
+let kf = dsf_p / (dsf_p - dsf_m)
+echo "preset: copy pair factors ka kb kf" $&ka $&kb $&kf
+let kout = (ka lt 0.1) + (ka gt 0.9) + (kb lt 0.1) + (kb gt 0.9) + (kf lt 0.1) + (kf gt 0.9)
+if kout > 0
+  echo "preset: a copy pair's offset is beyond the probe"
+  quit 1
+end
+let angle = 180 / pi * atan((dsb / kb - dsf / kf) / (dsa / ka - dsf / kf))
 meas tran vc18_up find v(steer_vc) when angle = 52.03125 rise = 1 from = 5n to = 35n
 meas tran vc18_down find v(steer_vc) when angle = 52.03125 fall = 1 from = 35n to = 65n
 let missing = (vc18_up lt 0) + (vc18_down lt 0)

@@ -2,7 +2,7 @@
 .subckt duiker_interp vdd vss ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn
 
 * steering stage and fold diodes
-Xsteer vdd vss vc nb pb fa fb nf vss vss vss duiker_steer
+Xsteer vdd vss vc nb pb fa fb nf duiker_steer
 
 * swap: fold lines to the I line (x) and Q line (y)
 * The switches are 4u: at ss, -40 C they pass the diodes' gate voltage in weak inversion,
@@ -48,9 +48,8 @@ Xlim vdd vss cp cn nb pda outp outn duiker_lim
 .ends duiker_interp
 
 * duiker_steer: steering pair, its centre and the fold diodes, a subcircuit of its own so that
-* the whole-circuit decks can evaluate the steering equation on a bench copy; every instance now
-* ties the diodes' returns ra, rb and rf to vss
-.subckt duiker_steer vdd vss vc nb pb fa fb nf ra rb rf
+* the whole-circuit decks can evaluate the steering equation on a bench copy
+.subckt duiker_steer vdd vss vc nb pb fa fb nf
 
 * steering tail, 50 uA from a wide local PMOS line for a low saturation voltage
 XMN0 pl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
@@ -72,10 +71,10 @@ XMN1 vcref nb vss vss sg13_lv_nmos w=1u l=0.5u
 XCR vcref vss cap_cmim w=10u l=10u
 
 * fold diodes, 4 bias units each
-XMN2 fa fa ra vss sg13_lv_nmos w=4u l=0.5u ng=4
-XMN3 fb fb rb vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMN2 fa fa vss vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMN3 fb fb vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 
 * fixed line: one PMOS unit into 16 NMOS units sets 8% of I_T in the opposite pairs
 XMP5 nf pb vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMN4 nf nf rf vss sg13_lv_nmos w=16u l=0.5u ng=16
+XMN4 nf nf vss vss sg13_lv_nmos w=16u l=0.5u ng=16
 .ends duiker_steer

@@ -67,6 +67,20 @@ and 0.86 uA on average on the fixed line's, so wi stayed negative and the angle 
 -48 to +45 deg over the whole sweep. A probe that does not depend on the copy's pair offsets (for example the same pair
 read at two probe signs, or full-size pairs with a larger probe) is the next step.
 
+### Fix: the probe at both signs
+
+The probe is now 20 mV and is read at both signs at vc = 0 before the sweep (-20 mV from 0 to
+2 ns, then +20 mV). Each copy pair's currents at the two signs, d- and d+, give its factor
+k = d+ / (d+ - d-), which is (20 mV + offset) / 40 mV for a linear pair, and the deck divides
+the pair's current by k before it forms the angle. In a scratch deck of the steering copy alone
+(typ, schematic, the kit's mismatch models, seeds 1 to 8) k ranged from 0.20 to 0.85, that is
+pair offsets of up to 14 mV, and every sweep found all four angles. The corrected presets agreed
+within 1.3 mV with the same decks run with the copy's own pairs and tails free of mismatch (the
+kit's `mm_ok=0`, used for this check only). Their spread over the eight seeds, up to 49 mV from
+the nominal presets, is the mismatch of the copy's steering stage and bias cell (the fold
+diodes and the fixed line), which the deck does not remove: it stands for the same spread in
+the interpolator itself, which the loop has to acquire.
+
 Where the presets sat from the lock points in the CI run (preset less the settled vc, cal,
 schematic, mV, codes 2, 46, 82 and 126): +7.7, -27.0, -21.3 and +0.1 at typ, +2.8, +2.6, -33.4
 and -10.2 at slow_cold, -5.2, -84.8, +38.7 and +6.3 at fast_hot.

@@ -10,3 +10,18 @@ were all down.
 
 **Fix.** N_BIAS is seven cycles, so en rises ten cycles (67 ns) after the make at wake. The first
 run's figure, 148 ns, met the 150 ns limit only narrowly.
+
+## Seven cycles were still too few
+
+**Seen.** In the CI run with the CML conv and the tracking steps, wake gave 131.67 ns at typ and
+fast_hot and 158.33 ns at slow_cold (schematic). At every corner the phase was back within 1 deg
+about 75 ns after pd fell, before en rose, and then left again: the first two dozen decisions
+after en were all up and stepped vc by 6 to 9 mV (1.1 to 2.1 deg), and the tracking steps brought
+it back only after 130 to 160 ns.
+
+**Fix.** N_BIAS is thirteen cycles, so en rises sixteen cycles (107 ns) after the make at wake and
+after reset. The 4-bit blank counter holds at most N_BIAS + N_BLANK = 16. With it (wake bench,
+schematic) wake took 78.33 ns at typ, 81.67 ns at fast_hot and 155 ns at slow_cold. At typ and
+slow_cold the first decisions after en still step vc up, by about 4.6 and 5 mV, so the phase
+peaks at 1.00 and 1.05 deg. At slow_cold that leaves the 1 deg band, and the row is missed by
+5 ns there.
