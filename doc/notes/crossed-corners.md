@@ -17,12 +17,12 @@ was also run once, outside CI, where these cross (`make crossed`, configuration
 | cmp_offset, trip point spread over vref +/-160 mV, mV (0.3) | no figure | 0.01 | 0.06 |
 | charge, steps within 0.1 to 1 mV, of 6 (6) | 6 | 6 | 6 |
 | hold, read error, mV (5) | 3.43 | 4.42 | 3.72 |
-| pd, power-down current, uA (5) | 0.009 | 2.32 | 2.71 |
+| pd, power-down current, uA (5) | 0.010 | 2.36 | 2.75 |
 | det, least slope, mV/deg (3 at slow_cold) | no figure | no figure | 3.58 |
 | det, eta (within 1% of 1) | no figure | no figure | 0.971 |
 | det, skew on I, Q, -I, -Q, deg (3) | no figure | no figure | 4.8, 1.9, 5.3, 1.9 |
 | det, quadrature error, deg (0.5) | no figure | no figure | 0.50 |
-| amp, flatness, dB (stretch, 1.5) | 1.70 | 0.98 | 0.32 |
+| amp, flatness, dB (stretch, 1.5) | 1.00 | 0.98 | 0.32 |
 
 ## What failed
 
@@ -34,12 +34,17 @@ skew on I and -I over 3 deg. With the CML conv now in the detector, ss_cold_bcs 
 0.68 to 0.96 V) and every level settles, but det still prints no figure, because the bench's vc
 levels, whose centre follows vdd only, leave no point between -50 and -20 deg there
 (doc/notes/det-bench-settling.md). ff_hot_low and ff_hot_wcs were not rerun with the CML conv.
-The charge, hold, pd and amp rows were not rerun either after the charge path's eight-state
-counter and the CML conv.
+
+The charge, hold, pd and amp rows were rerun on the design with the eight-state counter, the CML
+conv and the presets read at both probe signs (`signoff sim benches/crossed.toml charge hold pd
+amp`, schematic). Every step of the charge path lies within 0.1 to 1 mV at all three crossings
+(the largest, 0.71 mV down at the window's top at ss_cold_bcs), and the hold and pd figures are
+within their limits. Only the pd figures and the amp figure at ss_cold_bcs moved from the
+earlier run.
 
 The amp bench takes its vc levels from a fixed window that moves 1.9 V per volt of vdd, which does not hold where the supply and the
 transistors cross: its quadrant spans of 52 to 85 deg at all three corners say more about
-the bench's levels than about the interpolator, and the stretch row's 1.70 dB at ss_cold_bcs comes
+the bench's levels than about the interpolator, and the stretch row's 1.00 dB at ss_cold_bcs (1.70 in the earlier run) comes
 from the same levels.
 
 The comparator's rows are for the version with crossed pairs on separate tails

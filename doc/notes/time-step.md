@@ -40,3 +40,20 @@ their windows fall on a moving phase, so part of their difference is the loop's 
 10 ps step therefore does not pass the check. A tighter step doubles cal's cost (the 5 ps run
 took about 60 CPU-minutes against 32) and was not taken yet; the cal, relock and wake figures carry
 this caveat, at about 0.1 deg.
+
+## Halving check with the CML conv and the tracking steps
+
+cal at typ (schematic, 1.7 us, 400 ns slots, every code locked in both runs) with its 10 ps
+maximum step and with 5 ps, on the same design. Error after the mean of the four codes, deg:
+
+| code | error, 10 ps | error, 5 ps | moved |
+|---|---|---|---|
+| 2 | -2.136 | -2.156 | -0.020 |
+| 46 | 1.938 | 1.998 | +0.059 |
+| 82 | 1.330 | 1.331 | +0.001 |
+| 126 | -1.133 | -1.173 | -0.040 |
+
+The absolute phase moved by 0.5 to 0.6 deg again, and the errors after the mean by up to
+0.059 deg, just over the 0.05 deg wanted. The difference is not the limit cycle's phase within
+the 40 ns window: averaged over the last 80 or 120 ns of each slot instead, the two runs still
+differ by 0.06 and 0.05 deg at code 46 and by 0.05 at code 126. The step is therefore tightened.
