@@ -6,8 +6,8 @@
 // so that fast code toggling cannot wash out the stored states by charge sharing. Power-down clears
 // en, sel and lock and sets pda asynchronously; its release goes through a synchroniser, after
 // which the current code is made in full and en follows after the bias and blank cycles. The bias
-// wait is twenty cycles because the replica's string takes about 150 ns to settle after wake at
-// the slow corner, and decisions taken earlier walk the state away.
+// wait is thirteen cycles because the detector's averaging and the reference string take about
+// 100 ns to settle after wake, and decisions taken earlier walk the state away.
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
@@ -19,7 +19,7 @@
 
 module duiker_seq #(
     parameter int N_BLANK      = 3,
-    parameter int N_BIAS       = 20,
+    parameter int N_BIAS       = 13,
     parameter int MIN_TRACK    = 8,
     parameter int WINDOW       = 16,
     parameter int LOCK_WINDOWS = 1,
@@ -92,7 +92,7 @@ module duiker_seq #(
   // sequence
   state_t     state;
   logic [6:0] applied;
-  logic [4:0] count;
+  logic [3:0] count;
   logic       waking;
   logic       refreshing;
   logic       refresh_pending;
@@ -104,18 +104,18 @@ module duiker_seq #(
   logic       blank_done;
 
   assign target       = refreshing ? {2'b00, refresh_k} : code;
-  assign change_due   = (state == S_TRACK) && !refreshing && (count == 5'(MIN_TRACK)) &&
+  assign change_due   = (state == S_TRACK) && !refreshing && (count == 4'(MIN_TRACK)) &&
                         (code != applied || refresh_pending);
-  assign refresh_step = (state == S_TRACK) && refreshing && (count == 5'(DWELL - 1));
+  assign refresh_step = (state == S_TRACK) && refreshing && (count == 4'(DWELL - 1));
   assign make         = (state == S_BREAK) || (state == S_OFF && run_ok);
   assign blank_done   = (state == S_BLANK) &&
-                        (count == 5'((waking ? N_BIAS + N_BLANK : N_BLANK) - 1));
+                        (count == 4'((waking ? N_BIAS + N_BLANK : N_BLANK) - 1));
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       state           <= S_OFF;
       applied         <= 7'd0;
-      count           <= 5'd0;
+      count           <= 4'd0;
       waking          <= 1'b1;
       refreshing      <= 1'b0;
       refresh_pending <= 1'b0;
@@ -125,10 +125,10 @@ module duiker_seq #(
 
       if (make) begin
         applied <= target;
-        count   <= 5'd0;
+        count   <= 4'd0;
         state   <= S_BLANK;
       end else if (blank_done) begin
-        count  <= 5'd0;
+        count  <= 4'd0;
         waking <= 1'b0;
         state  <= S_TRACK;
       end else if (refresh_step) begin
@@ -144,8 +144,8 @@ module duiker_seq #(
         end
         state <= S_BREAK;
       end else if (state == S_BLANK ||
-                   (state == S_TRACK && count != 5'(refreshing ? DWELL - 1 : MIN_TRACK))) begin
-        count <= count + 5'd1;
+                   (state == S_TRACK && count != 4'(refreshing ? DWELL - 1 : MIN_TRACK))) begin
+        count <= count + 4'd1;
       end
     end
   end

@@ -6,7 +6,7 @@ module duiker_seq_tb;
 
   localparam real PERIOD = 6.667;
   localparam int  N_BLANK = 3;
-  localparam int  N_BIAS = 20;
+  localparam int  N_BIAS = 13;
   localparam int  MIN_TRACK = 8;
 
   logic        clk = 1'b0;

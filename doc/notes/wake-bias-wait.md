@@ -25,3 +25,20 @@ schematic) wake took 78.33 ns at typ, 81.67 ns at fast_hot and 155 ns at slow_co
 slow_cold the first decisions after en still step vc up, by about 4.6 and 5 mV, so the phase
 peaks at 1.00 and 1.05 deg. At slow_cold that leaves the 1 deg band, and the row is missed by
 5 ns there.
+
+## Why the first decisions after en go up
+
+A scratch copy of the wake deck at slow_cold with the detector's and the string's nodes saved
+(N_BIAS = 13, schematic) shows that vdet settles within about 100 ns of the wake, while the
+string's differential vref creeps from -104 mV at 60 ns to -113 mV at 120 ns and -115.7 mV at
+175 ns, with its common mode falling from 878 to 840 mV over the same time. The replica's current
+rises by some 17% over 100 ns after the wake. At en (120 ns) vdet - vref was -2.7 mV, so the first
+nine decisions were up.
+
+Waiting twenty cycles instead (en 165 ns after the wake, vdet - vref about -0.5 mV there) did not
+help (wake bench, slow_cold, schematic): the phase before en sat 0.2 deg above its value before
+power-down, the loop, stepping on every decision, still overshot by about 3 mV of vc (0.65 deg)
+before it turned, and the phase left the 1 deg band later, at 191.67 ns. N_BIAS stays at thirteen.
+What is left at slow_cold is the acquisition overshoot at a wake (seven or so decisions of loop
+delay at 0.45 mV each) on top of the replica's slow start. The replica's start has not been traced
+to a node yet.
