@@ -46,7 +46,7 @@ save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_
 save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 1700n 0 10p
+tran 1p 1700n 0 7p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc2_up = -1

@@ -38,7 +38,7 @@ save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3)
 save v(code5) v(code6) v(xdut.vc) v(en)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 800n 0 10p
+tran 1p 800n 0 7p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1
