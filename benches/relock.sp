@@ -33,6 +33,8 @@ spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 
 .control
 set num_threads=1
+* 13 digits: at a 7 ps maximum step two time points printed with 9 came out alike
+set numdgt=12
 save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
 save v(code5) v(code6) v(xdut.vc) v(en)

@@ -57,3 +57,15 @@ The absolute phase moved by 0.5 to 0.6 deg again, and the errors after the mean 
 0.059 deg, just over the 0.05 deg wanted. The difference is not the limit cycle's phase within
 the 40 ns window: averaged over the last 80 or 120 ns of each slot instead, the two runs still
 differ by 0.06 and 0.05 deg at code 46 and by 0.05 at code 126. The step is therefore tightened.
+
+The same deck at 7 ps gave -2.179, 1.961, 1.344 and -1.126 deg: against 5 ps it moved by 0.023,
+0.037, 0.013 and 0.047 deg, and against 10 ps by 0.043, 0.022, 0.014 and 0.007 deg. The errors
+do not converge in one direction as the step falls. Each is a mean over 40 ns of a bang-bang
+loop's limit cycle, and the loop's decisions follow a slightly different sequence with each
+step, so a few hundredths of a degree of the difference is the trajectory, not the integration.
+cal and relock now step at most 7 ps (CPU time about 1.3 times that at 10 ps). The halving
+check of 7 ps against 3.5 ps was started on the same deck and is recorded below when it ends.
+
+At 7 ps one pair of time points in cal.txt, 5 fs apart, came out alike with wrdata's nine
+digits, and the post script rightly refused the record. cal and relock now print thirteen
+digits (`set numdgt=12`).
