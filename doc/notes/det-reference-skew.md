@@ -80,3 +80,73 @@ and 3.9 deg apart, so the filter's harmonics explain part of it but not all. Q a
 against 0.5. Status: open. The next steps are to take the filter's third harmonic out of the mux path (or
 out of the filter) and to compare the two paths' delays against each limiter's input amplitude
 at slow_cold.
+
+## Skew from the filter's third harmonic
+
+We traced the I to Q difference in a scratch testbench of the clock path: bias, buffer, filter,
+interpolator held at the det bench's eighth level (vc = vcmid - 0.09 V, quadrant 1), detector
+and string, with the reference switched from -I to I, Q and -Q every 7 ns and the phases taken
+over the last eight periods of each (typ, schematic). It reproduces the det bench: 2.09 deg on
+I, -0.56 on Q and -0.59 on -Q. The first reference (-I) had not settled after 10 ns from the
+operating point, so it is left out of the figures below.
+
+The same detector fed from pure sines, with the output's limiter on a sine at the det bench's
+relative phases, gave 1.67, 1.61 and 1.62 deg on I, Q and -Q (-I 1.77). So the XOR's input
+capacitance, its kickback onto the conv and the conv's loading move the delay by less than
+0.2 deg with the relative phase, and the detector's own curvature is not the cause. A third
+harmonic of 10% added to the sines, phased so that the crossings of I come early and those of
+Q late (1.2 and -2.2 deg at the mux node), gave 2.39 on I and 1.22 on Q. The limiter switches
+on the crossings of its input, and its input is fast enough to carry the filter's third
+harmonic, which moves the crossings of I and Q by +5 and -6 deg against their fundamentals at
+typ. About a quarter of that reaches the XOR.
+
+A low-pass ahead of the limiter removes it. The table gives the skew for each change and how
+far the summing node's phase against the mux node moved (the det bench's axis):
+
+| change | I | Q | -Q | axis moved |
+|---|---|---|---|---|
+| none | 2.09 | -0.56 | -0.59 | 0 |
+| 20 fF more on the mux node | 0.71 | -0.89 | -0.92 | +7.9 |
+| 40 fF more on the mux node | -1.11 | -1.69 | -1.72 | +16.6 |
+| 60 fF more on the mux node | -2.71 | -2.69 | -2.71 | +23.5 |
+| mux tails 22 units instead of 30 | -0.62 | -2.57 | -2.60 | +0.6 |
+| mux loads 600 ohm instead of 800 | -0.78 | -3.04 | -3.07 | -4.6 |
+| 30 fF at the limiter's inputs | 0.26 | -0.61 | -0.63 | +2.6 |
+| 60 fF at the limiter's inputs | -1.16 | -1.08 | -1.08 | +4.3 |
+| 60 fF at the limiter's inputs, mux loads 700 ohm, no 5 fF on the mux | -1.31 | -1.50 | -1.50 | -0.7 |
+
+(deg, scratch testbench, typ, schematic.) A smaller mux amplitude alone does little; the pole
+does the work. The pole on the mux node alone also delays the reference path by 28 deg against
+the output path (60 fF, from ip to the reference level). In the det bench (60 fF on the mux
+node, dummy load cut to 38 fF, typ, schematic) the skew came out at 0.37, 0.11, 0.40 and 0.11 deg, but the sweep moved 26 deg off
+the axis: the bottom of quadrant 1 no longer reached code 0 (k0_reach 0), and at slow_cold the
+post script stopped because no level lay between -20 and -50 deg. That change was dropped.
+
+With the pole at the inputs of `duiker_lim` instead (60 fF a side, cap_cmim 6.3u square), both
+paths, the mux node and the interpolator's summing node, are filtered and delayed alike. With the mux loads at
+800 ohm and 5 fF the mux node, being lighter, moved 4.3 deg more than the summing node; in the
+det bench (typ, schematic) this left the skew at 0.50, 0.37, 0.53 and 0.36 deg but moved the
+sweep 6.5 deg and the least slope to 3.38 mV/deg, as the points then fell further out on the
+detector's curve. Taking the mux loads to 700 ohm (rppd 2u by 5.2u) and dropping the 5 fF
+keeps the axis within 1 deg of where it was, and the dummy then goes from 48 to 36 fF (4.9u
+square) for the common skew.
+
+With that, the replica of det-replica-span.md (upper devices 0.9u, tails 7.42u) and the conv's
+4.4 and 2 kohm loads, the det bench gives (schematic, no mismatch):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| skew I / Q / -I / -Q, deg | 2.65/2.33/2.68/2.32 | -0.29/0.05/-0.05/0.05 | 3.46/2.93/3.46/2.93 |
+| spread of the skew, deg | 0.36 | 0.35 | 0.54 |
+| eta | 1.005 | 0.966 | 0.825 |
+| least slope, mV/deg | 3.757 | 3.297 | 2.583 |
+| zero, deg | 0.42 | -0.22 | 2.32 |
+| output amplitude, mV | 225 | 166 | 214 |
+
+The spread fell from 2.7, 2.0 and 2.3 deg to under 0.6 at every corner, and eta and the least
+slope improved at typ and slow_cold. At fast_hot eta fell from 0.842 to 0.825 and the skew on I
+and -I rose to 3.46 deg. The pole takes about 10% off the limiter's output (from about 253
+to 225 mV at typ), and at fast_hot the conv then steers the XOR less fully, which is the fault of
+det-replica-span.md made worse. The cells were therefore left as they were. Status: open. The
+pole has to come with a conv that steers fully at fast_hot; a conv with 2.3 kohm output loads
+at fast_hot alone is in det-replica-span.md.

@@ -122,3 +122,30 @@ is largest at ff, 105 C. A larger conv swing would help further, but the low lev
 8% and p rose to 0.925 (scratch testbench, schematic), which would take the least slope at
 slow_cold close to its 3 mV/deg and eta there up by 5%, so 2 kohm is the larger swing to try.
 Status: open at all three corners, the cells unchanged.
+
+## Replica at 0.9u with the larger conv swing, trimmed
+
+We tried the replica's upper devices at 0.9u and the conv's loads at 4.4 and 2 kohm, as above,
+together with the limiter's input pole of det-reference-skew.md. The replica's tails only
+scale the span, so eta follows the tails' width at every corner alike (7.35u to 7.42u moved
+it by 0.5 to 0.75%). Attempts (det bench, schematic, no mismatch):
+
+| cut | corner | eta | least slope, mV/deg |
+|---|---|---|---|
+| upper 0.8u, tails 7.6u, 60 fF on the mux node | typ | 0.961 | 3.64 |
+| upper 0.9u, tails 7.35u, limiter pole, mux 800 ohm | typ | 1.021 | 3.38 |
+| the same | slow_cold | 0.964 | 3.10 |
+| upper 0.9u, tails 7.35u, limiter pole, mux 700 ohm | typ | 1.013 | 3.76 |
+| the same | slow_cold | 0.970 | 3.30 |
+
+The first three rows moved the sweep against the detector's zero (by 26 and 6.5 deg), so their
+eta and least slope come from other parts of the curve and do not compare with the rest.
+
+With tails of 7.42u eta came out at 1.005 at typ, 0.966 at slow_cold and 0.825 at fast_hot
+(det bench, schematic; the whole table is in det-reference-skew.md). The ratio of fast_hot to
+typ is 0.82, against 0.83 for the cells as drawn and 0.86 for the same replica and conv without
+the pole, so no width of the tails brings both typ and fast_hot closer to 1 than the cells as
+drawn. With 2.3 kohm output loads in the conv as well (the same cut at fast_hot only, the det
+bench's deck run by plain ngspice, schematic) eta rose to 0.878, the least slope to 2.64 mV/deg
+and the spread of the skew was 0.67 deg. That was not run at typ or slow_cold, where the note
+above found the conv's low level falling to 0.43 V with these loads. Status: open.
