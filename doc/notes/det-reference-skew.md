@@ -150,3 +150,16 @@ to 225 mV at typ), and at fast_hot the conv then steers the XOR less fully, whic
 det-replica-span.md made worse. The cells were therefore left as they were. Status: open. The
 pole has to come with a conv that steers fully at fast_hot; a conv with 2.3 kohm output loads
 at fast_hot alone is in det-replica-span.md.
+
+### The cut in the whole circuit
+
+The cut above (limiter input pole, mux loads 700 ohm, dummy 36 fF, replica upper devices 0.9u
+and tails 7.42u, conv loads 4.4 and 2 kohm) was also run in the whole circuit's relock bench
+(schematic, 7 ps maximum step). Relock took 81.67 ns at typ, 101.67 ns at fast_hot and the whole
+window (349.97 ns) at slow_cold, against 91.67 ns at fast_hot for the cells as drawn in the same
+run. At slow_cold the first decisions after the step went up, as after a wake
+(wake-bias-wait.md), and stepped vc about 5 mV past its final value; the tracking steps then
+took the phase down at about 0.1 deg in 20 ns, and its slow wander of 0.7 deg peak to peak
+never stayed within the 0.5 deg band. The cut would have lost a met row, so it was not taken.
+The det bench on the cut at typ repeated the figures above (eta 1.005, skew 2.65, 2.33, 2.68 and
+2.32 deg), and the amp bench gave 0.56 dB of flatness at typ against 0.45.
