@@ -63,8 +63,11 @@ The same deck at 7 ps gave -2.179, 1.961, 1.344 and -1.126 deg: against 5 ps it 
 do not converge in one direction as the step falls. Each is a mean over 40 ns of a bang-bang
 loop's limit cycle, and the loop's decisions follow a slightly different sequence with each
 step, so a few hundredths of a degree of the difference is the trajectory, not the integration.
-cal and relock now step at most 7 ps (CPU time about 1.3 times that at 10 ps). The halving
-check of 7 ps against 3.5 ps was started on the same deck and is recorded below when it ends.
+cal and relock now step at most 7 ps (CPU time about 1.3 times that at 10 ps).
+
+Halving 7 ps to 3.5 ps on the same deck gave -2.149, 1.976, 1.302 and -1.128 deg, so the errors
+after the mean moved by 0.030, 0.015, 0.043 and 0.002 deg, each under the 0.05 deg wanted. The
+7 ps step passes the check (cal, typ, schematic, every code locked in all four runs).
 
 At 7 ps one pair of time points in cal.txt, 5 fs apart, came out alike with wrdata's nine
 digits, and the post script rightly refused the record. cal and relock now print thirteen
