@@ -67,7 +67,8 @@ cal and relock now step at most 7 ps (CPU time about 1.3 times that at 10 ps).
 
 Halving 7 ps to 3.5 ps on the same deck gave -2.149, 1.976, 1.302 and -1.128 deg, so the errors
 after the mean moved by 0.030, 0.015, 0.043 and 0.002 deg, each under the 0.05 deg wanted. The
-7 ps step passes the check (cal, typ, schematic, every code locked in all four runs).
+7 ps step passes the check (cal, typ, schematic, every code locked in all four runs; these
+runs had the sequencer's earlier seven-cycle bias wait, which moves only the first slot's en).
 
 At 7 ps one pair of time points in cal.txt, 5 fs apart, came out alike with wrdata's nine
 digits, and the post script rightly refused the record. cal and relock now print thirteen
