@@ -30,32 +30,31 @@ code change, a refresh step or a wake starts again at the full rate.
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
 Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design as it
-stands (the commits after it change only documents, the pending list and a test's reason text).
+stands (the commits after it change only documents and the pending list).
 Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 3 | cal |
-| calibrated phase error, deg (1.5) | 2.13 | 6.23 | 12.32 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | no figure (a) | | | cal |
-| active power, mW (11, typ) | 9.47 | 6.65 | 12.41 | cal |
+| calibrated phase error, deg (1.5) | 2.31 | 6.17 | 12.19 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 5.36, 20.41 (a) | | | cal |
+| active power, mW (11, typ) | 9.47 | 6.64 | 12.41 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.16 | | | cmp_offset |
 | relock after a 90-degree step, ns (100) | 88.33 | 71.67 | 91.67 | relock |
-| wake after 10 us of power-down, ns (150) | 131.67 | 158.33 | 131.67 | wake |
+| wake after 10 us of power-down, ns (150) | 78.33 | 155 | 81.67 | wake |
 | power-down current, uA (5) | | | 2.75 | pd |
 | detector slope, least, mV/deg (3 at slow_cold) | 3.67 (b) | 3.26 | 2.45 (b) | det |
 | state array read error, mV (5) | 3.11 | 3.09 | 4.53 | hold |
 | output amplitude flatness, dB (stretch, 1.5) | 0.45 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 
-(a) Both mismatch runs stopped at the presets, because the steering sweep missed every code's
-angle. The steering copy measures each LO pair's gm with 5 mV across a quarter-size pair, and the
-copy's own threshold mismatch swamps it: in sample 1's deck rerun to 35 ns, the I line's pair
-gave 0.02 to 0.14 uA against 0.86 uA on the fixed line, so the angle never left -48 to +45 deg. (b) From `signoff sim signoff/duiker.toml det --corner C` on
+(a) Sample 1 locked all four codes; sample 2 locked one, because its presets sat 52 to 123 mV
+from where the loop settled. The presets now read each copy pair of the steering equation at both
+probe signs, which removes the pairs' own offsets (doc/notes/presets-steering.md). (b) From `signoff sim signoff/duiker.toml det --corner C` on
 the same detector; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
-fast_hot is printed for reading; the row is judged at typ. Halving cal's maximum time step at
-typ, on an earlier version of the design, moved the errors after the mean by up to 0.18 deg, more
-than the 0.05 deg wanted (doc/notes/time-step.md); it has not been repeated on this one.
+fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps:
+halving that at typ moved each code's error after the mean by 0.043 deg or less, while halving
+10 ps had moved code 46 by 0.059 deg (doc/notes/time-step.md).
 
 The detector bench (det, schematic):
 
@@ -83,16 +82,24 @@ What keeps the main rows open:
   (1/eta - 1) x 40 deg off, which sets most of the phase error at slow_cold and fast_hot
   (doc/notes/det-replica-span.md). At typ what is left is the skew between the references (I and
   -I about 2.2 deg, Q and -Q -0.6 deg) and the comparator's residual sensitivity to the common-mode
-  difference (about 0.35 deg at the large references).
-- The presets sit up to 85 mV from the lock points (preset less the settled vc, cal, mV, codes 2,
-  46, 82, 126: +7.7, -27.0, -21.3, +0.1 at typ, +2.8, +2.6, -33.4, -10.2 at slow_cold and -5.2,
-  -84.8, +38.7, +6.3 at fast_hot), because the steering equation knows nothing of the detector's
+  difference (about 0.35 deg at the large references). The skew comes from the filter's third
+  harmonic, which moves the crossings of I and Q by +5 and -6 deg. A 60 fF pole at the limiter's
+  inputs took its spread under 0.6 deg at every corner and eta to 1.005 and 0.966 at typ and
+  slow_cold (0.825 at fast_hot), but relock then took the whole window at slow_cold, so it was not
+  taken (doc/notes/det-reference-skew.md).
+- The presets sit up to 84 mV from the lock points (preset less the settled vc, cal, mV, codes 2,
+  46, 82, 126: +9.8, -27.3, -21.0, +0.1 at typ, +5.0, +2.4, -32.4, -10.3 at slow_cold and -3.4,
+  -83.9, +37.5, +7.3 at fast_hot), because the steering equation knows nothing of the detector's
   zero, eta and skew. The loop acquires at about 0.27 mV/ns, and a larger acquisition step does not
   fit the charge path's 1 mV a decision (doc/notes/loop-acquisition.md), so code 46 at fast_hot did
   not lock within its 400 ns slot.
-- At slow_cold the first decisions after a wake, taken before the detector's averaging has
-  settled, push the state about 2 deg away, and the tracking steps bring it back in 158 ns.
-- The mismatch samples give no figure (note a above).
+- At a wake the phase is back within 1 deg after about 75 ns, before en. en now waits thirteen
+  bias cycles, which took wake from 131.67 to 78.33 ns at typ. At slow_cold the replica's string
+  settles only about 150 ns after the wake, the first decisions after en go up, and the
+  acquisition overshoot takes the phase to 1.05 deg, so wake is 155 ns there
+  (doc/notes/wake-bias-wait.md).
+- In the mismatch samples the presets sit up to 123 mV from the lock points, more than a 400 ns
+  slot acquires at 0.27 mV/ns.
 
 Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
@@ -108,7 +115,7 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which is not a sign-off.
 
 The main job, calibrating the four test codes with the whole circuit at the typical corner and
-printing the phase of each (about 40 CPU-minutes):
+printing the phase of each (about 55 CPU-minutes):
 
     make cal
 
@@ -120,10 +127,10 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run that made the figures above took 57 minutes on 8 cores
-(3391 s, with three short comparator runs beside it for part of the time), against the 45 minutes
-aimed at. The five cal runs, about 40 CPU-minutes each for 1.7 us of the whole circuit, dominate,
-against the 15 CPU-minutes a corner aimed at.
+`signoff run signoff/duiker.toml`. The run that made the figures above took 84 minutes on 8 cores
+(5066 s, with two other simulations beside it for its first 40 minutes), against the 45 minutes
+aimed at. The five cal runs, about 55 CPU-minutes each for 1.7 us of the whole circuit at the
+7 ps step, dominate, against the 15 CPU-minutes a corner aimed at.
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, outside CI) run with `make crossed`; their table is in

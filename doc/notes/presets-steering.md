@@ -82,5 +82,7 @@ diodes and the fixed line), which the deck does not remove: it stands for the sa
 the interpolator itself, which the loop has to acquire.
 
 Where the presets sat from the lock points in the CI run (preset less the settled vc, cal,
-schematic, mV, codes 2, 46, 82 and 126): +7.7, -27.0, -21.3 and +0.1 at typ, +2.8, +2.6, -33.4
-and -10.2 at slow_cold, -5.2, -84.8, +38.7 and +6.3 at fast_hot.
+schematic, 7 ps step, mV, codes 2, 46, 82 and 126): +9.8, -27.3, -21.0 and +0.1 at typ, +5.0,
++2.4, -32.4 and -10.3 at slow_cold, -3.4, -83.9, +37.5 and +7.3 at fast_hot. In the two mismatch
+samples (typ) they sat +12.8, -58.3, -26.9 and +1.3 (sample 1, all four codes locked) and +51.8,
+-54.9, +94.3 and +122.7 (sample 2, one code locked).
