@@ -18,22 +18,26 @@ was also run once, outside CI, where these cross (`make crossed`, configuration
 | charge, steps within 0.1 to 1 mV, of 6 (6) | 6 | 6 | 6 |
 | hold, read error, mV (5) | 3.43 | 4.42 | 3.72 |
 | pd, power-down current, uA (5) | 0.010 | 2.36 | 2.75 |
-| det, least slope, mV/deg (3 at slow_cold) | no figure | no figure | 3.58 |
-| det, eta (within 1% of 1) | no figure | no figure | 0.971 |
-| det, skew on I, Q, -I, -Q, deg (3) | no figure | no figure | 4.8, 1.9, 5.3, 1.9 |
-| det, quadrature error, deg (0.5) | no figure | no figure | 0.50 |
+| det, least slope, mV/deg (3 at slow_cold) | no figure | no figure | 3.86 |
+| det, eta (within 1% of 1) | no figure | no figure | 0.920 |
+| det, skew on I, Q, -I, -Q, deg (3) | no figure | no figure | 0.96, -0.14, 0.97, -0.14 |
+| det, quadrature error, deg (0.5) | no figure | no figure | 0.51 |
 | amp, flatness, dB (stretch, 1.5) | 1.00 | 0.98 | 0.32 |
+
+The det rows are from the current detector with its CML conv (`signoff sim benches/crossed.toml
+det`, schematic). At ss_cold_bcs det_post stops because the levels do not span the detector's
+range, and at ff_hot_low because fewer than four levels fall inside it: the bench's vc levels,
+whose centre follows vdd only, miss the range where supply and transistors cross. At ff_hot_wcs
+eta is 0.920 and the quadrature error 0.51 deg, both outside their aims.
 
 ## What failed
 
-The detector rows come from the earlier conv of self-biased inverters. At ss_cold_bcs those
-inverters did not switch, as at the locked slow_cold, and det stopped because its levels did not
-span the detector's range. At ff_hot_low the XOR's averaged current had not settled within the
-bench's 0.2 uA by the end of a level, so det gave no figure. At ff_hot_wcs eta was 0.971 and the
-skew on I and -I over 3 deg. With the CML conv now in the detector, ss_cold_bcs switches (levels
-0.68 to 0.96 V) and every level settles, but det still prints no figure, because the bench's vc
-levels, whose centre follows vdd only, leave no point between -50 and -20 deg there
-(doc/notes/det-bench-settling.md). ff_hot_low and ff_hot_wcs were not rerun with the CML conv.
+With the earlier conv of self-biased inverters, ss_cold_bcs did not switch, as at the locked
+slow_cold, ff_hot_low gave no figure because the XOR's averaged current had not settled within
+the bench's 0.2 uA by the end of a level, and ff_hot_wcs gave eta 0.971 with the skew on I and
+-I over 3 deg. With the CML conv ss_cold_bcs switches (levels 0.68 to 0.96 V) and every level
+settles, but the bench's levels miss the detector's range there and at ff_hot_low, as above
+(doc/notes/det-bench-settling.md).
 
 The charge, hold, pd and amp rows were rerun on the design with the eight-state counter, the CML
 conv and the presets read at both probe signs (`signoff sim benches/crossed.toml charge hold pd
