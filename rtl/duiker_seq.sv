@@ -6,8 +6,9 @@
 // so that fast code toggling cannot wash out the stored states by charge sharing. Power-down clears
 // en, sel and lock and sets pda asynchronously; its release goes through a synchroniser, after
 // which the current code is made in full and en follows after the bias and blank cycles. The bias
-// wait is thirteen cycles because the detector's averaging and the reference string take about
-// 100 ns to settle after wake, and decisions taken earlier walk the state away.
+// wait is thirteen cycles because vdet takes about 100 ns to settle after wake, and decisions
+// taken earlier walk the state away. The replica's string settles later at the slow corner, but a
+// longer wait only moved the first decisions' overshoot later.
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
