@@ -1,0 +1,39 @@
+# Attempts at the rows still open on the schematic
+
+Four whole-circuit rows stay open with the detector of revision 2: function at fast_hot,
+phase_err, phase_err_mismatch and wake at slow_cold. Each has been attempted three times with a
+changed design, and every attempt was judged by a whole CI run on a clean clone (cal, relock and
+wake, schematic). The table keeps those runs side by side. The notes named in the last column
+hold the detail.
+
+| run | design change | function (typ, slow_cold, fast_hot) | phase_err, deg (typ, slow_cold, fast_hot) | phase_err_mismatch, deg (samples 1, 2) | wake, ns (typ, slow_cold, fast_hot) |
+|---|---|---|---|---|---|
+| 1, CI at 1e791b7 | full-swing detector with inverter conv, tracking steps, presets from the tail currents, 320 ns slots | 2, 1, 2 | 5.81, 23.2, 2.08 | 2.14, 3.37 (2 of 4 codes locked in each) | 400 (window), 400 (window), 75 |
+| 2, CI at bc761a1 | CML conv, comparator pairs crossed on separate tails, presets from the LO pairs' gm, one step in eight while fine, 400 ns slots | 4, 4, 3 | 2.13, 6.23, 12.32 | no figure (the presets' probe was swamped by the copy's offsets) | 131.67, 158.33, 131.67 |
+| 3, CI at c50d3c1 | presets read at both probe signs, en thirteen bias cycles after a wake, 7 ps step | 4, 4, 3 | 2.31, 6.17, 12.19 | 5.36, 20.41 | 78.33, 155, 81.67 |
+
+Side runs on the same designs, not taken into the tree:
+
+- wake with twenty bias cycles before en gave 191.67 ns at slow_cold (wake bench, schematic),
+  against 155 with thirteen (wake-bias-wait.md).
+- A replica with wider upper devices and larger conv loads gave eta 1.037, 0.999 and 0.892 at
+  typ, slow_cold and fast_hot (det bench, schematic), against 1.011, 1.121 and 0.842 as drawn,
+  so it was not taken (det-replica-span.md).
+- A 60 fF pole at the limiter's inputs evened the skew by reference (spread 0.36, 0.35 and
+  0.54 deg, det bench) but relock took 349.97 ns at slow_cold, so it was not taken
+  (det-reference-skew.md).
+- A charge path with twice the step while acquiring broke the charge row's 1 mV a decision at
+  the window's ends (charge bench, typ), so it was not taken (loop-acquisition.md).
+
+## Why the three attempts could not close the rows
+
+The runs above all used the detector of revision 2, whose XOR levels are near-sinusoids (10-90%
+edges of 108 to 116 ps). Its averaged curve is a rounded triangle that changes shape with the
+corner, so a static replica cannot give eta within 1% at every corner, and codes 46 and 82,
+40 deg from their axes, land (1/eta - 1) x 40 deg off. That sets phase_err at slow_cold and
+fast_hot, and it moves code 46's lock point at fast_hot about 84 mV from its preset, more than
+the 0.27 mV/ns acquisition slew reaches in a 400 ns slot (function). In the mismatch samples the
+presets sit up to 123 mV from the lock points for the same reason. At a wake at slow_cold the
+replica's string settles after en, and the acquisition overshoot on top of it leaves the 1 deg
+band (wake). Square XOR levels, a replica that copies the XOR's tail node and a coarse gear for
+a state not yet calibrated are the next design, and these rows are attempted again with it.
