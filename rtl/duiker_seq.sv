@@ -16,11 +16,9 @@
 // the charge path to step on every eighth decision once both decisions have been seen after en
 // rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
 // coarse rises with en for a state not calibrated since reset, and the charge path then takes long
-// steps until its own first turn-round. The loop overshoots there by its delay times the coarse
-// slew, so in the coarse gear fine waits for both decisions after that first turn. A state counts
-// as calibrated at its first lock, or at its first turn-round while refreshing, whose dwell is
-// shorter than a lock window. The mask is kept through pd, so a same-state relock, a wake and a
-// later refresh start at the tracking step.
+// steps until its own first turn-round. A state counts as calibrated at its first lock, or at its
+// first turn-round while refreshing, whose dwell is shorter than a lock window. The mask is kept
+// through pd, so a same-state relock, a wake and a later refresh start at the tracking step.
 
 `timescale 1ns / 1ps
 
@@ -201,24 +199,18 @@ module duiker_seq #(
   assign swapb    = ~swap;
   assign ref_selb = ~ref_sel;
 
-  // fine: both decisions seen since en rose, or since the first turn in the coarse gear
-  logic turned_up, turned_down, slewing;
+  // fine: both decisions seen since en rose
+  logic turned_up, turned_down;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
-      slewing     <= 1'b1;
       fine        <= 1'b0;
     end else if (!en || change_due || refresh_step) begin
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
-      slewing     <= 1'b1;
       fine        <= 1'b0;
-    end else if (turned_up && turned_down && coarse && slewing) begin
-      turned_up   <= 1'b0;
-      turned_down <= 1'b0;
-      slewing     <= 1'b0;
     end else begin
       turned_up   <= turned_up | dec_sync;
       turned_down <= turned_down | !dec_sync;

@@ -55,8 +55,6 @@ module duiker_seq_tb;
   logic seen_down_model = 1'b0;
   localparam int COARSE_STEPS = 6;
   logic turned_model = 1'b0;
-  logic slewed_model = 1'b0;
-  logic decisions_en = 1'b0;
   real  gear;
 
   function automatic int onehot_index(input logic [31:0] value);
@@ -76,11 +74,8 @@ module duiker_seq_tb;
       if (en && (!fine || fine_phase == 0))
         stored[connected_k] += gear * (decisions[loop_delay - 1] ? step_up : -step_down);
       fine_phase = fine ? (fine_phase + 1) % 8 : 0;
-      // in the coarse gear the decisions count for fine from their first turn on
-      if (en && coarse && !slewed_model && decisions[0] != dec && decisions_en) slewed_model = 1'b1;
       decisions = {decisions[14:0], dec};
-      decisions_en = en;
-      if (en && (!coarse || slewed_model)) begin
+      if (en) begin
         seen_up_model   |= dec;
         seen_down_model |= !dec;
       end
@@ -88,7 +83,6 @@ module duiker_seq_tb;
     if (!en) begin
       seen_up_model   = 1'b0;
       seen_down_model = 1'b0;
-      slewed_model    = 1'b0;
     end
     if (!coarse) turned_model = 1'b0;
   end
@@ -118,9 +112,8 @@ module duiker_seq_tb;
     coarse_last = coarse;
   end
 
-  // fine: low while en is low, never before both decisions are seen after en rose (after the first
-  // turn in the coarse gear), and high within a few cycles of the second one (two synchroniser
-  // flops, one flag, one output flop; in the coarse gear one more cycle to see the turn)
+  // fine: low while en is low, never before both decisions are seen after en rose, and high
+  // within a few cycles of the second one (two synchroniser flops, one flag, one output flop)
   int fine_late = 0;
 
   always @(posedge clk) begin
