@@ -71,8 +71,9 @@ stays until a chain gains enough to make edges of 30 ps, at which point the cros
 enough not to matter.
 
 The XOR with 4u upper devices of four fingers and bleeds of four tail units (so that a quarter
-replica would hold whole units) left the tails at 0.08 V at slow_cold with the CML conv, against
-0.141 V before, and was not taken either.
+replica would hold whole units) left the tails at 0.080 V at slow_cold with the CML conv, against
+0.095 V for the cells as drawn in the same scratch testbench, and was not taken either. The
+narrow fingers and the larger bleed cost more headroom than the wider devices gave.
 
 ## Replica with a copy of the bleed
 
