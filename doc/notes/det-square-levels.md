@@ -73,7 +73,7 @@ enough not to matter.
 The XOR with 4u upper devices of four fingers and bleeds of four tail units (so that a quarter
 replica would hold whole units) left the tails at 0.080 V at slow_cold with the CML conv, against
 0.095 V for the cells as drawn in the same scratch testbench, and was not taken either. The
-narrow fingers and the larger bleed cost more headroom than the wider devices gave.
+narrow fingers, the larger bleed and the wider devices were not tried apart.
 
 ## Replica with a copy of the bleed
 
