@@ -137,7 +137,7 @@ each limiter draws 1.14 mA at typ. Four things are not met:
   drive). The linear drive did not help it, so it is set by the loads, as in ppf-quadrature.md.
 - The common skew moved, to -1.6 to -1.9 deg at typ and -4.1 to -4.6 deg at slow_cold (det), and
   eta to 1.047 at typ and 1.134 at slow_cold. The least slope fell to 3.23 mV/deg at typ and 3.12 at
-  slow_cold (3 at least). The five-stage limiter has more delay (about 80 deg more than the old
+  slow_cold (3 at least) and rose to 2.79 at fast_hot (2.45 before). The five-stage limiter has more delay (about 80 deg more than the old
   one, from its input to its output, at typ), so the difference between the mux node's and the
   summing node's amplitudes costs more. The dummy load and the detector's conv are trimmed
   against this delay.
