@@ -7,9 +7,11 @@ The filter passes that harmonic mostly in the positive sequence, so it moves the
 and Q in opposite directions (+5.1 and -5.9 deg at the mux node at typ). A common offset leaves
 with the mean, but the spread over the four references does not.
 
-The buffer is now a linear stage behind a two-section RC low-pass, and the limiter has a pole at
-its inputs, which lie in both paths. The limiter was rebuilt at the same time so that it recovers
-the amplitude lost in the filtering with less current.
+We tried a linear buffer behind a two-section RC low-pass, with a pole at the limiter's inputs,
+which lie in both paths, and a limiter rebuilt to recover the amplitude lost in the filtering
+with less current. The cut below is not in the tree yet: the whole-circuit benches (cal, relock,
+wake) have not been run with it, and it moves the detector's common skew and zero (Status), which
+the conv's trims must follow.
 
 ## Design
 
@@ -27,12 +29,12 @@ no stage latches.
 
 The buffer's output common mode is unchanged (the same loads and current), so the bench copy in
 `benches/steering.inc` follows it as before. The LO drive at the filter's outputs falls from about
-65 to 35 mV of differential fundamental, which only makes the LO pairs more linear. The comments in
-`steering.inc` now say so. The probe itself is unchanged.
+65 to 35 mV of differential fundamental, which only makes the LO pairs more linear, and the probe
+itself needs no change.
 
 ## Figures
 
-Before is the design as it stood (the cells of the previous commit), after is this change. The
+Before is the design in the tree, after is the cut above. The
 crossing figures come from a scratch copy of the det bench that holds the det bench's eighth level
 (quadrant 1, vc = vcmid - 0.09 V) and switches the reference through -I, I, Q and -Q every 24
 periods, taking each figure over the last eight periods. It reproduces det's mux_edge within
@@ -40,8 +42,8 @@ periods, taking each figure over the last eight periods. It reproduces det's mux
 against the fundamental of the mux node, so that it contains the limiter's own filtering.
 Every figure is schematic.
 
-The det bench (before: the previous commit, run here at typ, and the README's table at the other
-corners; after: this change):
+The det bench (before: the tree, run at typ, and the README's table at the other corners; after:
+the cut above):
 
 | figure | typ before | typ after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
 |---|---|---|---|---|---|---|
@@ -99,7 +101,7 @@ Each attempt was run in the scratch copy of det at typ unless the row says other
 | the same with the five-stage limiter | 0.031 | 1.25 | 0.18 | 268 | kept |
 | and tail 168 units, 120 fF at the limiter's inputs | 0.027 | 0.57 | 0.20 | 237 | no |
 | the same at slow_cold | 0.023 | 2.12 | 0.15 | 177 | no |
-| 168 units, 60 fF (this change) at slow_cold | 0.026 | 0.97 | 0.45 | 215 | yes |
+| 168 units, 60 fF (the cut above) at slow_cold | 0.026 | 0.97 | 0.45 | 215 | yes |
 | a third input section | 0.017 | 1.65 | 0.09 | 171 | no |
 
 A capacitor across the buffer's outputs does little, because the filter's input is already
