@@ -11,6 +11,10 @@ named in the last column are the specification's rows in ``signoff/duiker.limits
 project's own benches; where such a row is still listed in ``signoff/pending``, the case is covered
 by a check that exists but does not pass yet, and the row says so.
 
+Revision 3 of the plan followed the corners work. Cases 21 to 23 and 28 were found in the
+detector's waveforms and a scratch run of the XOR core, and cases 24 to 27 in a reading of the
+revision by a reviewer who had no part in it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 10 32 14
@@ -176,3 +180,89 @@ by a check that exists but does not pass yet, and the row says so.
      - pd and reset clear lock asynchronously, and its window count restarts when en rises after
        wake.
      - logic bench (wake with the code unchanged)
+   * - 21
+     - The conv outputs are near-sinusoids (10-90% edges of 108 to 116 ps in a 208 ps half period),
+       so the XOR multiplies instead of switching. Its averaged curve is a rounded triangle whose
+       slope falls 20 to 35% from the centre to +/-45 deg and changes shape with the corner, and
+       no replica fits it: eta 1.011, 1.121 and 0.842 at typ, slow_cold and fast_hot.
+     - breaks phase_err at every corner
+     - Square levels (edges of 30 ps or less, the XOR's current in transition a quarter of the
+       period or less). Not done yet: a CML stage into inverters has no gain at slow_cold, and
+       push-pull stages gave rail-to-rail levels with 41 to 97 ps edges that starve the XOR's
+       tails (doc/notes/det-square-levels.md).
+     - det bench (eta, least slope); phase_err. A twelve-level version of det that prints the
+       edges, the transition share and the curvature is described in the same note and is not in
+       the tree yet.
+   * - 22
+     - A switching detector compares zero crossings. The buffer's third harmonic moves I's
+       crossings +5 deg and Q's -6 deg off their fundamentals at typ, and one RC pole cuts it only
+       two times.
+     - breaks phase_err once the levels are square
+     - Several poles before the limiters switch. A linear buffer behind a two-section low-pass
+       with a pole at the limiter's inputs cut the harmonic 4 to 6 times and the skew's spread to
+       0.39 to 0.48 deg, but the mux node's crossings still spread 0.97 to 3.69 deg, and the cut is
+       not in the tree yet (doc/notes/clock-drive-third-harmonic.md).
+     - det bench (mux_edge and skew by reference); phase_err
+   * - 23
+     - The loop slewed 0.27 mV/ns from presets 20 to 90 mV off (123 mV with mismatch), so cal
+       needed 400 ns slots and 55 CPU-minutes a corner, and a mismatch sample locked one code of
+       four.
+     - breaks function and phase_err_mismatch, costs CI time
+     - A coarse gear, in which the charge path's pulse lasts the whole low half of the
+       comparator's clock (1.6 to 8.9 tracking steps over the window), and shorter cal slots. Not
+       in the tree yet: in a scratch run it locked all four codes at every corner, code 46 at
+       fast_hot too, but its overshoot needs 270 ns slots, and relock then missed at typ and
+       slow_cold (doc/notes/charge-coarse-gear.md, loop-coarse-overshoot.md).
+     - cal at every corner and in both mismatch samples; charge bench (coarse steps); CI time in
+       the README
+   * - 24
+     - The output path's amplitude moves over the codes while the reference path always carries
+       one axis. The IP output is taken after the output limiter, so that limiter's delay is
+       inside the loop, but conv's delay against out+-'s amplitude is not.
+     - about 0.1 to 0.5 deg at the test codes
+     - conv's delay must move 0.1 deg or less over out+-'s amplitude range. Not done: on the
+       twelve-level bench the conv's delay spread over the sweep is 0.30 to 1.29 deg, an upper
+       bound, because the other level's phase moves with it (doc/notes/det-square-levels.md).
+     - det bench (twelve-level version); phase_err
+   * - 25
+     - Square levels cost the conv's whole chain, about 1.0 to 1.4 mA a conv, which would take typ
+       to 11.3 to 12.2 mW against 11.
+     - breaks active_power
+     - The limiters, which then only have to give clean edges, pay for the convs. A five-stage
+       limiter with an input pole draws 1.14 mA against 1.30 mA at typ
+       (doc/notes/clock-drive-third-harmonic.md, not in the tree yet). The conv is unchanged, so
+       the power is unchanged.
+     - active_power (cal at typ)
+   * - 26
+     - Coarse at 1.5 mV/ns overshoots by the slew times the loop delay, and ending it through the
+       150 MHz synchroniser adds 13 to 27 ns more. Used at a same-state relock or a wake it would
+       take relock to 110 to 135 ns and wake to about 150 ns.
+     - breaks relock and wake
+     - Coarse only for a state not calibrated since reset (a 32-bit mask in the sequencer, kept
+       through pd), and the charge path drops to the tracking step by itself at the first decision
+       unlike the one before. In scratch runs the overshoot measured 21 to 27 mV at typ, about
+       twice the reviewer's estimate, because the loop's delay is about 17 ns, so ``fine`` must
+       wait for both decisions after the first turn. Not in the tree yet
+       (doc/notes/loop-coarse-overshoot.md).
+     - logic bench (coarse for new states only, kept through pd, cleared by reset, none in a
+       later refresh; fine after the first turn); relock and wake at every corner; charge bench
+       (the drop at a turn)
+   * - 27
+     - 15 CPU-minutes a corner is out of reach for cal: the whole circuit costs about
+       32 CPU-minutes a simulated microsecond.
+     - costs CI time
+     - cal at most 25 CPU-minutes a corner (0.8 us or less), CI at most 60 minutes with every
+       configuration, 45 aimed at. cal still simulates 1.7 us (400 ns slots), because the coarse
+       gear that would shorten the slots is not in the tree yet, and the README gives the measured
+       minutes.
+     - CI time and CPU-minutes in the README
+   * - 28
+     - On ideal square levels the XOR's switched tail current is 0.85, 1.06 and 0.82 of four times
+       the replica's, because the replica's narrowed, drain-joined upper devices hold its tail 44
+       to 72 mV under the XOR's, and its drain hangs at the string's bottom.
+     - breaks phase_err at every corner
+     - The replica must copy the XOR's tail node: equal current density, the bleeds copied, its
+       drain at the XOR's drain voltage. A replica with a quarter of a bleed and every device at
+       the cells' density brought its tail 8 mV closer but made eta at slow_cold worse on the
+       sinusoidal levels, so it waits for square levels (doc/notes/det-square-levels.md).
+     - det bench (eta at every corner); phase_err

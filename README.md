@@ -101,6 +101,24 @@ What keeps the main rows open:
 - In the mismatch samples the presets sit up to 123 mV from the lock points, more than a 400 ns
   slot acquires at 0.27 mV/ns.
 
+Each of these rows has three recorded attempts (doc/notes/open-rows-attempts.md). Three cuts of
+the next design were made at block level and are not in the tree yet:
+
+- Square XOR levels: no conv tried gave edges under 41 ps at typ or switched at slow_cold within
+  its current, and rail-to-rail levels with slow edges starve the XOR's tails
+  (doc/notes/det-square-levels.md). A twelve-level version of the det bench made for that work
+  reads the least slope at slow_cold as 2.979 mV/deg on the present cells, against 3.263 from the
+  eight-level bench that judges det_slope, because the curve is flattest where the eight levels
+  do not fall. The gap is listed in `signoff/pending`.
+- A linear clock buffer behind a low-pass with a pole at the limiters' inputs cut the filter's
+  third harmonic 4 to 6 times and the skew's spread by reference from 2.0 to 2.8 deg to 0.39 to
+  0.48 deg (det, schematic), but it moves the detector's common skew and zero, and the
+  whole-circuit benches were not run with it (doc/notes/clock-drive-third-harmonic.md).
+- A coarse gear for a state not yet calibrated locked all four codes at every corner, code 46 at
+  fast_hot included, but the loop's delay (about 17 ns) made it overshoot by 21 to 27 mV, and
+  relock then missed at typ and slow_cold (doc/notes/charge-coarse-gear.md,
+  loop-coarse-overshoot.md).
+
 Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
 (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD flow, the layout, the

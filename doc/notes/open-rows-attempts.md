@@ -24,6 +24,11 @@ Side runs on the same designs, not taken into the tree:
   (det-reference-skew.md).
 - A charge path with twice the step while acquiring broke the charge row's 1 mV a decision at
   the window's ends (charge bench, typ), so it was not taken (loop-acquisition.md).
+- A coarse gear for a state not yet calibrated (charge-coarse-gear.md) locked all four codes at
+  every corner, code 46 at fast_hot included, with 270 ns slots (cal: 2.22, 6.51 and 13.33 deg at
+  typ, slow_cold and fast_hot), but its overshoot left relock at 141.67 ns at typ and the whole
+  window at slow_cold, and wake at 81.67, 165 and 155 ns, so it was not taken
+  (loop-coarse-overshoot.md).
 
 ## Why the three attempts could not close the rows
 
