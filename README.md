@@ -147,7 +147,9 @@ first use, so a fresh clone needs nothing installed by hand beyond the tools abo
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
 `signoff run signoff/duiker.toml`. The run that made the figures above took 84 minutes on 8 cores
 (5066 s, with two other simulations beside it for its first 40 minutes), against the 45 minutes
-aimed at. The five cal runs, about 55 CPU-minutes each for 1.7 us of the whole circuit at the
+aimed at. A later run on the same circuits and benches (commit c5e3fed, fresh clone, empty HOME)
+gave the same figures and took 93 minutes (5583 s), with three other simulations beside it for
+its first 20 minutes. The five cal runs, about 55 CPU-minutes each for 1.7 us of the whole circuit at the
 7 ps step, dominate, against the 15 CPU-minutes a corner aimed at.
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
