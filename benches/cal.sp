@@ -2,9 +2,10 @@ duiker cal: whole circuit and sequencer, codes 2, 46, 82 and 126 in turn
 .include ../cells/duiker_analog.spice
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 2 to t1, then 46, 82 and 126 for 400 ns each; a slot
-* leaves the loop about 260 ns to acquire from its preset before the lock window
-.param t1 = 500n t2 = 900n t3 = 1300n
+* schedule: reset released at 10 ns, code 2 to t1 (en at about 137 ns), then 46, 82 and 126 for
+* 270 ns each; each state is new, so the loop slews in the coarse gear from its preset, and the
+* overshoot comes back at the tracking step within about 220 ns of the code change
+.param t1 = 400n t2 = 670n t3 = 940n
 * raw clocks, 0 to 1 V
 vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
 vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
@@ -48,7 +49,7 @@ save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_
 save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 1700n 0 7p
+tran 1p 1210n 0 7p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc2_up = -1

@@ -1,4 +1,4 @@
-charge: steps of the charge path on one selected state cell, at the bottom, middle and top of the vc window
+charge: tracking and coarse steps of the charge path on one selected state cell, at the bottom, middle and top of the vc window
 .include ../cells/duiker_charge.spice
 .include ../cells/duiker_state.spice
 .include ../cells/duiker_interp.spice
@@ -12,7 +12,7 @@ charge: steps of the charge path on one selected state cell, at the bottom, midd
 Vbench vbench 0 {vdd}
 .param vbot = 0.2 vmid = 0.45 vtop = 0.7
 .param level = 0
-.param vstart = {vbot + level * (vmid - vbot)}
+.param vstart = {level < 0.5 ? vbot : (level < 1.5 ? vmid : vtop)}
 .param finelevel = 0
 
 * clk 600 MHz: rising edges at 0.4 ns + k T; every control edge comes T/8 after a rising edge
@@ -28,24 +28,45 @@ Vss vss 0 0
 Vclk clk_src 0 PULSE(0 {vdd} {rise0} 50p 50p {period / 2 - 50p} {period})
 Rclk clk_src clk 100
 
-* decisions: up for cycles 0 to 11, then dn; en high for cycles 4 to 11 (8 up decisions) and
-* 16 to 23 (8 down decisions), low elsewhere; fine fixed for the run
-Vup up_src 0 PWL(0 {vdd} {rise0 + 12 * period + lead} {vdd} {rise0 + 12 * period + lead + 100p} 0)
-Vdn dn_src 0 PWL(0 0 {rise0 + 12 * period + lead} 0 {rise0 + 12 * period + lead + 100p} {vdd})
+* Four stretches of en, each eight decisions, with three low cycles between them:
+*   cycles 4 to 11, coarse low: eight up decisions (tracking step up)
+*   cycles 15 to 22, coarse low: eight down decisions (tracking step down)
+*   cycles 26 to 33, coarse high: four up, then four down (coarse step up, then the turn)
+*   cycles 37 to 44, coarse high: four down, then four up (coarse step down, then the turn)
+* fine and coarse are fixed high or low for a run by finelevel and coarselevel.
+.param coarselevel = 1
+.func cyc(k) {rise0 + k * period + lead}
+Vup up_src 0 PWL(0 {vdd}
++ {cyc(15)} {vdd} {cyc(15) + 100p} 0
++ {cyc(26)} 0 {cyc(26) + 100p} {vdd}
++ {cyc(30)} {vdd} {cyc(30) + 100p} 0
++ {cyc(41)} 0 {cyc(41) + 100p} {vdd})
+Vdn dn_src 0 PWL(0 0
++ {cyc(15)} 0 {cyc(15) + 100p} {vdd}
++ {cyc(26)} {vdd} {cyc(26) + 100p} 0
++ {cyc(30)} 0 {cyc(30) + 100p} {vdd}
++ {cyc(41)} {vdd} {cyc(41) + 100p} 0)
 Ven en_src 0 PWL(0 0
-+ {rise0 + 4 * period + lead} 0 {rise0 + 4 * period + lead + 100p} {vdd}
-+ {rise0 + 12 * period + lead} {vdd} {rise0 + 12 * period + lead + 100p} 0
-+ {rise0 + 16 * period + lead} 0 {rise0 + 16 * period + lead + 100p} {vdd}
-+ {rise0 + 24 * period + lead} {vdd} {rise0 + 24 * period + lead + 100p} 0)
++ {cyc(4)} 0 {cyc(4) + 100p} {vdd} {cyc(12)} {vdd} {cyc(12) + 100p} 0
++ {cyc(15)} 0 {cyc(15) + 100p} {vdd} {cyc(23)} {vdd} {cyc(23) + 100p} 0
++ {cyc(26)} 0 {cyc(26) + 100p} {vdd} {cyc(34)} {vdd} {cyc(34) + 100p} 0
++ {cyc(37)} 0 {cyc(37) + 100p} {vdd} {cyc(45)} {vdd} {cyc(45) + 100p} 0)
+* coarse rises and falls with en, as the sequencer drives it
+Vcoarse coarse_src 0 PWL(0 0
++ {cyc(26)} 0 {cyc(26) + 100p} {coarselevel * vdd}
++ {cyc(34)} {coarselevel * vdd} {cyc(34) + 100p} 0
++ {cyc(37)} 0 {cyc(37) + 100p} {coarselevel * vdd}
++ {cyc(45)} {coarselevel * vdd} {cyc(45) + 100p} 0)
 * fine starts low, which clears the ring as a code change does, and rises before en
-Vfine fine_src 0 PWL(0 0 {rise0 + 2 * period + lead} 0 {rise0 + 2 * period + lead + 100p} {finelevel * vdd})
+Vfine fine_src 0 PWL(0 0 {cyc(2)} 0 {cyc(2) + 100p} {finelevel * vdd})
 Rup up_src up 500
 Rdn dn_src dn 500
 Ren en_src en 500
+Rcoarse coarse_src coarse 500
 Rfine fine_src fine 500
 
 * the charge path on the array's charge bus, state 0 selected
-Xcharge vdd vss up dn en fine clk vq duiker_charge
+Xcharge vdd vss up dn en coarse fine clk vq duiker_charge
 Xstate vdd vss vq vc
 + vdd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
@@ -73,7 +94,7 @@ Cwvq vq vss 10f
 .ic v(xstate.s25)={vmid} v(xstate.xc25.1)={vmid} v(xstate.s26)={vmid} v(xstate.xc26.1)={vmid} v(xstate.s27)={vmid} v(xstate.xc27.1)={vmid} v(xstate.s28)={vmid} v(xstate.xc28.1)={vmid}
 .ic v(xstate.s29)={vmid} v(xstate.xc29.1)={vmid} v(xstate.s30)={vmid} v(xstate.xc30.1)={vmid} v(xstate.s31)={vmid} v(xstate.xc31.1)={vmid}
 
-.save v(clk) v(xstate.s0) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
+.save v(clk) v(xstate.s0) v(vq) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
 
 * A 10 ps step bound keeps each 100 ps pulse resolved.
 .control
@@ -128,27 +149,28 @@ alterparam vbot = $&vbot
 alterparam vmid = $&vmid
 alterparam vtop = $&vtop
 
-* fine low: up and down steps at the three window levels
+* fine low: tracking and coarse steps at the three window levels
 alterparam level = 0
 reset
-tran 2p 48.5n 0 10p uic
-wrdata charge_bot.dat v(clk) v(xstate.s0)
+tran 2p 80.4n 0 10p uic
+wrdata charge_bot.dat v(clk) v(xstate.s0) v(vq)
 
 alterparam level = 1
 reset
-tran 2p 48.5n 0 10p uic
-wrdata charge_mid.dat v(clk) v(xstate.s0)
+tran 2p 80.4n 0 10p uic
+wrdata charge_mid.dat v(clk) v(xstate.s0) v(vq)
 
 alterparam level = 2
 reset
-tran 2p 48.5n 0 10p uic
-wrdata charge_top.dat v(clk) v(xstate.s0)
+tran 2p 80.4n 0 10p uic
+wrdata charge_top.dat v(clk) v(xstate.s0) v(vq)
 
-* fine high at the middle: the same schedule
+* fine high at the middle, coarse low: the two tracking stretches only
 alterparam level = 1
 alterparam finelevel = 1
+alterparam coarselevel = 0
 reset
-tran 2p 48.5n 0 10p uic
-wrdata charge_fine.dat v(clk) v(xstate.s0)
+tran 2p 43.8n 0 10p uic
+wrdata charge_fine.dat v(clk) v(xstate.s0) v(vq)
 .endc
 .end

@@ -66,23 +66,23 @@ Vdetn detsrcn 0 PWL(0 {vcm - (vrefhi - span/2)/2} {t0} {vcm - (vrefhi - span/2)/
 + {t2 - tsettle + 1n} {vcm - (-vrefhi - span/2)/2} {t2} {vcm - (-vrefhi - span/2)/2}
 + {t2 + tramp} {vcm - (-vrefhi + span/2)/2})
 
-* detector's last pole: about 1.35 kohm rppd and 1 pF cap_cmim a side
+* detector's last pole: about 1.35 kohm rppd and 0.5 pF cap_cmim a side
 XRdetp detsrcp vdetp vss rppd w=1u l=5.8u
 XRdetn detsrcn vdetn vss rppd w=1u l=5.8u
-XCdetp vdetp vdd cap_cmim w=26u l=26u
-XCdetn vdetn vdd cap_cmim w=26u l=26u
+XCdetp vdetp vdd cap_cmim w=18.2u l=18.2u
+XCdetn vdetn vdd cap_cmim w=18.2u l=18.2u
 
-* string tap: about 2 kohm of string, the PMOS tap switch and the same 1 pF
+* string tap: about 2 kohm of string, the PMOS tap switch and the same 0.5 pF
 XRrefp refsrcp tapp vss rppd w=0.5u l=3.8u
 XRrefn refsrcn tapn vss rppd w=0.5u l=3.8u
 XMtapp tapp vss vrefp vdd sg13_lv_pmos w=1u l=0.13u
 XMtapn tapn vss vrefn vdd sg13_lv_pmos w=1u l=0.13u
-XCrefp vrefp vdd cap_cmim w=26u l=26u
-XCrefn vrefn vdd cap_cmim w=26u l=26u
+XCrefp vrefp vdd cap_cmim w=18.2u l=18.2u
+XCrefn vrefn vdd cap_cmim w=18.2u l=18.2u
 
 * comparator, loaded by the charge path on one 8 pF state
 Xcmp vddcmp vss vdetp vdetn vrefp vrefn clk up dn nb pb duiker_cmp
-Xcharge vdd vss up dn vdd vss clk vq duiker_charge
+Xcharge vdd vss up dn vdd vss vss clk vq duiker_charge
 XCstate vq vss cap_cmim w=74u l=74u
 
 * start from an up decision

@@ -31,7 +31,7 @@ xdut vdd 0 clkp clkn ibias clk_cmp pda
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14
 + selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27
 + selb28 selb29 selb30 selb31
-+ si sib sq sqb swap swapb ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 en fine
++ si sib sq sqb swap swapb ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 en coarse fine
 + outp outn dec dn duiker_analog
 .include seq.inc
 cloadp outp 0 40f

@@ -52,7 +52,7 @@ L.append("Xstate vdd vss vq vc")
 for i in range(0,N,8):
     L.append("+ "+" ".join(f"sel{j}" for j in range(i,i+8)))
 L.append("+ duiker_state")
-L.append("Xcharge vdd vss vss vss vss vss vss vq duiker_charge")
+L.append("Xcharge vdd vss vss vss vss vss vss vss vq duiker_charge")
 L.append("")
 L.append("* estimated loads: steering gate on vc, short bus wires beside the switches")
 L.append("Cwgate vc vss 20f")

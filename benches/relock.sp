@@ -2,8 +2,9 @@ duiker relock: lock at code 18, then a 90-degree step to code 50 (same state cel
 .include ../cells/duiker_analog.spice
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 18 to 450 ns, then code 50 for 350 ns; the first slot
-* leaves the loop room to acquire from the steering equation's preset
+* schedule: reset released at 10 ns, code 18 to 400 ns (en at about 137 ns, coarse gear from the
+* steering equation's preset, then its overshoot back at the tracking step), then code 50 for
+* 350 ns (same state, tracking step)
 * raw clocks, 0 to 1 V
 vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
 vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
@@ -17,7 +18,7 @@ vcode1 code1 0 {vdd}
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 {vdd}
-vcode5 code5 0 pwl(0 0 450n 0 450.05n {vdd})
+vcode5 code5 0 pwl(0 0 400n 0 400.05n {vdd})
 vcode6 code6 0 0
 
 * preset: state cell 18, from the steering equation at this corner
@@ -40,7 +41,7 @@ save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3)
 save v(code5) v(code6) v(xdut.vc) v(en)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1p 800n 0 7p
+tran 1p 750n 0 7p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1

@@ -2,22 +2,23 @@ duiker wake: lock at code 18, 10 us of power-down with bias and clocks off, wake
 .include ../cells/duiker_analog.spice
 .include harness.inc
 
-* schedule: reset released at 10 ns; locked at code 18 to 450 ns; pd from 450 ns, with bias and
-* clocks off from 455 ns to 10.455 us; pd released at 10.46 us; 400 ns after wake
+* schedule: reset released at 10 ns; locked at code 18 to 400 ns (en at about 137 ns, coarse gear
+* from the preset, then its overshoot back at the tracking step); pd from 400 ns, with bias and
+* clocks off from 405 ns to 10.405 us; pd released at 10.41 us; 400 ns after wake
 * raw clocks in two bursts, around the hold, in the same phase; between them there are no
 * breakpoints, so the hold steps coarsely
-vclk_a clk_a 0 pulse(0 1 0 30p 30p 178.3p 416.67p 1092)
-vclk_b clk_b 0 pulse(0 1 10.455u 30p 30p 178.3p 416.67p)
+vclk_a clk_a 0 pulse(0 1 0 30p 30p 178.3p 416.67p 972)
+vclk_b clk_b 0 pulse(0 1 10.405u 30p 30p 178.3p 416.67p)
 bclk_raw clk_raw 0 v = v(clk_a) + v(clk_b)
-vcmp_a cmp_a 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n 273)
-vcmp_b cmp_b 0 pulse(0 1 10.4551u 50p 50p 783.3p 1.6667n)
+vcmp_a cmp_a 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n 243)
+vcmp_b cmp_b 0 pulse(0 1 10.4051u 50p 50p 783.3p 1.6667n)
 bcmp_raw cmp_raw 0 v = v(cmp_a) + v(cmp_b)
-vseq_a seq_a 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n 68)
-vseq_b seq_b 0 pulse(0 1 10.461u 50p 50p 3.2833n 6.6667n)
+vseq_a seq_a 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n 60)
+vseq_b seq_b 0 pulse(0 1 10.4143u 50p 50p 3.2833n 6.6667n)
 bseq_raw seq_raw 0 v = v(seq_a) + v(seq_b)
-vgate gate 0 pwl(0 1 455n 1 455.05n 0 10.455u 0 10.45505u 1)
+vgate gate 0 pwl(0 1 405n 1 405.05n 0 10.405u 0 10.40505u 1)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-vpd pd 0 pwl(0 0 450n 0 450.05n {vdd} 10.46u {vdd} 10.46005u 0)
+vpd pd 0 pwl(0 0 400n 0 400.05n {vdd} 10.41u {vdd} 10.41005u 0)
 vrefresh refresh 0 0
 vcode0 code0 0 0
 vcode1 code1 0 {vdd}
@@ -46,7 +47,7 @@ save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd) v(xdut.vc) v(en) v(xdut.xstate.s18)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1n 10.86u
+tran 1n 10.81u
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1

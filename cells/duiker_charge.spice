@@ -1,5 +1,5 @@
-* duiker_charge: one pulse a clk period through R_u or R_d, one in eight while fine (as=0: kit junction areas)
-.subckt duiker_charge vdd vss up dn en fine clk vq
+* duiker_charge: one pulse a clk period through R_u or R_d, half a period while coarse, one in eight while fine (as=0: kit junction areas)
+.subckt duiker_charge vdd vss up dn en coarse fine clk vq
 
 * phase counter: a twisted ring of four TSPC flip-flops, each storing the complement of its
 * input on the rising clk edge, so qa, qb, qc and qd hold J1, not J2, J3 and not J4 of an
@@ -62,18 +62,61 @@ XMg6 g1 ya g2 vss sg13_lv_nmos w=0.6u l=0.13u
 XMg7 g2 qd g3 vss sg13_lv_nmos w=0.6u l=0.13u
 XMg8 g3 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 
+* coarse gear: seen flags, fu_b low once an up pulse has fired and fd_b once a down pulse
+* has, both cleared while en is low
+* A pulse cannot change its own gear. It sets the flag of its own direction, and s reads only
+* the other one, so the gear drops on the first decision unlike one before it and stays down
+* until en falls. The keepers are weak so that the set stack and the en pull-up win.
+XMfu1 fu_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfu2 fu_b up fum vss sg13_lv_nmos w=0.6u l=0.13u
+XMfu3 fum p vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMfu4 fu fu_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMfu5 fu fu_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMfu6 fu_b fu vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+XMfu7 fu_b fu vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+XMfd1 fd_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfd2 fd_b dn fdm vss sg13_lv_nmos w=0.6u l=0.13u
+XMfd3 fdm p vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMfd4 fd fd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMfd5 fd fd_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMfd6 fd_b fd vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+XMfd7 fd_b fd vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* s = NAND(en, coarse, fu_b + up, fd_b + dn), low while the gear runs
+* Sized to settle within 0.3 ns of a decision at slow_cold, well inside the half period
+* between the comparator's edge and the pulse.
+XMs1 s en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMs2 s coarse vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMs3 su fu_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMs4 s up su vdd sg13_lv_pmos w=0.8u l=0.13u
+XMs5 sd fd_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMs6 s dn sd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMs7 s en s1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMs8 s1 coarse s2 vss sg13_lv_nmos w=0.5u l=0.13u
+XMs9 s2 fu_b s3 vss sg13_lv_nmos w=0.5u l=0.13u
+XMs10 s2 up s3 vss sg13_lv_nmos w=0.5u l=0.13u
+XMs11 s3 fd_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMs12 s3 dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * delay chain
 XMc1 b a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMc2 b a vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMc3 x b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMc4 x b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* p = NOR(clk, x), high for three gate delays after clk falls
-* The series pull-up is wide so that p reaches the rail before x ends it.
-XMp1 pm clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMp2 p x pm vdd sg13_lv_pmos w=2u l=0.13u
+* p = NOR(clk, x s): high for three gate delays after clk falls, or, while s is low, for the
+* whole low half of clk, which sets the coarse step whatever the corner's gate delay
+* The series pull-up is wide so that p reaches the rail before x ends it. At 2.3 um it also
+* carries the flags' set devices, and the tracking steps stay within 5% of a cell without the
+* gear. The s device under the x device is three times as wide, so x ends a tracking pulse
+* nearly as fast as alone.
+XMp1 pm clk vdd vdd sg13_lv_pmos w=2.3u l=0.13u
+XMp2 p x pm vdd sg13_lv_pmos w=2.3u l=0.13u
+XMp5 p s pm vdd sg13_lv_pmos w=0.5u l=0.13u
 XMp3 p clk vss vss sg13_lv_nmos w=1u l=0.13u
-XMp4 p x vss vss sg13_lv_nmos w=1u l=0.13u
+XMp4 p x pn vss sg13_lv_nmos w=1u l=0.13u
+XMp6 pn s vss vss sg13_lv_nmos w=3u l=0.13u
 
 * up gate, gp = NAND(p, up)
 XMu1 gp p vdd vdd sg13_lv_pmos w=0.5u l=0.13u

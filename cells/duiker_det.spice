@@ -104,12 +104,13 @@ XRLp2 xp1 xp vss rppd w=2u l=4.9u
 XRLn1 vdd xn1 vss rppd w=2u l=4.9u
 XRLn2 xn1 xn vss rppd w=2u l=4.9u
 
-* averaging: R_L C1 and R2 C2 each about 1.8 ns
-XC1 xp xn cap_cmim w=21.1u l=21.1u
+* averaging: R_L C1 about 0.9 ns and R2 C2 about 1.1 ns with the comparator's gates, half the
+* capacitance of the first cut, for a loop delay under 10 ns; ripple at the comparator 0.3 mV or less
+XC1 xp xn cap_cmim w=14.9u l=14.9u
 XR2p xp vdetp vss rppd w=1u l=4.9u
 XR2n xn vdetn vss rppd w=1u l=4.9u
-XC2p vdetp vdd cap_cmim w=25.8u l=25.8u
-XC2n vdetn vdd cap_cmim w=25.8u l=25.8u
+XC2p vdetp vdd cap_cmim w=18.2u l=18.2u
+XC2n vdetn vdd cap_cmim w=18.2u l=18.2u
 
 * estimated wire of each XOR level
 Cwoa oa vss 5f

@@ -150,7 +150,7 @@ XSN30 vrefn selb30 t14 vdd sg13_lv_pmos w=1u l=0.13u
 XSP31 vrefp selb31 t16 vdd sg13_lv_pmos w=1u l=0.13u
 XSN31 vrefn selb31 t15 vdd sg13_lv_pmos w=1u l=0.13u
 
-* the detector's last capacitance and return
-XCp vrefp vdd cap_cmim w=25.8u l=25.8u
-XCn vrefn vdd cap_cmim w=25.8u l=25.8u
+* the detector's last capacitance (its C2) and return
+XCp vrefp vdd cap_cmim w=18.2u l=18.2u
+XCn vrefn vdd cap_cmim w=18.2u l=18.2u
 .ends duiker_vref

@@ -15,6 +15,12 @@
 // the short half. A refresh request walks states 0..31 in quadrant 0 before returning. fine tells
 // the charge path to step on every eighth decision once both decisions have been seen after en
 // rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
+// coarse rises with en for a state not calibrated since reset, and the charge path then takes long
+// steps until its own first turn-round. The loop overshoots there by its delay times the coarse
+// slew, so in the coarse gear fine waits for both decisions after that first turn. A state counts
+// as calibrated at its first lock, or at its first turn-round while refreshing, whose dwell is
+// shorter than a lock window. The mask is kept through pd, so a same-state relock, a wake and a
+// later refresh start at the tracking step.
 
 `timescale 1ns / 1ps
 
@@ -43,6 +49,7 @@ module duiker_seq #(
     output logic [3:0]  ref_sel,
     output logic [3:0]  ref_selb,
     output logic        en,
+    output logic        coarse,
     output logic        fine,
     output logic        pda,
     output logic        lock
@@ -103,6 +110,8 @@ module duiker_seq #(
   logic       refresh_step;
   logic       make;
   logic       blank_done;
+  logic       en_next;
+  logic [31:0] calibrated;
 
   assign target       = refreshing ? {2'b00, refresh_k} : code;
   assign change_due   = (state == S_TRACK) && !refreshing && (count == 4'(MIN_TRACK)) &&
@@ -111,6 +120,7 @@ module duiker_seq #(
   assign make         = (state == S_BREAK) || (state == S_OFF && run_ok);
   assign blank_done   = (state == S_BLANK) &&
                         (count == 4'((waking ? N_BIAS + N_BLANK : N_BLANK) - 1));
+  assign en_next      = blank_done || (state == S_TRACK && !change_due && !refresh_step);
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -160,6 +170,7 @@ module duiker_seq #(
       swap    <= 1'b0;
       ref_sel <= 4'b0010;
       en      <= 1'b0;
+      coarse  <= 1'b0;
       pda     <= 1'b1;
     end else begin
       if (make) begin
@@ -173,8 +184,15 @@ module duiker_seq #(
       end else if (change_due || refresh_step) begin
         sel <= 32'd0;
       end
-      en <= blank_done || (state == S_TRACK && !change_due && !refresh_step);
+      en     <= en_next;
+      coarse <= en_next && (blank_done ? !calibrated[applied[4:0]] : coarse);
     end
+  end
+
+  // states calibrated since reset
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) calibrated <= 32'd0;
+    else if (en && (lock || (refreshing && fine))) calibrated[applied[4:0]] <= 1'b1;
   end
 
   assign selb     = ~sel;
@@ -183,18 +201,24 @@ module duiker_seq #(
   assign swapb    = ~swap;
   assign ref_selb = ~ref_sel;
 
-  // fine: both decisions seen since en rose
-  logic turned_up, turned_down;
+  // fine: both decisions seen since en rose, or since the first turn in the coarse gear
+  logic turned_up, turned_down, slewing;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
+      slewing     <= 1'b1;
       fine        <= 1'b0;
     end else if (!en || change_due || refresh_step) begin
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
+      slewing     <= 1'b1;
       fine        <= 1'b0;
+    end else if (turned_up && turned_down && coarse && slewing) begin
+      turned_up   <= 1'b0;
+      turned_down <= 1'b0;
+      slewing     <= 1'b0;
     end else begin
       turned_up   <= turned_up | dec_sync;
       turned_down <= turned_down | !dec_sync;

@@ -95,6 +95,7 @@ module duiker_seq_cosim (
     output logic ref_selb2,
     output logic ref_selb3,
     output logic en,
+    output logic coarse,
     output logic fine,
     output logic pda,
     output logic lock
@@ -182,7 +183,7 @@ module duiker_seq_cosim (
       .clk(clk), .rst_n(rst_n), .code(code), .pd(pd), .refresh(refresh), .dec(dec),
       .sel(sel), .selb(selb), .s_i(s_i), .s_ib(s_ib), .s_q(s_q), .s_qb(s_qb),
       .swap(swap), .swapb(swapb), .ref_sel(ref_sel), .ref_selb(ref_selb),
-      .en(en), .fine(fine), .pda(pda), .lock(lock)
+      .en(en), .coarse(coarse), .fine(fine), .pda(pda), .lock(lock)
   );
 
 endmodule

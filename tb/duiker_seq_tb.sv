@@ -17,7 +17,7 @@ module duiker_seq_tb;
   logic        refresh = 1'b0;
   logic        dec;
   logic [31:0] sel, selb;
-  logic        s_i, s_ib, s_q, s_qb, swap, swapb, en, fine, pda, lock;
+  logic        s_i, s_ib, s_q, s_qb, swap, swapb, en, coarse, fine, pda, lock;
   logic [3:0]  ref_sel, ref_selb;
 
   int failures = 0;
@@ -25,7 +25,7 @@ module duiker_seq_tb;
 
   duiker_seq dut (
       .clk, .rst_n, .code, .pd, .refresh, .dec, .sel, .selb, .s_i, .s_ib, .s_q, .s_qb,
-      .swap, .swapb, .ref_sel, .ref_selb, .en, .fine, .pda, .lock
+      .swap, .swapb, .ref_sel, .ref_selb, .en, .coarse, .fine, .pda, .lock
   );
 
   always #(PERIOD / 2) if (clk_run) clk = ~clk;
@@ -41,7 +41,8 @@ module duiker_seq_tb;
   // loop model: each cell holds a phase; while en is high, the 600 MHz comparator compares the
   // connected cell's phase with the demanded phase of its code, and each decision steps the cell
   // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle; while
-  // fine is high only every eighth decision steps, as in the charge path
+  // coarse is high the steps are COARSE_STEPS times longer until the first decision unlike the one
+  // before, and while fine is high only every eighth decision steps, as in the charge path
   real  stored[32];
   logic loop_stuck = 1'b0;
   logic [15:0] decisions = '0;
@@ -52,6 +53,11 @@ module duiker_seq_tb;
   int   fine_phase = 0;
   logic seen_up_model = 1'b0;
   logic seen_down_model = 1'b0;
+  localparam int COARSE_STEPS = 6;
+  logic turned_model = 1'b0;
+  logic slewed_model = 1'b0;
+  logic decisions_en = 1'b0;
+  real  gear;
 
   function automatic int onehot_index(input logic [31:0] value);
     onehot_index = -1;
@@ -65,11 +71,16 @@ module duiker_seq_tb;
     connected_k = onehot_index(sel);
     if (connected_k >= 0) begin
       dec = loop_stuck || stored[connected_k] < (connected_k + 0.5) * 2.8125;
+      if (en && coarse && decisions[loop_delay - 1] != decisions[loop_delay]) turned_model = 1'b1;
+      gear = (coarse && !turned_model) ? COARSE_STEPS : 1.0;
       if (en && (!fine || fine_phase == 0))
-        stored[connected_k] += decisions[loop_delay - 1] ? step_up : -step_down;
+        stored[connected_k] += gear * (decisions[loop_delay - 1] ? step_up : -step_down);
       fine_phase = fine ? (fine_phase + 1) % 8 : 0;
+      // in the coarse gear the decisions count for fine from their first turn on
+      if (en && coarse && !slewed_model && decisions[0] != dec && decisions_en) slewed_model = 1'b1;
       decisions = {decisions[14:0], dec};
-      if (en) begin
+      decisions_en = en;
+      if (en && (!coarse || slewed_model)) begin
         seen_up_model   |= dec;
         seen_down_model |= !dec;
       end
@@ -77,11 +88,39 @@ module duiker_seq_tb;
     if (!en) begin
       seen_up_model   = 1'b0;
       seen_down_model = 1'b0;
+      slewed_model    = 1'b0;
     end
+    if (!coarse) turned_model = 1'b0;
   end
 
-  // fine: low while en is low, never before both decisions are seen after en rose, and high
-  // within a few cycles of the second one (two synchroniser flops, one flag, one output flop)
+  // coarse: high only with en, rises only as en rises, and then exactly when the state has not
+  // been calibrated since reset (locked, or turned round during a refresh)
+  logic [31:0] calibrated_model = '0;
+  logic        in_refresh = 1'b0;
+  logic        en_last = 1'b0;
+  logic        coarse_last = 1'b0;
+  int          coarse_rises = 0;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (!rst_n) calibrated_model = '0;
+    if (!en) check(!coarse, "coarse high with en low");
+    if (coarse && !coarse_last) begin
+      check(en && !en_last, "coarse rose without en rising");
+      coarse_rises++;
+    end
+    if (en && !en_last && sel != 0)
+      check(coarse == !calibrated_model[onehot_index(sel)],
+            $sformatf("coarse %0b at en for state %0d, calibrated %0b", coarse, onehot_index(sel),
+                      calibrated_model[onehot_index(sel)]));
+    if (en && sel != 0 && (lock || (in_refresh && fine))) calibrated_model[onehot_index(sel)] = 1'b1;
+    en_last = en;
+    coarse_last = coarse;
+  end
+
+  // fine: low while en is low, never before both decisions are seen after en rose (after the first
+  // turn in the coarse gear), and high within a few cycles of the second one (two synchroniser
+  // flops, one flag, one output flop; in the coarse gear one more cycle to see the turn)
   int fine_late = 0;
 
   always @(posedge clk) begin
@@ -190,6 +229,7 @@ module duiker_seq_tb;
     cycles(1);
     check(en, "en after bias and blank cycles");
     check(!fine, "fine as en rises after reset");
+    check(coarse, "coarse as en rises for a state never calibrated");
     wait_fine(100, "first acquisition");
     wait_lock(200, "first lock");
 
@@ -197,6 +237,9 @@ module duiker_seq_tb;
     codes = '{7'd46, 7'd82, 7'd126, 7'd18, 7'd50, 7'd0, 7'd31, 7'd127};
     foreach (codes[index]) begin
       change_code(codes[index], $sformatf("code %0d", codes[index]));
+      // states 18 and 31 were calibrated at codes 82 and 31: a same-state step is not coarse
+      check(coarse == !(codes[index] == 7'd18 || codes[index] == 7'd50 || codes[index] == 7'd127),
+            $sformatf("code %0d: coarse at en", codes[index]));
       wait_fine(100, $sformatf("code %0d", codes[index]));
       wait_lock(300, $sformatf("code %0d", codes[index]));
     end
@@ -230,6 +273,7 @@ module duiker_seq_tb;
     check(en, "en after wake");
     check(!lock, "lock at en after wake");
     check(!fine, "fine at en after wake");
+    check(!coarse, "coarse at en after wake");
     wait_fine(100, "after wake");
     wait_lock(300, "after wake");
 
@@ -273,6 +317,7 @@ module duiker_seq_tb;
     cycles(40);
     wait_lock(300, "before refresh");
     wait_fine(100, "before refresh");
+    in_refresh = 1'b1;
     refresh = 1'b1;
     cycles(4);
     refresh = 1'b0;
@@ -298,8 +343,21 @@ module duiker_seq_tb;
       check(seen == 32, $sformatf("refresh visited %0d of 32 states", seen));
     end
     cycles(10);
+    in_refresh = 1'b0;
     check_decode(7'd100, "back from refresh");
     wait_lock(300, "after refresh");
+    check(calibrated_model == '1, "a state did not turn round in the first refresh");
+
+    // a later refresh starts every state at the tracking step
+    coarse_rises = 0;
+    in_refresh = 1'b1;
+    refresh = 1'b1;
+    cycles(4);
+    refresh = 1'b0;
+    cycles(32 * 20 + 40);
+    in_refresh = 1'b0;
+    check(coarse_rises == 0, $sformatf("coarse rose %0d times in a later refresh", coarse_rises));
+    wait_lock(300, "after the later refresh");
 
     // a slower limit cycle with unequal up and down steps still locks
     loop_delay = 8;
@@ -311,14 +369,24 @@ module duiker_seq_tb;
     step_up = 0.25;
     step_down = 0.25;
 
-    // a loop that never dithers never locks
-    change_code(7'd60, "stuck loop");
+    // a loop that never dithers never locks; the comparator is stuck from before the make, so
+    // no decision from the blank cycles reaches the synchroniser unlike the rest
     loop_stuck = 1'b1;
+    change_code(7'd60, "stuck loop");
     cycles(200);
     check(!lock, "lock with a stuck comparator");
     check(!fine, "fine with a stuck comparator");
     loop_stuck = 1'b0;
     wait_lock(300, "after the stuck loop");
+
+    // reset clears the calibrated states; pd keeps them (checked at the wakes above)
+    rst_n = 1'b0;
+    cycles(3);
+    check(!coarse && !en, "coarse or en in reset");
+    rst_n = 1'b1;
+    cycles(3 + N_BIAS + N_BLANK);
+    check(en && coarse, "coarse at en after reset for a state calibrated before it");
+    wait_lock(300, "after reset");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
