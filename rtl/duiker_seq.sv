@@ -17,8 +17,10 @@
 // rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
 // coarse rises with en for a state not calibrated since reset, and the charge path then takes long
 // steps until its own first turn-round. The loop overshoots there by its delay times the coarse
-// slew, so in the coarse gear fine waits for both decisions after that first turn. A state counts
-// as calibrated at its first lock, or at its first turn-round while refreshing, whose dwell is
+// slew, so in the coarse gear fine waits for both decisions after that first turn. fine rises on
+// the synchronised decision that completes the pair, so the state returns from its overshoot at
+// the tracking step for about the loop's delay and lands near the lock point. A state counts as
+// calibrated at its first lock, or at its first turn-round while refreshing, whose dwell is
 // shorter than a lock window. The mask is kept through pd, so a same-state relock, a wake and a
 // later refresh start at the tracking step.
 
@@ -222,7 +224,7 @@ module duiker_seq #(
     end else begin
       turned_up   <= turned_up | dec_sync;
       turned_down <= turned_down | !dec_sync;
-      fine        <= turned_up & turned_down;
+      fine        <= (turned_up | dec_sync) & (turned_down | !dec_sync) & !(coarse && slewing);
     end
   end
 

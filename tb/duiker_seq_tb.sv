@@ -119,8 +119,8 @@ module duiker_seq_tb;
   end
 
   // fine: low while en is low, never before both decisions are seen after en rose (after the first
-  // turn in the coarse gear), and high within a few cycles of the second one (two synchroniser
-  // flops, one flag, one output flop; in the coarse gear one more cycle to see the turn)
+  // turn in the coarse gear), and high within two cycles of the second one (the two synchroniser
+  // flops; the output flop takes the completing decision as it leaves them)
   int fine_late = 0;
 
   always @(posedge clk) begin
@@ -128,7 +128,7 @@ module duiker_seq_tb;
     if (!en) check(!fine, "fine high with en low");
     if (fine) check(seen_up_model && seen_down_model, "fine before both decisions were seen");
     fine_late = (en && seen_up_model && seen_down_model && !fine) ? fine_late + 1 : 0;
-    check(fine_late <= 6, "fine not high six cycles after both decisions were seen");
+    check(fine_late <= 2, "fine not high two cycles after both decisions were seen");
   end
 
   // monitors that hold through every case
