@@ -1,7 +1,8 @@
 * Presets from the steering equation at the run's corner. The in-quadrant angle is atan(wq/wi),
 * where wi and wq are the transconductances of the I and Q LO pairs less that of the opposite
-* pairs on the fixed line. At 2.4 GHz the PPF drives the LO pairs with about 70 mV, inside their
-* linear range, so each pair's output follows its gm, not its tail current.
+* pairs on the fixed line. At 2.4 GHz the PPF drives the LO pairs with about 35 mV of sinusoid
+* (the buffer is linear), well inside their linear range, so each pair's output follows its gm,
+* not its tail current.
 *
 * A bench copy of the interpolator's steering stage, with its own bias cell on the bench supply,
 * sets three tails at a quarter of the interpolator's size from its fold lines (2.5 a, 2.5 b and
@@ -16,7 +17,7 @@
 * and then at +20 mV: each pair's currents at the two signs, d- and d+, give its factor
 * k = d+ / (d+ - d-) = (20 mV + offset) / 40 mV, and the deck divides that pair's current by k
 * before forming the angle. The 20 mV probe keeps k well inside 0 to 1 for offsets of several
-* sigma, and is still inside the pairs' linear range (the LO swing is about 70 mV).
+* sigma, and is about the size of the LO swing (35 mV), inside the pairs' linear range.
 *
 * The copy is then swept up and down (5 to 65 ns) before the first en; the deck stops at 66 ns,
 * finds each code's vc (mean of the two sweeps, which cancels the copy's lag) and sets the preset
