@@ -1,14 +1,14 @@
-* duiker_charge: one pulse a clk period through R_u or R_d, half a period while coarse, one in eight while fine (as=0: kit junction areas)
+* duiker_charge: one pulse a clk period through R_u or R_d, half a period while coarse, one in four while fine (as=0: kit junction areas)
 .subckt duiker_charge vdd vss up dn en coarse fine clk vq
 
-* phase counter: a twisted ring of four TSPC flip-flops, each storing the complement of its
-* input on the rising clk edge, so qa, qb, qc and qd hold J1, not J2, J3 and not J4 of an
-* eight-state Johnson count. The pulse fires only in state J = 0000 (qa low, qd high).
-* While fine is low the fine devices in the first and third flip-flops hold their second stages
-* high, so qa = qc = 0, qb = qd = 1, and the path fires every period within two periods.
-XMra1 ax dn4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* phase counter: a twisted ring of two TSPC flip-flops, each storing the complement of its
+* input on the rising clk edge, so qa and qb hold J1 and not J2 of a four-state Johnson count.
+* The pulse fires only in state J = 00 (qa low, qb high). While fine is low the fine device in
+* the first flip-flop holds its second stage high, so qa = 0, qb = 1, and the path fires every
+* period from the next one.
+XMra1 ax dn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMra2 xa clk ax vdd sg13_lv_pmos w=0.3u l=0.13u
-XMra3 xa dn4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMra3 xa dn2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMra4 ya clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMra5 ya xa af vss sg13_lv_nmos w=0.3u l=0.13u
 XMra6 af fine ay vss sg13_lv_nmos w=0.3u l=0.13u
@@ -27,39 +27,18 @@ XMrb7 qb yb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMrb8 qb clk bq vss sg13_lv_nmos w=0.3u l=0.13u
 XMrb9 bq yb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-XMrc1 cx qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrc2 xc clk cx vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrc3 xc qb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMrc4 yc clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrc5 yc xc cf vss sg13_lv_nmos w=0.3u l=0.13u
-XMrc6 cf fine cy vss sg13_lv_nmos w=0.3u l=0.13u
-XMrc7 cy clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMrc8 qc yc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrc9 qc clk cq vss sg13_lv_nmos w=0.3u l=0.13u
-XMrc10 cq yc vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMn1 dn2 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMn2 dn2 qb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-XMrd1 dx qc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrd2 xd clk dx vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrd3 xd qc vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMrd4 yd clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrd5 yd xd dy vss sg13_lv_nmos w=0.3u l=0.13u
-XMrd6 dy clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMrd7 qd yd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMrd8 qd clk dq vss sg13_lv_nmos w=0.3u l=0.13u
-XMrd9 dq yd vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-XMn1 dn4 qd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMn2 dn4 qd vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* a = NAND(clk, en, ya, qd): ya is the complement of qa while clk is high, so a falls only in
-* state J = 0000, every period while fine is low and every eighth while it is high
+* a = NAND(clk, en, ya, qb): ya is the complement of qa while clk is high, so a falls only in
+* state J = 00, every period while fine is low and every fourth while it is high
 XMg1 a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMg2 a en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMg3 a ya vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMg4 a qd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMg4 a qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMg5 a en g1 vss sg13_lv_nmos w=0.6u l=0.13u
 XMg6 g1 ya g2 vss sg13_lv_nmos w=0.6u l=0.13u
-XMg7 g2 qd g3 vss sg13_lv_nmos w=0.6u l=0.13u
+XMg7 g2 qb g3 vss sg13_lv_nmos w=0.6u l=0.13u
 XMg8 g3 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * coarse gear: seen flags, fu_b low once an up pulse has fired and fd_b once a down pulse

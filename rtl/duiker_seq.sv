@@ -13,7 +13,7 @@
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
 // the short half. A refresh request walks states 0..31 in quadrant 0 before returning. fine tells
-// the charge path to step on every eighth decision once both decisions have been seen after en
+// the charge path to step on every fourth decision once both decisions have been seen after en
 // rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
 // coarse rises with en for a state not calibrated since reset, and the charge path then takes long
 // steps until its own first turn-round. The loop overshoots there by its delay times the coarse

@@ -42,7 +42,7 @@ module duiker_seq_tb;
   // connected cell's phase with the demanded phase of its code, and each decision steps the cell
   // three decisions later (about 5 ns of loop delay), which makes the usual limit cycle; while
   // coarse is high the steps are COARSE_STEPS times longer until the first decision unlike the one
-  // before, and while fine is high only every eighth decision steps, as in the charge path
+  // before, and while fine is high only every fourth decision steps, as in the charge path
   real  stored[32];
   logic loop_stuck = 1'b0;
   logic [15:0] decisions = '0;
@@ -75,7 +75,7 @@ module duiker_seq_tb;
       gear = (coarse && !turned_model) ? COARSE_STEPS : 1.0;
       if (en && (!fine || fine_phase == 0))
         stored[connected_k] += gear * (decisions[loop_delay - 1] ? step_up : -step_down);
-      fine_phase = fine ? (fine_phase + 1) % 8 : 0;
+      fine_phase = fine ? (fine_phase + 1) % 4 : 0;
       // in the coarse gear the decisions count for fine from their first turn on
       if (en && coarse && !slewed_model && decisions[0] != dec && decisions_en) slewed_model = 1'b1;
       decisions = {decisions[14:0], dec};
