@@ -109,8 +109,8 @@ revision by a reviewer who had no part in it.
        D (s_up - s_dn) / (2 N T_cmp S) off the lock point, +0.11 deg at code 2 and -0.29 deg at
        code 126 at typ with one step a decision.
      - breaks the phase_err budget
-     - The 30% rule is dropped. While tracking the charge path steps on one decision in eight
-       (``fine``), which divides the offset by eight, the steps are equal near the window's centre,
+     - The 30% rule is dropped. While tracking the charge path steps on one decision in four
+       (``fine``), which divides the offset by four, the steps are equal near the window's centre,
        and the charge bench takes the window's ends from the steering equation at each corner
        (6 of 6 steps within 0.1 to 1 mV at every corner).
      - charge bench (steps at the window's bottom, middle and top); phase_err
@@ -120,10 +120,10 @@ revision by a reviewer who had no part in it.
        the step rate everywhere would stretch wake to about 216 ns.
      - breaks relock and wake
      - A step on every decision until both decisions are seen after en rises (acquisition), then
-       one every eighth decision (tracking, ``fine`` from the sequencer), and back to every decision
+       one every fourth decision (tracking, ``fine`` from the sequencer), and back to every decision
        at a code change, a refresh step or a wake.
      - relock and wake at every corner; logic bench cases for fine (low at every make and wake,
-       never before both decisions, high within six cycles after them)
+       never before both decisions, high within two cycles after them)
    * - 14
      - Each conv drives two outputs of about 45 fF of XOR gates and needs about 0.45 mA with its
        predriver, which would take the first cut's 10.25 mW over the 11 mW limit.
@@ -190,9 +190,9 @@ revision by a reviewer who had no part in it.
        period or less). Not done yet: a CML stage into inverters has no gain at slow_cold, and
        push-pull stages gave rail-to-rail levels with 41 to 97 ps edges that starve the XOR's
        tails (doc/notes/det-square-levels.md).
-     - det bench (eta, least slope); phase_err. A twelve-level version of det that prints the
-       edges, the transition share and the curvature is described in the same note and is not in
-       the tree yet.
+     - det bench (eta, least slope, edges, transition share, tail voltages and curvature on its
+       eight levels); phase_err. A twelve-level version of det is described in the same note and
+       is not in the tree yet.
    * - 22
      - A switching detector compares zero crossings. The buffer's third harmonic moves I's
        crossings +5 deg and Q's -6 deg off their fundamentals at typ, and one RC pole cuts it only
@@ -200,8 +200,8 @@ revision by a reviewer who had no part in it.
      - breaks phase_err once the levels are square
      - Several poles before the limiters switch. A linear buffer behind a two-section low-pass
        with a pole at the limiter's inputs cut the harmonic 4 to 6 times and the skew's spread to
-       0.39 to 0.48 deg, but the mux node's crossings still spread 0.97 to 3.69 deg, and the cut is
-       not in the tree yet (doc/notes/clock-drive-third-harmonic.md).
+       0.39 to 0.48 deg. It is in the tree. The mux node's crossings still spread 0.97 to 3.69 deg
+       (doc/notes/clock-drive-third-harmonic.md).
      - det bench (mux_edge and skew by reference); phase_err
    * - 23
      - The loop slewed 0.27 mV/ns from presets 20 to 90 mV off (123 mV with mismatch), so cal
@@ -209,10 +209,9 @@ revision by a reviewer who had no part in it.
        four.
      - breaks function and phase_err_mismatch, costs CI time
      - A coarse gear, in which the charge path's pulse lasts the whole low half of the
-       comparator's clock (1.6 to 8.9 tracking steps over the window), and shorter cal slots. Not
-       in the tree yet: in a scratch run it locked all four codes at every corner, code 46 at
-       fast_hot too, but its overshoot needs 270 ns slots, and relock then missed at typ and
-       slow_cold (doc/notes/charge-coarse-gear.md, loop-coarse-overshoot.md).
+       comparator's clock (1.6 to 8.9 tracking steps over the window), and shorter cal slots. In
+       the tree, with 270 ns slots: its overshoot of 18 to 25 mV needs them, against the 200 ns
+       aimed at (doc/notes/charge-coarse-gear.md, loop-coarse-overshoot.md).
      - cal at every corner and in both mismatch samples; charge bench (coarse steps); CI time in
        the README
    * - 24
@@ -230,8 +229,7 @@ revision by a reviewer who had no part in it.
      - breaks active_power
      - The limiters, which then only have to give clean edges, pay for the convs. A five-stage
        limiter with an input pole draws 1.14 mA against 1.30 mA at typ
-       (doc/notes/clock-drive-third-harmonic.md, not in the tree yet). The conv is unchanged, so
-       the power is unchanged.
+       (doc/notes/clock-drive-third-harmonic.md, in the tree). The conv is unchanged.
      - active_power (cal at typ)
    * - 26
      - Coarse at 1.5 mV/ns overshoots by the slew times the loop delay, and ending it through the
@@ -240,10 +238,11 @@ revision by a reviewer who had no part in it.
      - breaks relock and wake
      - Coarse only for a state not calibrated since reset (a 32-bit mask in the sequencer, kept
        through pd), and the charge path drops to the tracking step by itself at the first decision
-       unlike the one before. In scratch runs the overshoot measured 21 to 27 mV at typ, about
-       twice the reviewer's estimate, because the loop's delay is about 17 ns, so ``fine`` must
-       wait for both decisions after the first turn. Not in the tree yet
-       (doc/notes/loop-coarse-overshoot.md).
+       unlike the one before. The overshoot measured 18 to 25 mV, about twice the reviewer's
+       estimate, because the loop's delay is about 11 ns, most of it in the comparator's input
+       capacitance, so ``fine`` waits for both decisions after the first turn. ``fine`` rises on
+       the synchronised decision that completes the pair, and the fine gear steps on one decision
+       in four (doc/notes/loop-coarse-overshoot.md, loop-delay.md).
      - logic bench (coarse for new states only, kept through pd, cleared by reset, none in a
        later refresh; fine after the first turn); relock and wake at every corner; charge bench
        (the drop at a turn)
@@ -252,9 +251,8 @@ revision by a reviewer who had no part in it.
        32 CPU-minutes a simulated microsecond.
      - costs CI time
      - cal at most 25 CPU-minutes a corner (0.8 us or less), CI at most 60 minutes with every
-       configuration, 45 aimed at. cal still simulates 1.7 us (400 ns slots), because the coarse
-       gear that would shorten the slots is not in the tree yet, and the README gives the measured
-       minutes.
+       configuration, 45 aimed at. cal simulates 1.21 us (270 ns slots) with the coarse gear,
+       above the 0.8 us aimed at, and the README gives the measured minutes.
      - CI time and CPU-minutes in the README
    * - 28
      - On ideal square levels the XOR's switched tail current is 0.85, 1.06 and 0.82 of four times

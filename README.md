@@ -18,108 +18,100 @@ clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─► lim ─┬
                    det: XOR with bleeds (levels a, b, full swing) ─► 2-pole RC ─► vdet±
  ibias ─► bias (pda gates every mirror)    det replica (load, tail) ─► vref: centred 32-tap string ─► vref±
  clk_cmp 600 MHz ──────────────────────► cmp: preamplifier, StrongARM, NAND latch ─► up/dn
- clk_seq 150 MHz ─► seq ─en, fine─► charge: pulsed R_u from VDD, R_d to VSS ─► vq (charge bus)
+ clk_seq 150 MHz ─► seq ─en, coarse, fine─► charge: pulsed R_u, R_d ─► vq (charge bus)
    code[6:0] pd refresh rst_n ─► seq ─► sel/selb, signs, swap, ref, pda, lock   state: 32 x 8.2 pF
 ```
 
-The loop takes a step on every comparator decision until it has seen both decisions after en
-rises (acquisition), then one step in eight (tracking, while the sequencer holds `fine` high). A
-code change, a refresh step or a wake starts again at the full rate.
+The loop has three gears. A state that has not been calibrated since reset starts in the coarse
+gear, in which the charge path's pulse lasts the whole low half of the comparator's clock (1.6 to
+8.9 tracking steps over the window, about 1.5 mV/ns at mid window). The charge path drops to the
+tracking step by itself at the first decision unlike the one before, and the loop then steps on
+every decision until the sequencer has seen both decisions after that turn. From then on it takes
+one step in four decisions (while the sequencer holds `fine` high). The sequencer keeps a 32-bit
+mask of the states calibrated since reset (set at a state's first lock, kept through pd), so a
+same-state relock, a wake and a later refresh start at the tracking step.
 
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design as it
-stands (the commits after it change only documents and the pending list).
+Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design at
+commit bb90a2c (the commits after it change documents, the pending list, a test's reason string
+and a shared input check in `python/duiker/measure.py`).
 Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| test codes locked, of 4 (4) | 4 | 4 | 3 | cal |
-| calibrated phase error, deg (1.5) | 2.31 | 6.17 | 12.19 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 5.36, 20.41 (a) | | | cal |
-| active power, mW (11, typ) | 9.47 | 6.64 | 12.41 | cal |
-| comparator offset sigma, 30 samples, mV (1.5) | 1.16 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 88.33 | 71.67 | 91.67 | relock |
-| wake after 10 us of power-down, ns (150) | 78.33 | 155 | 81.67 | wake |
-| power-down current, uA (5) | | | 2.75 | pd |
-| detector slope, least, mV/deg (3 at slow_cold) | 3.67 (b) | 3.26 | 2.45 (b) | det |
-| state array read error, mV (5) | 3.11 | 3.09 | 4.53 | hold |
-| output amplitude flatness, dB (stretch, 1.5) | 0.45 | | | amp |
+| test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
+| calibrated phase error, deg (1.5) | 0.75 | 5.73 | 10.75 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | no figure, 84.51 (a) | | | cal |
+| active power, mW (11, typ) | 9.06 | 6.34 | 11.88 | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 1.17 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | RL_T | RL_S | RL_F | relock |
+| wake after 10 us of power-down, ns (150) | WK_T | WK_S | WK_F | wake |
+| power-down current, uA (5) | | | 2.77 | pd |
+| detector slope, least, mV/deg (3 at slow_cold) | 3.23 (b) | DET | 2.79 (b) | det |
+| state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
+| output amplitude flatness, dB (stretch, 1.5) | 0.43 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 
-(a) Sample 1 locked all four codes; sample 2 locked one, because its presets sat 52 to 123 mV
-from where the loop settled. The presets now read each copy pair of the steering equation at both
-probe signs, which removes the pairs' own offsets (doc/notes/presets-steering.md). (b) From `signoff sim signoff/duiker.toml det --corner C` on
-the same detector; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
-fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps:
-halving that at typ moved each code's error after the mean by 0.043 deg or less, while halving
-10 ps had moved code 46 by 0.059 deg (doc/notes/time-step.md).
+(a) In sample 1 the steering copy's fixed-line pair reads an offset near -17 mV against the
+deck's 20 mV probe, so the deck stops without presets. Sample 2 locked no code. (b) From
+`signoff sim signoff/duiker.toml det --corner C` on the same detector and drive
+(doc/notes/clock-drive-third-harmonic.md); CI runs det at slow_cold only, the row's corner. Active
+power at slow_cold and fast_hot is printed for reading; the row is judged at typ. cal and relock
+step at most 7 ps (doc/notes/time-step.md).
 
-The detector bench (det, schematic):
+The detector bench (det, schematic; typ and fast_hot as in (b)):
 
-| figure | typ (b) | slow_cold | fast_hot (b) |
+| figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| eta, the slope against the replica string's span | 1.011 | 1.121 | 0.842 |
-| zero, deg | -0.27 | -2.47 | 1.56 |
-| skew between the XOR's levels, references I, Q, -I, -Q, deg | 2.17, -0.56, 2.20, -0.56 | -2.16, -3.76, -1.75, -3.76 | 1.96, -0.30, 1.95, -0.29 |
-| the filter's quadrature error, deg (0.5) | 0.32 | 0.59 | 0.27 |
+| eta, the slope against the replica string's span | 1.047 | 1.134 | 0.832 |
+| zero, deg | -2.82 | -4.58 | -0.93 |
+| skew between the XOR's levels, references I, Q, -I, -Q, deg | -1.56, -1.93, -1.54, -1.94 | -4.29, -4.55, -4.07, -4.56 | -0.28, 0.12, -0.28, 0.12 |
+| mux node crossings, I, Q, -I, -Q, deg | 1.07, -0.14, 1.07, -0.14 | -0.09, 0.88, -0.10, 0.88 | 1.93, -1.76, 1.93, -1.76 |
+| the filter's quadrature error, deg (0.5) | 0.31 | 0.58 | 0.27 |
+| slowest XOR level edge, 10-90%, ps (30) | | 138.3 | |
+| XOR current in transition, share of a period (0.25) | | 0.764 | |
+| departure from a line over +/-45 deg, deg (0.3), levels | | 2.00, 5 | |
 
-The whole circuit now locks every test code at typ and slow_cold, and relocks after a 90-degree
-step within 100 ns at every corner. Three changes made the difference. The comparator's pairs
-compare vdetp with vrefp and vrefn with vdetn on separate tails, because the string's centre sits
-up to 45 mV under the detector's common mode and two pairs on one tail had moved the trip point by
-about 0.15 vref, 7 deg at the large references (doc/notes/cmp-common-mode.md). The conv cells are
-two CML stages from the bias line, so the detector works at slow_cold. The presets weight the LO
-pairs by their gm, which the PPF's 70 mV drive sets, not by their tail currents
-(doc/notes/presets-steering.md). The charge path tracks with one step in eight decisions, and the
-limit cycle is 0.10 to 0.33 deg peak to peak (relock, last 40 ns).
+The whole circuit now locks every test code at every corner, relocks within 100 ns and wakes
+within 120 ns at every corner, and meets the phase error at typ. Three changes made the
+difference since the last CI run in this file's history. A coarse gear acquires a state not yet
+calibrated at about 1.5 mV/ns instead of 0.27, so code 46 at fast_hot, whose preset sits 87 mV
+from its lock point, locks within a 270 ns slot (doc/notes/charge-coarse-gear.md,
+loop-coarse-overshoot.md). A linear clock buffer behind a two-section low-pass, with a pole at the
+limiters' inputs, cuts the filter's third harmonic 4 to 6 times, and the detector's skew by
+reference now spreads 0.4 to 0.5 deg instead of 2.0 to 2.8 (doc/notes/clock-drive-third-harmonic.md).
+The fine gear steps on one decision in four, and `fine` rises on the synchronised decision that
+completes the pair, so a relock's overshoot at the tracking step is undone within about 40 ns
+(doc/notes/charge-fine-steps.md, loop-delay.md).
 
 What keeps the main rows open:
 
-- The detector's slope against the replica (eta) follows the corner: 1.011 at typ, 1.121 at
-  slow_cold and 0.842 at fast_hot. Codes 46 and 82 sit 40 deg from their axes, so they land
-  (1/eta - 1) x 40 deg off, which sets most of the phase error at slow_cold and fast_hot
-  (doc/notes/det-replica-span.md). At typ what is left is the skew between the references (I and
-  -I about 2.2 deg, Q and -Q -0.6 deg) and the comparator's residual sensitivity to the common-mode
-  difference (about 0.35 deg at the large references). The skew comes from the filter's third
-  harmonic, which moves the crossings of I and Q by +5 and -6 deg. A 60 fF pole at the limiter's
-  inputs took its spread under 0.6 deg at every corner and eta to 1.005 and 0.966 at typ and
-  slow_cold (0.825 at fast_hot), but relock then took the whole window at slow_cold, so it was not
-  taken (doc/notes/det-reference-skew.md).
-- The presets sit up to 84 mV from the lock points (preset less the settled vc, cal, mV, codes 2,
-  46, 82, 126: +9.8, -27.3, -21.0, +0.1 at typ, +5.0, +2.4, -32.4, -10.3 at slow_cold and -3.4,
-  -83.9, +37.5, +7.3 at fast_hot), because the steering equation knows nothing of the detector's
-  zero, eta and skew. The loop acquires at about 0.27 mV/ns, and a larger acquisition step does not
-  fit the charge path's 1 mV a decision (doc/notes/loop-acquisition.md), so code 46 at fast_hot did
-  not lock within its 400 ns slot.
-- At a wake the phase is back within 1 deg after about 75 ns, before en. en now waits thirteen
-  bias cycles, which took wake from 131.67 to 78.33 ns at typ. At slow_cold the replica's string
-  settles only about 150 ns after the wake, the first decisions after en go up, and the
-  acquisition overshoot takes the phase to 1.05 deg, so wake is 155 ns there
-  (doc/notes/wake-bias-wait.md).
-- In the mismatch samples the presets sit up to 123 mV from the lock points, more than a 400 ns
-  slot acquires at 0.27 mV/ns.
+- The detector's slope against the replica (eta) still follows the corner, and the linear drive
+  moved it further at slow_cold: 1.047 at typ, 1.134 at slow_cold and about 0.83 at fast_hot (det
+  bench, schematic). Codes 46 and 82 sit 40 deg from their axes, so they land (1/eta - 1) x 40 deg
+  off, which sets the phase error at slow_cold and fast_hot (doc/notes/det-replica-span.md). The
+  XOR's levels are still near-sinusoids: the det bench now prints their edges (134 to 139 ps
+  against 30), the XOR's current in transition (0.70 to 0.76 of a period against 0.25) and the
+  curve's departure from a line (0.44 to 2.0 deg against 0.3), and no conv tried so far gives
+  square levels at slow_cold within its current (doc/notes/det-square-levels.md).
+- In the mismatch samples the copy's offsets move the presets. In sample 1 the steering copy's
+  fixed-line pair reads an offset near -17 mV against the deck's 20 mV probe, so the deck gives
+  no presets, and sample 2 locked no code (cal, typ sample 2: 30.7, 31.7, 22.1 and -84.5 deg).
+  Why sample 2 locked no code has not been traced yet.
+- The loop's delay is about 11 ns, most of it in the comparator's input capacitance, so the coarse
+  gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at. The
+  comparator also holds about 1.6 mV of hysteresis at slow_cold (0.4 mV at typ), which sets the
+  fine gear's wander there (doc/notes/loop-delay.md).
 
-Each of these rows has three recorded attempts (doc/notes/open-rows-attempts.md). Three cuts of
-the next design were made at block level and are not in the tree yet:
+Three recorded attempts of each open row are in doc/notes/open-rows-attempts.md and
+loop-coarse-overshoot.md. A twelve-level version of the det bench, made for square levels, reads
+the least slope at slow_cold under 3 mV/deg where the eight-level bench that judges det_slope
+does not, because the curve is flattest where the eight levels do not fall. It is not in the
+tree, and the gap is listed in `signoff/pending`.
 
-- Square XOR levels: no conv tried gave edges under 41 ps at typ or switched at slow_cold within
-  its current, and rail-to-rail levels with slow edges starve the XOR's tails
-  (doc/notes/det-square-levels.md). A twelve-level version of the det bench made for that work
-  reads the least slope at slow_cold as 2.979 mV/deg on the present cells, against 3.263 from the
-  eight-level bench that judges det_slope, because the curve is flattest where the eight levels
-  do not fall. The gap is listed in `signoff/pending`.
-- A linear clock buffer behind a low-pass with a pole at the limiters' inputs cut the filter's
-  third harmonic 4 to 6 times and the skew's spread by reference from 2.0 to 2.8 deg to 0.39 to
-  0.48 deg (det, schematic), but it moves the detector's common skew and zero, and the
-  whole-circuit benches were not run with it (doc/notes/clock-drive-third-harmonic.md).
-- A coarse gear for a state not yet calibrated locked all four codes at every corner, code 46 at
-  fast_hot included, but the loop's delay (about 17 ns) made it overshoot by 21 to 27 mV, and
-  relock then missed at typ and slow_cold (doc/notes/charge-coarse-gear.md,
-  loop-coarse-overshoot.md).
-
-Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
+Each design failure met so far has a note in `doc/notes/`. The circuit holds 392 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
 (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD flow, the layout, the
 datasheet and the planted faults are not built yet.

@@ -1,9 +1,9 @@
 # Coarse gear of the charge path
 
-This cut of the charge path, with the sequencer's `coarse` and its mask, is not in the tree yet.
-It works at block level (below), but in the whole circuit its overshoot made relock miss at typ
-and slow_cold (loop-coarse-overshoot.md), so the cell stays as it was until the loop's delay or
-the gear is changed.
+The charge path's coarse gear, with the sequencer's `coarse` and its mask, is in the tree together
+with the linear clock drive, the detector's smaller averaging capacitors and one fine step in four
+decisions (loop-coarse-overshoot.md, loop-delay.md). Alone, its overshoot made relock miss at typ
+and slow_cold.
 
 While `coarse` is high the charge path fires a long pulse on every decision instead of the short
 tracking pulse. The long pulse lasts the whole low half of clk (about 0.81 ns at 600 MHz), so its
@@ -16,7 +16,7 @@ unlike one before it, and stays there until en falls, so the sequencer needs no 
 | up, dn | in | the comparator's decision, held through clk low |
 | en | in | the loop may step, and low clears the gear's flags |
 | coarse | in | from the sequencer, rises and falls with en for a state not calibrated since reset |
-| fine | in | one step in eight decisions (charge-fine-steps.md) |
+| fine | in | one step in four decisions (charge-fine-steps.md) |
 | clk | in | the comparator's 600 MHz clock |
 | vq | out | the state array's charge bus |
 

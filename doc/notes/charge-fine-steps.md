@@ -1,6 +1,6 @@
 # Fine steps and steps over each corner's window
 
-## One step in eight decisions while fine
+## One step in eight decisions while fine (first cut)
 
 The step cannot go much below about 0.45 mV (charge-step-floor.md), so the loop takes fewer steps
 instead of smaller ones once it tracks. With `fine` high the charge path fires on one decision in
@@ -76,3 +76,17 @@ duiker_analog ties fine low until the sequencer's fine reaches the analog ports,
 still steps on every decision there. With that, relock at typ gave 121.67 ns and 0.857 deg of
 dither peak to peak (relock, typ, schematic), against 105 ns in the first cut. The limit cycle
 is what fine is for, so the figure should be taken again once fine is wired.
+
+## One step in four again
+
+With the coarse gear, the linear clock drive and the detector's smaller averaging capacitors, one
+step in eight left relock at fast_hot at 105 ns (relock, schematic). A code step ends its tracking
+stretch 2.7 mV past the lock point, and one step in eight decisions (0.034 mV/ns) took 80 ns to
+bring it back (loop-delay.md). The ring is two TSPC flip-flops again, one step in four
+decisions, so the fine gear returns twice as fast. The loop's delay is about 11 ns (8.7 ns from vc
+to vdet - vref and about 2 ns to the decision, loop-delay.md). The plan's estimate of the limit
+cycle, 2 D s / (N T S), then gives 2 x 11 x 0.45 / (4 x 1.67 x S) = 1.5 mV divided by the steering
+slope S, 0.32 to 0.62 deg peak to peak over S = 4.6 to 2.4 mV/deg, against 0.5 deg aimed at. At
+slow_cold the comparator's hysteresis (loop-delay.md) sets the cycle more than the step does. The
+cell has 73 MOS.
+

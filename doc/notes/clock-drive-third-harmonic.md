@@ -9,9 +9,9 @@ with the mean, but the spread over the four references does not.
 
 We tried a linear buffer behind a two-section RC low-pass, with a pole at the limiter's inputs,
 which lie in both paths, and a limiter rebuilt to recover the amplitude lost in the filtering
-with less current. The cut below is not in the tree yet: the whole-circuit benches (cal, relock,
-wake) have not been run with it, and it moves the detector's common skew and zero (Status), which
-the conv's trims must follow.
+with less current. The cut below is in the tree, joined with the coarse gear
+(loop-coarse-overshoot.md). It moves the detector's common skew and zero (Status), which the
+conv's trims must follow.
 
 ## Design
 
@@ -34,7 +34,7 @@ itself needs no change.
 
 ## Figures
 
-Before is the design in the tree, after is the cut above. The
+Before is the design without the cut, after is the cut above. The
 crossing figures come from a scratch copy of the det bench that holds the det bench's eighth level
 (quadrant 1, vc = vcmid - 0.09 V) and switches the reference through -I, I, Q and -Q every 24
 periods, taking each figure over the last eight periods. It reproduces det's mux_edge within
@@ -42,7 +42,7 @@ periods, taking each figure over the last eight periods. It reproduces det's mux
 against the fundamental of the mux node, so that it contains the limiter's own filtering.
 Every figure is schematic.
 
-The det bench (before: the tree, run at typ, and the README's table at the other corners; after:
+The det bench (before: the design without the cut, run at typ, and the README's table at the other corners; after:
 the cut above):
 
 | figure | typ before | typ after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |

@@ -34,6 +34,25 @@ that straightens the curve.
 Every vdet still comes from a settled mean (0.2 uA between the last two windows of four
 periods), so no figure rests on an unsettled level.
 
+The det bench in the tree prints the same figures on its own eight levels, over the six levels
+whose vdet is checked as settled, and it keeps eta's fit over +/-50 deg. With four or five levels
+inside +/-45 deg its curvature is a rough figure. On the cells with the detector's smaller
+averaging capacitors and the switching clock drive it gave (det bench, schematic):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| edge_out_ps, edge_ref_ps | 138.3, 137.9 | 139.0, 138.9 | 134.9, 135.8 |
+| transition_share | 0.734 | 0.724 | 0.699 |
+| xor_tail_v, replica_tail_v | 0.219, 0.166 | 0.092, 0.064 | 0.385, 0.322 |
+| levels_in_range, curvature_deg | 4, 0.82 | 5, 1.36 | 4, 0.44 |
+| conv_delay_move_deg, out_amp_range_db | 0.98, 0.75 | 1.45, 1.10 | 0.33, 0.66 |
+
+With the linear clock drive the figures at slow_cold (det bench, schematic, the row's corner)
+are edges of 138.2 and 138.3 ps, a transition share of 0.764, tails at 0.091 and 0.063 V,
+curvature 2.00 deg over five levels, conv_delay_move_deg 1.20 and out_amp_range_db 1.30. Every
+one of them is outside the regime the detector needs (30 ps, 0.25, 0.3 deg, 0.1 deg), because
+the conv still gives near-sinusoids.
+
 ## Attempts at a square conv
 
 All were run in a scratch testbench of the detector alone: bias, the reference mux on sine

@@ -2,8 +2,9 @@
 
 The coarse gear (charge-coarse-gear.md) slews a new state at about 1.5 to 1.8 mV/ns in the middle
 of the window. In the whole circuit it overshoots the lock point by far more than the plan's
-10 mV, and the overshoot sets how long a slot must be. Every run below is a scratch run of the
-whole-circuit decks with the gear joined (schematic), and none of it is in the tree yet.
+10 mV, and the overshoot sets how long a slot must be. The runs in the first three sections are
+scratch runs of the whole-circuit decks with the gear joined (schematic). The gear is now in the
+tree together with the changes in the last section.
 
 ## What the runs show
 
@@ -62,3 +63,26 @@ The coarse gear pays where the presets sit far off, as code 46 at fast_hot (87 m
 with it (cal, fast_hot, 200 ns slots: four codes of four, 12.64 deg). Shortening the loop delay
 (the detector's averaging poles, the steering stage) would shorten every slot and the fine limit
 cycle's period, and is the next step before the gear comes back.
+
+## The gear in the tree
+
+The delay turned out to sit mostly in the comparator's input capacitance, which the averaging
+ladder cannot shed, and the fine gear's slow wander at slow_cold comes from the comparator's
+hysteresis (loop-delay.md). Each attempt below kept the one before it (relock, wake and cal,
+schematic, 270 ns cal slots, code 18 held to 400 ns):
+
+| attempt | relock, ns (typ, slow_cold, fast_hot) | wake, ns | cal: codes locked, phase error, deg |
+|---|---|---|---|
+| the gear alone | 141.67, 349.97, 85 | 81.67, 165, 155 | 4, 4, 4; 2.22, 6.51, 13.33 |
+| the detector's C1 and C2 at half their capacitance | 121.67, 349.97, 85 | 81.67, 81.67, 81.67 | 4, 4, 4; 2.23, 6.58, 13.08 |
+| the linear clock drive (clock-drive-third-harmonic.md) | 85, 349.97, not run | not run | 4 at typ; 1.11 at typ |
+| fine on the decision that completes the pair (loop-delay.md) | 78.33, 78.33, 105 | 78.33, 81.67, 81.67 | CAL_L |
+| one step in four decisions while fine (charge-fine-steps.md) | CI_RELOCK | CI_WAKE | CI_CAL |
+
+The last row is the CI run in the README. With the half capacitors the string and the detector
+settle sooner after a wake, and wake met at every corner. The linear drive took the spread of the skew by
+reference from 2.0 to 2.8 deg to 0.4 to 0.5 deg (det), so a 90-degree step moves the state less,
+and it brought the phase error at typ under its limit. At fast_hot the fourth attempt's relock ended its
+tracking stretch 2.7 mV under the lock point, and one step in eight took 80 ns to bring it back,
+so the fine gear now steps on one decision in four.
+

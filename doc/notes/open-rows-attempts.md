@@ -12,6 +12,11 @@ hold the detail.
 | 2, CI at bc761a1 | CML conv, comparator pairs crossed on separate tails, presets from the LO pairs' gm, one step in eight while fine, 400 ns slots | 4, 4, 3 | 2.13, 6.23, 12.32 | no figure (the presets' probe was swamped by the copy's offsets) | 131.67, 158.33, 131.67 |
 | 3, CI at c50d3c1 | presets read at both probe signs, en thirteen bias cycles after a wake, 7 ps step | 4, 4, 3 | 2.31, 6.17, 12.19 | 5.36, 20.41 | 78.33, 155, 81.67 |
 
+| 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | WAKE4 |
+
+Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
+it). function and wake are met at every corner from it on, and phase_err at typ.
+
 Side runs on the same designs, not taken into the tree:
 
 - wake with twenty bias cycles before en gave 191.67 ns at slow_cold (wake bench, schematic),
