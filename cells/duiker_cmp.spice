@@ -33,13 +33,11 @@ XMbn an pb vdd vdd sg13_lv_pmos w=72u l=3u ng=8
 XRap vdd ap vss rppd w=4u l=130u
 XRan vdd an vss rppd w=4u l=130u
 
-* latch tail: clock switch over a 410 uA source
-* The source keeps the common node up while the inputs integrate, which
-* raises their gm/Id and so the gain ahead of the cross pairs. A smaller source
-* leaves 1 mV unresolved at the end of the half period at slow_cold; a larger one
-* kicks the preamplifier harder and moves the trip point at fast_hot.
-XMltail ls clk ltail vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMlsrc ltail nb vss vss sg13_lv_nmos w=34u l=0.5u ng=34
+* latch tail: the clock switch alone
+* Over a 410 uA source the latch had not resolved +/-0.78 mV by the end of the half
+* period at slow_cold, and the NAND latch held the previous decision: hysteresis
+* (cmp-latch-resolution.md). Switched straight to vss it leaves +/-0.14 mV.
+XMltail ls clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * latch inputs, 12 um2 a device: 1.1 mV, divided by the preamplifier's gain
 XMlinp xp ap ls vss sg13_lv_nmos w=24u l=0.5u ng=6

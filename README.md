@@ -111,7 +111,7 @@ the least slope at slow_cold under 3 mV/deg where the eight-level bench that jud
 does not, because the curve is flattest where the eight levels do not fall. It is not in the
 tree, and the gap is listed in `signoff/pending`.
 
-Each design failure met so far has a note in `doc/notes/`. The circuit holds 392 MOS, counted as
+Each design failure met so far has a note in `doc/notes/`. The circuit holds 391 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
 (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD flow, the layout, the
 datasheet and the planted faults are not built yet.

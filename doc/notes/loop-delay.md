@@ -59,7 +59,7 @@ inputs, and it does not come from the inputs' source impedance. A third of the l
 kick, more capacitance on the preamplifier's outputs, cancelling the latch inputs' drain overlap
 and a harder reset each left it within 0.1 mV. In the fine
 gear, where the state moves 0.45 mV every 13 ns, the hysteresis rather than the delay sets the
-limit cycle. Its source is not found yet. Status: open.
+limit cycle. Its source, the latch tail's current, is in cmp-latch-resolution.md.
 
 ## fine one cycle earlier
 

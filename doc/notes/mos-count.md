@@ -2,7 +2,7 @@
 
 The plan allows 320 MOS in the whole circuit, to keep the whole-circuit benches within their CPU
 budget. Counted as instanced (tests/test_cells.py walks duiker_analog's hierarchy, so the
-limiter and the conv count once for each use), the circuit now holds 392:
+limiter and the conv count once for each use), the circuit now holds 391:
 
 | cell | MOS an instance | instances | MOS |
 |---|---|---|---|
@@ -11,7 +11,7 @@ limiter and the conv count once for each use), the circuit now holds 392:
 | duiker_vref | 64 | 1 | 64 |
 | duiker_state | 64 | 1 | 64 |
 | duiker_charge | 73 | 1 | 73 |
-| duiker_cmp | 28 | 1 | 28 |
+| duiker_cmp | 27 | 1 | 27 |
 | duiker_bias | 10 | 1 | 10 |
 | duiker_buf | 4 | 1 | 4 |
 
@@ -19,7 +19,8 @@ The first count in the test read each file once, so it missed the second limiter
 conv; it now counts instances. The growth since the first cut comes from the full-swing drive of
 the detector (two conv cells, bleeds, a header), the charge path's counter for the tracking
 steps and its coarse gear (two flip-flops for one step in four, and the gear's 28), the
-five-stage limiters of the linear clock drive (nine more each) and power-down headers. The CML conv took
+five-stage limiters of the linear clock drive (nine more each) and power-down headers. The
+comparator's latch tail lost its current source (cmp-latch-resolution.md). The CML conv took
 six MOS out of each conv cell. Savings seen but not made: per-tap switches in the string
 driven by per-tap lines from the sequencer (32), one half-size replica cell (5), the limiter's
 cross-coupled pair (6), and a step divider shared with the sequencer's clock instead of the
