@@ -49,4 +49,31 @@ Reading the table:
 - Half-width cross pairs resolve faster, but they double the cross pairs' share of the offset,
   which already sets most of the 1.17 mV sigma.
 
-Status: the two stronger tails are being tried in the whole-circuit benches (below).
+## In the loop
+
+Both stronger tails were tried in the whole circuit, on the tree's loop (coarse gear, linear clock
+drive, one fine step in four). These are scratch `signoff sim` runs of relock, schematic:
+
+| latch tail | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| 410 uA (CI run at bb90a2c) | 75 | 349.97 | no figure (the run was stopped) |
+| 820 uA | not run | 349.97 | 349.97 |
+| switch straight to vss | 45 | 68.33 | 45 |
+
+With 820 uA the loop still wandered at both corners. With the switch alone the fine gear's cycle
+at slow_cold is 0.43 deg peak to peak, with a period of about 60 ns. Over 410 uA it had been 1.06 deg
+over about 140 ns, with the decision held for 60 to 80 ns at a time.
+
+The same runs of wake gave 81.67 ns at typ and at fast_hot, and 168.33 at slow_cold. The slow_cold
+figure came from single 3.3 ns windows whose phase jumped by 1.1 to 1.5 deg and straight back. The
+loop cannot move that fast, so the jumps are the solver's: wake had no maximum step. Its step marks
+are in time-step.md.
+
+The tree takes the switch alone. The comparator then has 27 MOS.
+
+Not yet run on this tail when these runs were made:
+- the offset over 30 samples;
+- the trip points at the crossed corners and at the ends of the common-mode range
+  (cmp-slow-corners.md), where a stronger tail had kicked the inputs at ff and 105 C.
+
+The CI run's offset sigma is in the README.

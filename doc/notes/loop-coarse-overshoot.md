@@ -76,10 +76,12 @@ schematic, 270 ns cal slots, code 18 held to 400 ns):
 | the gear alone | 141.67, 349.97, 85 | 81.67, 165, 155 | 4, 4, 4; 2.22, 6.51, 13.33 |
 | the detector's C1 and C2 at half their capacitance | 121.67, 349.97, 85 | 81.67, 81.67, 81.67 | 4, 4, 4; 2.23, 6.58, 13.08 |
 | the linear clock drive (clock-drive-third-harmonic.md) | 85, 349.97, not run | not run | 4 at typ; 1.11 at typ |
-| fine on the decision that completes the pair (loop-delay.md) | 78.33, 78.33, 105 | 78.33, 81.67, 81.67 | CAL_L |
-| one step in four decisions while fine (charge-fine-steps.md) | CI_RELOCK | CI_WAKE | CI_CAL |
+| fine on the decision that completes the pair (loop-delay.md) | 78.33, 78.33, 105 | 78.33, 81.67, 81.67 | not run to the end |
+| one step in four decisions while fine (charge-fine-steps.md), CI run at bb90a2c | 75, 349.97, stopped | 178.33, 341.67, 81.67 | 4, 4, 4; 0.75, 5.73, 10.75 |
+| the comparator's latch tail on the clock switch alone (cmp-latch-resolution.md), scratch runs | 45, 68.33, 45 | 81.67, 168.33, 81.67 (no maximum step) | not run |
+| wake stepped at most 7 ps (time-step.md), CI run | CI_RELOCK | CI_WAKE | CI_CAL |
 
-The last row is the CI run in the README. With the half capacitors the string and the detector
+The last row is the CI run in the README. Where a run was stopped, no figure is given. With the half capacitors the string and the detector
 settle sooner after a wake, and wake met at every corner. The linear drive took the spread of the skew by
 reference from 2.0 to 2.8 deg to 0.4 to 0.5 deg (det), so a 90-degree step moves the state less,
 and it brought the phase error at typ under its limit. At fast_hot the fourth attempt's relock ended its

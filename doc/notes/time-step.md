@@ -73,3 +73,19 @@ runs had the sequencer's earlier seven-cycle bias wait, which moves only the fir
 At 7 ps one pair of time points in cal.txt, 5 fs apart, came out alike with wrdata's nine
 digits, and the post script rightly refused the record. cal and relock now print thirteen
 digits (`set numdgt=12`).
+
+## wake's step
+
+wake ran with no maximum step, so that the 10 us hold steps coarsely. While the circuit ran, its
+step was then set only by the clocks' breakpoints. In a scratch run of wake at slow_cold, single
+3.3 ns windows of the output's phase jumped 1.1 to 1.5 deg and straight back (at 105 and 165 ns
+after the wake). One degree at 2.4 GHz is 1.16 ps. The loop cannot move that fast, and relock,
+which steps at most 7 ps, shows no such jumps on the same circuit. The jump at 165 ns alone made
+that run's figure 168.33 ns, where the loop had settled by about 82 ns.
+
+wake now has step marks: two unconnected pulse sources with a breakpoint every 7 ps,
+- one over the 50 ns before the clocks stop (the phase before is the mean of the last 40 ns
+  before pd);
+- one from the wake to the end.
+The hold between them still steps coarsely. This has not been halving-checked. It follows
+relock's 7 ps, which passed the check above.
