@@ -337,3 +337,152 @@ def test_edge_phase_counts_a_crossing_on_the_window_end_once():
     phase = math.degrees(math.atan2(np.sin(-math.pi / 2 - 2 * math.pi * F0 * 1e-9),
                                     np.cos(-math.pi / 2 - 2 * math.pi * F0 * 1e-9)))
     assert measured == pytest.approx(phase, abs=0.05)
+
+
+def trapezoid(t, period, rise, fall=None, low=0.0, high=1.0):
+    """Clock from low to high with linear edges: rising from 0, falling from half a period."""
+    fall = rise if fall is None else fall
+    phase = np.mod(t, period)
+    rising = np.clip(phase / rise, 0, 1)
+    falling = np.clip((phase - period / 2) / fall, 0, 1)
+    return low + (high - low) * (rising - falling)
+
+
+def test_edge_times_of_a_trapezoid():
+    period = 1 / F0
+    t = np.linspace(0, 8 * period, 40001)
+    v = trapezoid(t, period, 50e-12, low=0.1, high=1.1)
+    rise, fall = measure.edge_times(t, v, 0.3 * period, 7.7 * period)
+    assert rise == pytest.approx(40e-12, abs=0.3e-12)
+    assert fall == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_edge_times_keeps_rise_and_fall_apart():
+    period = 1 / F0
+    t = uneven_time(8 * period, seed=5, longest=2e-12)
+    slow_fall = trapezoid(t, period, 40e-12, 100e-12)
+    rise, fall = measure.edge_times(t, slow_fall, 0.3 * period, 7.7 * period)
+    assert rise == pytest.approx(32e-12, abs=0.3e-12)
+    assert fall == pytest.approx(80e-12, abs=0.3e-12)
+    # the inverted waveform swaps them
+    rise, fall = measure.edge_times(t, 1 - slow_fall, 0.3 * period, 7.7 * period)
+    assert rise == pytest.approx(80e-12, abs=0.3e-12)
+    assert fall == pytest.approx(32e-12, abs=0.3e-12)
+
+
+def test_edge_times_refuses_flat_edgeless_and_outside():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError, match="flat"):
+        measure.edge_times(t, np.ones_like(t), 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="no whole"):
+        measure.edge_times(t, t, 0.1e-9, 0.9e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.edge_times(t, t, 0, 2e-9)
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.edge_times(t, t[:-3], 0, 1e-9)
+    garbled = np.sin(2 * math.pi * F0 * t)
+    garbled[500] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.edge_times(t, garbled, 0, 1e-9)
+
+
+def test_slowest_edge_in_both_orders():
+    period = 1 / F0
+    t = np.linspace(0, 8 * period, 40001)
+    even = trapezoid(t, period, 50e-12)
+    slow_fall = trapezoid(t, period, 50e-12, 100e-12)
+    for waveforms in ((even, slow_fall), (slow_fall, even)):
+        assert measure.slowest_edge(t, waveforms, 0.3 * period, 7.7 * period) == pytest.approx(
+            80e-12, abs=0.3e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.slowest_edge(t, (), 0.3 * period, 7.7 * period)
+
+
+def test_transition_share_of_a_trapezoid():
+    period = 1 / F0
+    t = np.linspace(0, 8 * period, 40001)
+    v = trapezoid(t, period, 50e-12, low=-1.0, high=1.0)
+    # each edge spends 80% of its 50 ps inside +/-0.8, two edges a period
+    share = measure.transition_share(t, v, 0, 8 * period)
+    assert share == pytest.approx(2 * 0.8 * 50e-12 / period, abs=2e-3)
+
+
+def test_transition_share_takes_the_larger_peak_of_either_sign():
+    # +0.9 and -1.25: the full value is 1.25, so the whole +0.9 half lies under 0.8 of it (1.0)
+    # and only the -1.25 half and the lower parts of its edges count as switched
+    period = 1 / F0
+    t = np.linspace(0, 8 * period, 40001)
+    v = trapezoid(t, period, 50e-12, low=-1.25, high=0.9)
+    lopsided = 1 - (0.5 * period - 50e-12 + 2 * 50e-12 * 0.25 / 2.15) / period
+    for sign in (1, -1):
+        share = measure.transition_share(t, sign * v, 0, 8 * period)
+        assert share == pytest.approx(lopsided, abs=2e-3)
+
+
+def test_transition_share_refuses_flat_and_outside():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError, match="flat"):
+        measure.transition_share(t, np.zeros_like(t), 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.transition_share(t, np.sin(1e10 * t), 0.5e-9, 1.5e-9)
+
+
+def test_straight_line_departure():
+    x = np.array([-40.0, -20.0, 0.0, 20.0, 40.0])
+    slope, departure = measure.straight_line_departure(x, 3.0 * x + 1.0)
+    assert slope == pytest.approx(3.0)
+    assert departure == pytest.approx(0.0, abs=1e-9)
+    # a bump of 0.6 at the centre lifts the line by 0.6/5 and leaves its slope, so the centre
+    # departs by 0.48, 0.16 deg at 3 per deg, whichever way the line runs
+    for sign in (1, -1):
+        y = sign * 3.0 * x
+        y[2] += 0.6
+        slope, departure = measure.straight_line_departure(x, y)
+        assert slope == pytest.approx(sign * 3.0)
+        assert departure == pytest.approx(0.16)
+    with pytest.raises(measure.MeasureError):
+        measure.straight_line_departure(x[:2], x[:2])
+
+
+def test_straight_line_departure_picks_the_larger_bump_in_both_orders():
+    # +0.6 at -20 and -0.3 at +20 tilt the line by -0.0045 and lift it by 0.06: the departures
+    # are 0.45 and 0.27, and the larger is read against the tilted slope
+    x = np.array([-40.0, -20.0, 0.0, 20.0, 40.0])
+    y = 3.0 * x + np.array([0.0, 0.6, 0.0, -0.3, 0.0])
+    _, departure = measure.straight_line_departure(x, y)
+    assert departure == pytest.approx(0.45 / 2.9955)
+    _, departure = measure.straight_line_departure(x[::-1], y[::-1])
+    assert departure == pytest.approx(0.45 / 2.9955)
+    y = 3.0 * x + np.array([0.0, -0.3, 0.0, 0.6, 0.0])
+    _, departure = measure.straight_line_departure(x, y)
+    assert departure == pytest.approx(0.45 / 3.0045)
+
+
+def test_straight_line_departure_refuses_flat_and_garbled():
+    x = np.array([-40.0, 0.0, 40.0])
+    with pytest.raises(measure.MeasureError, match="flat"):
+        measure.straight_line_departure(x, np.ones(3))
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.straight_line_departure(x, np.array([1.0, np.nan, 2.0]))
+    with pytest.raises(measure.MeasureError, match="three"):
+        measure.straight_line_departure(x, np.ones(4))
+
+
+def test_phase_spread_across_the_wrap():
+    assert measure.phase_spread_deg([10.0, 12.5, 9.0]) == pytest.approx(3.5)
+    assert measure.phase_spread_deg([9.0, 12.5, 10.0]) == pytest.approx(3.5)
+    assert measure.phase_spread_deg([179.0, -179.0, 178.0]) == pytest.approx(3.0)
+    assert measure.phase_spread_deg([-179.0, 178.0, 179.0]) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spread_deg([])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spread_deg([1.0, float("nan")])
+
+
+def test_range_db_of_a_doubled_amplitude():
+    assert measure.range_db([0.2, 0.4, 0.3]) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.range_db([0.3, 0.4, 0.2]) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.range_db([])
+    with pytest.raises(measure.MeasureError):
+        measure.range_db([0.2, 0.0])

@@ -347,3 +347,105 @@ def zero_crossing(x, y):
         if ys[index] < 0 <= ys[index + 1]:
             return float(xs[index] - ys[index] * (xs[index + 1] - xs[index]) / (ys[index + 1] - ys[index]))
     raise MeasureError("no rising zero crossing")
+
+
+def uniform(t, v, t0, t1, step):
+    """v on a uniform grid of `step` over [t0, t1], linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(
+            f"window {t0:.4g}..{t1:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    if t1 - t0 < 2 * step:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s is shorter than two steps")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("value not finite")
+    grid = np.arange(t0, t1, step)
+    return grid, np.interp(grid, t, v)
+
+
+def edge_times(t, v, t0, t1, step=0.1e-12):
+    """(rise, fall): mean 10-90% rise and 90-10% fall time of v in [t0, t1].
+
+    The levels are the extremes of v in the window. Only whole edges count, from a sample below
+    the 10% level to the next above the 90% level (or back), so a window cut through an edge
+    loses that edge alone.
+    """
+    grid, values = uniform(t, v, t0, t1, step)
+    low, high = values.min(), values.max()
+    if high - low <= 0:
+        raise MeasureError("flat waveform")
+    ten = low + 0.1 * (high - low)
+    ninety = low + 0.9 * (high - low)
+    state = np.where(values <= ten, -1, np.where(values >= ninety, 1, 0))
+    times = {1: [], -1: []}
+    last = 0
+    left = None
+    for index in np.flatnonzero(state):
+        level = state[index]
+        if level != last:
+            if last != 0 and left is not None:
+                times[level].append(grid[index] - left)
+            last = level
+        left = grid[index]
+    if not times[1] or not times[-1]:
+        raise MeasureError("no whole rising and falling edge in the window")
+    return float(np.mean(times[1])), float(np.mean(times[-1]))
+
+
+def slowest_edge(t, waveforms, t0, t1):
+    """Slowest of the rise and fall times of every waveform in [t0, t1]."""
+    if not waveforms:
+        raise MeasureError("no waveform")
+    return max(max(edge_times(t, v, t0, t1)) for v in waveforms)
+
+
+def transition_share(t, v, t0, t1, band=0.8, step=0.1e-12):
+    """Share of [t0, t1] in which |v| lies under `band` of its full value.
+
+    v switches between plus and minus a full value, taken as the largest |v| in the window; the
+    time it spends in between is the time in transition.
+    """
+    _, values = uniform(t, v, t0, t1, step)
+    full = np.abs(values).max()
+    if full <= 0:
+        raise MeasureError("flat waveform")
+    return float(np.mean(np.abs(values) < band * full))
+
+
+def straight_line_departure(x, y):
+    """(slope, departure): least-squares line through (x, y) and the largest |y - line| / slope."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 3:
+        raise MeasureError("need three points or more of equal length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("value not finite")
+    slope, offset = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise MeasureError("flat line")
+    departure = np.abs(y - (slope * x + offset)).max() / abs(slope)
+    return float(slope), float(departure)
+
+
+def phase_spread_deg(phases):
+    """Largest less smallest of a set of phases in degrees, taken across the +/-180 wrap."""
+    phases = [float(phase) for phase in phases]
+    if not phases:
+        raise MeasureError("no phases")
+    if any(not math.isfinite(phase) for phase in phases):
+        raise MeasureError("phase not finite")
+    offsets = [wrap_deg(phase - phases[0]) for phase in phases]
+    return max(offsets) - min(offsets)
+
+
+def range_db(amplitudes):
+    """Largest over smallest of a set of amplitudes, in dB."""
+    amplitudes = [float(value) for value in amplitudes]
+    if not amplitudes:
+        raise MeasureError("no amplitudes")
+    if any(not (math.isfinite(value) and value > 0) for value in amplitudes):
+        raise MeasureError("amplitude not finite or not positive")
+    return 20 * math.log10(max(amplitudes) / min(amplitudes))
