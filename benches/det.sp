@@ -1,4 +1,4 @@
-det: detector slope, slope against the replica, skew by reference and quadrature at fixed phases
+det: detector slope, slope against the replica, skew by reference, quadrature and XOR levels at fixed phases
 * Eight levels of 96 periods, each a fixed interpolator state, then three of 30 periods that
 * only switch the reference. The XOR's upper devices' drain currents are saved, and the post
 * script averages them over whole periods: that average is what the loads and the averaging
@@ -77,6 +77,7 @@ Ccrn vrefn 0 1.2p
 
 .save v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(vdd) v(xdet.xp)
 + v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn)
++ v(xdet.xta) v(xdet.xtb) v(xdet.rat) v(xdet.rbt)
 + @n.xdet.xau2.nsg13_lv_nmos[ids] @n.xdet.xau3.nsg13_lv_nmos[ids]
 + @n.xdet.xbu2.nsg13_lv_nmos[ids] @n.xdet.xbu3.nsg13_lv_nmos[ids]
 + @n.xdet.xau1.nsg13_lv_nmos[ids] @n.xdet.xau4.nsg13_lv_nmos[ids]
@@ -90,6 +91,6 @@ print load > det_load.txt
 tran 1p 367.500n 0 2p
 let ixp = @n.xdet.xau2.nsg13_lv_nmos[ids] + @n.xdet.xau3.nsg13_lv_nmos[ids] + @n.xdet.xbu2.nsg13_lv_nmos[ids] + @n.xdet.xbu3.nsg13_lv_nmos[ids]
 let ixn = @n.xdet.xau1.nsg13_lv_nmos[ids] + @n.xdet.xau4.nsg13_lv_nmos[ids] + @n.xdet.xbu1.nsg13_lv_nmos[ids] + @n.xdet.xbu4.nsg13_lv_nmos[ids]
-wrdata det.dat v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn) ixp ixn
+wrdata det.dat v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn) ixp ixn v(xdet.xta) v(xdet.xtb) v(xdet.rat) v(xdet.rbt)
 .endc
 .end

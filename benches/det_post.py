@@ -1,4 +1,4 @@
-"""Detector slope, slope against the replica, zero, skew by reference and quadrature from det."""
+"""Detector slope, slope against the replica, zero, skew, quadrature and XOR levels from det."""
 
 import os
 import sys
@@ -7,8 +7,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
 from duiker.measure import (  # noqa: E402
-    MeasureError, amplitude, edge_phase_deg, fundamental, least_slope, phase_deg, read_wrdata,
-    settled_mean, wrap_deg, zero_crossing)
+    MeasureError, amplitude, edge_phase_deg, fundamental, least_slope, period_mean, phase_deg,
+    phase_spread_deg, range_db, read_wrdata, settled_mean, slowest_edge, straight_line_departure,
+    transition_share, wrap_deg, zero_crossing)
 
 # schedule of benches/det.sp
 F0 = 2.4e9
@@ -66,7 +67,7 @@ def main():
     try:
         load = read_load(os.path.join(folder, 'det_load.txt'))
         (t, ip, in_, qp, qn, cp, cn, muxp, muxn, oa, oab, ra, rab, vrefp, vrefn, outp, outn, ixp,
-         ixn) = read_wrdata(os.path.join(folder, 'det.dat'), 18)
+         ixn, xta, xtb, rat, rbt) = read_wrdata(os.path.join(folder, 'det.dat'), 22)
         if t[-1] < level_end(LEVELS - 1) - 1e-12:
             raise MeasureError(f'record ends at {t[-1]:.4g} s, before the last level')
         rows = []
@@ -92,6 +93,16 @@ def main():
                 # the reference levels are too short to settle vdet, and only their phases count
                 row['vdet'] = load * settled_mean(t, ixn - ixp, F0, end, WINDOW, TOLERANCE)
                 row['amp'] = amplitude(t, outp, outn, F0, begin, end)
+
+                # XOR levels, its output current and the tails over the same periods
+                row['conv'] = phase_deg(t, outp, outn, oa, oab, F0, begin, end)
+                row['edge_out'] = slowest_edge(t, (oa, oab), begin, end)
+                row['edge_ref'] = slowest_edge(t, (ra, rab), begin, end)
+                row['share'] = transition_share(t, ixn - ixp, begin, end)
+                row['tail'] = min(period_mean(t, xta, F0, begin, end),
+                                  period_mean(t, xtb, F0, begin, end))
+                row['replica'] = min(period_mean(t, rat, F0, begin, end),
+                                     period_mean(t, rbt, F0, begin, end))
             if level in SPAN:
                 row['vref'] = settled_mean(t, vrefp - vrefn, F0, end, WINDOW, 1e-4)
             rows.append(row)
@@ -106,6 +117,14 @@ def main():
                 kept.append(index)
         least, _ = least_slope(x[kept], v[kept], -RANGE_DEG, RANGE_DEG)
         zero = zero_crossing(x, v)
+
+        # the curve's departure from a straight line through the levels within the range
+        within = np.abs(x) <= RANGE_DEG
+        curvature = None
+        if within.sum() >= 3:
+            _, curvature = straight_line_departure(x[within], v[within])
+        delay_move = phase_spread_deg([rows[i]['conv'] for i in SWEEP])
+        amp_range = range_db([rows[i]['amp'] for i in SWEEP])
     except MeasureError as error:
         sys.exit(f'det_post: {error}')
 
@@ -140,6 +159,25 @@ def main():
     for level in SWEEP:
         print(f'point{level}_deg = {rows[level]["x"]:.3f}')
         print(f'point{level}_mv = {1e3 * rows[level]["vdet"]:.3f}')
+
+    print(f'edge_out_ps = {1e12 * max(rows[i]["edge_out"] for i in SWEEP):.1f}')
+    print(f'edge_ref_ps = {1e12 * max(rows[i]["edge_ref"] for i in SWEEP):.1f}')
+    print(f'transition_share = {max(rows[i]["share"] for i in SWEEP):.3f}')
+    print(f'xor_tail_v = {min(rows[i]["tail"] for i in SWEEP):.4f}')
+    print(f'replica_tail_v = {min(rows[i]["replica"] for i in SWEEP):.4f}')
+    print(f'levels_in_range = {int(within.sum())}')
+    if curvature is None:
+        # a line through two points departs from neither, so no figure is printed
+        print(f'curvature_deg: not formed, {int(within.sum())} levels within '
+              f'+/-{RANGE_DEG:g} deg where 3 are needed')
+    else:
+        print(f'curvature_deg = {curvature:.3f}')
+    print(f'conv_delay_move_deg = {delay_move:.3f}')
+    print(f'out_amp_range_db = {amp_range:.3f}')
+    for level in SWEEP:
+        print(f'point{level}_tail_v = {rows[level]["tail"]:.4f}')
+        print(f'point{level}_replica_v = {rows[level]["replica"]:.4f}')
+        print(f'point{level}_conv_deg = {rows[level]["conv"]:.3f}')
 
 
 if __name__ == '__main__':
