@@ -307,18 +307,25 @@ def settled_mean(t, v, f0, t1, periods, tolerance):
     return last
 
 
+def _points(x, y, least):
+    """x and y as float arrays of equal length, at least `least` points, every value finite."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < least:
+        count = {2: "two", 3: "three"}.get(least, str(least))
+        raise MeasureError(f"need {count} points or more of equal length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("value not finite")
+    return x, y
+
+
 def least_slope(x, y, low, high):
     """(slope, index) of the least slope between neighbouring points in x order.
 
     Only pairs whose midpoint lies in [low, high] count; index is that of the pair's first point
     after sorting. x must hold distinct values.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.size < 2:
-        raise MeasureError("need two points or more of equal length")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("value not finite")
+    x, y = _points(x, y, 2)
     order = np.argsort(x)
     xs, ys = x[order], y[order]
     if np.any(np.diff(xs) <= 0):
@@ -417,12 +424,7 @@ def transition_share(t, v, t0, t1, band=0.8, step=0.1e-12):
 
 def straight_line_departure(x, y):
     """(slope, departure): least-squares line through (x, y) and the largest |y - line| / slope."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.size < 3:
-        raise MeasureError("need three points or more of equal length")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("value not finite")
+    x, y = _points(x, y, 3)
     slope, offset = np.polyfit(x, y, 1)
     if slope == 0:
         raise MeasureError("flat line")
