@@ -117,7 +117,12 @@ the next design were made at block level and are not in the tree yet:
 - A coarse gear for a state not yet calibrated locked all four codes at every corner, code 46 at
   fast_hot included, but the loop's delay (about 17 ns) made it overshoot by 21 to 27 mV, and
   relock then missed at typ and slow_cold (doc/notes/charge-coarse-gear.md,
-  loop-coarse-overshoot.md).
+  loop-coarse-overshoot.md). Joined with the linear drive it met the phase error at typ
+  (0.75 deg), but relock at slow_cold still follows the comparator's hysteresis, so neither is in
+  the tree (doc/notes/loop-delay.md).
+- The det bench prints the XOR levels' edges, the transition share, the tail voltages and the
+  curve's departure from a line on its eight levels (138 to 139 ps, 0.72 to 0.76 and 1.36 to
+  2.00 deg at slow_cold), all outside the regime the square levels must reach.
 
 Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
