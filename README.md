@@ -121,8 +121,8 @@ the next design were made at block level and are not in the tree yet:
   (0.75 deg), but relock at slow_cold still follows the comparator's hysteresis, so neither is in
   the tree (doc/notes/loop-delay.md).
 - The det bench prints the XOR levels' edges, the transition share, the tail voltages and the
-  curve's departure from a line on its eight levels (138 to 139 ps, 0.72 to 0.76 and 1.36 to
-  2.00 deg at slow_cold), all outside the regime the square levels must reach.
+  curve's departure from a line on its eight levels (139 ps, 0.72 and 1.36 deg at slow_cold, det
+  bench, schematic), all outside the regime the square levels must reach.
 
 Each design failure met so far has a note in `doc/notes/`. The circuit holds 365 MOS, counted as
 instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
