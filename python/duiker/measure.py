@@ -53,11 +53,16 @@ def whole_periods(t, f0, t0, t1):
     if periods < 1:
         raise MeasureError(f"window {t0:.4g}..{t1:.4g} s holds no whole period at {f0:.4g} Hz")
     end = t0 + periods / f0
-    if t0 < t[0] - 1e-15 or end > t[-1] + 1e-15:
-        raise MeasureError(
-            f"window {t0:.4g}..{end:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s"
-        )
+    _inside_record(t, t0, end)
     return t0, end
+
+
+def _inside_record(t, t0, t1):
+    """Refuse a window [t0, t1] that reaches outside the record's times t."""
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(
+            f"window {t0:.4g}..{t1:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s"
+        )
 
 
 def period_grid(t, v, f0, t0, t1):
@@ -362,9 +367,7 @@ def uniform(t, v, t0, t1, step):
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise MeasureError("time and value differ in shape")
-    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
-        raise MeasureError(
-            f"window {t0:.4g}..{t1:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    _inside_record(t, t0, t1)
     if t1 - t0 < 2 * step:
         raise MeasureError(f"window {t0:.4g}..{t1:.4g} s is shorter than two steps")
     if not np.all(np.isfinite(v)):
