@@ -35,31 +35,32 @@ same-state relock, a wake and a later refresh start at the tracking step.
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
 Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design at
-commit bb90a2c (the commits after it change documents, the pending list, a test's reason string
-and a shared input check in `python/duiker/measure.py`).
+commit a120ea9. The commits after it change documents and the pending list's reasons, and merge
+a shared input check in `python/duiker/measure.py`.
 Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
-| calibrated phase error, deg (1.5) | 0.75 | 5.73 | 10.75 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | no figure, 84.51 (a) | | | cal |
-| active power, mW (11, typ) | 9.06 | 6.34 | 11.88 | cal |
-| comparator offset sigma, 30 samples, mV (1.5) | 1.17 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | RL_T | RL_S | RL_F | relock |
-| wake after 10 us of power-down, ns (150) | WK_T | WK_S | WK_F | wake |
+| calibrated phase error, deg (1.5) | 0.76 | 5.43 | 10.12 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 72.29, 86.92 (a) | | | cal |
+| active power, mW (11, typ) | 9.16 | 6.37 | 12.07 | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 1.26 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | 45 | 68.33 | 45 | relock |
+| wake after 10 us of power-down, ns (150) | 81.67 | 81.67 | 315 (c) | wake |
 | power-down current, uA (5) | | | 2.77 | pd |
-| detector slope, least, mV/deg (3 at slow_cold) | 3.23 (b) | DET | 2.79 (b) | det |
+| detector slope, least, mV/deg (3 at slow_cold) | 3.23 (b) | 3.11 | 2.79 (b) | det |
 | state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
 | output amplitude flatness, dB (stretch, 1.5) | 0.43 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 
-(a) In sample 1 the steering copy's fixed-line pair reads an offset near -17 mV against the
-deck's 20 mV probe, so the deck stops without presets. Sample 2 locked no code. (b) From
+(a) Sample 1 locked one of four codes and sample 2 none. Their presets sat 66 to 394 mV from
+the lock points. (b) From
 `signoff sim signoff/duiker.toml det --corner C` on the same detector and drive
 (doc/notes/clock-drive-third-harmonic.md); CI runs det at slow_cold only, the row's corner. Active
 power at slow_cold and fast_hot is printed for reading; the row is judged at typ. cal and relock
-step at most 7 ps (doc/notes/time-step.md).
+step at most 7 ps, and wake does so while the circuit runs (doc/notes/time-step.md). (c) One 3.3 ns window at 311.7 ns after the wake read
+1.001 deg off. From about 90 ns on, the phase was otherwise within 0.5 deg (signoff/pending).
 
 The detector bench (det, schematic; typ and fast_hot as in (b)):
 
@@ -74,9 +75,9 @@ The detector bench (det, schematic; typ and fast_hot as in (b)):
 | XOR current in transition, share of a period (0.25) | | 0.764 | |
 | departure from a line over +/-45 deg, deg (0.3), levels | | 2.00, 5 | |
 
-The whole circuit now locks every test code at every corner, relocks within 100 ns and wakes
-within 120 ns at every corner, and meets the phase error at typ. Three changes made the
-difference since the last CI run in this file's history. A coarse gear acquires a state not yet
+The whole circuit now locks every test code at every corner, relocks within 70 ns at every
+corner, wakes within 82 ns at typ and slow_cold, and meets the phase error at typ. Four changes
+made the difference since the last CI run in this file's history. A coarse gear acquires a state not yet
 calibrated at about 1.5 mV/ns instead of 0.27, so code 46 at fast_hot, whose preset sits 87 mV
 from its lock point, locks within a 270 ns slot (doc/notes/charge-coarse-gear.md,
 loop-coarse-overshoot.md). A linear clock buffer behind a two-section low-pass, with a pole at the
@@ -85,6 +86,13 @@ reference now spreads 0.4 to 0.5 deg instead of 2.0 to 2.8 (doc/notes/clock-driv
 The fine gear steps on one decision in four, and `fine` rises on the synchronised decision that
 completes the pair, so a relock's overshoot at the tracking step is undone within about 40 ns
 (doc/notes/charge-fine-steps.md, loop-delay.md).
+
+The comparator's latch tail is now its clock switch alone. Over a 410 uA source the latch had not
+resolved +/-0.78 mV by the end of its half period at slow_cold, and the NAND latch held the last
+decision. That hysteresis held the fine gear's decisions for 60 to 80 ns at a time, and the
+phase wandered 1.06 deg peak to peak at slow_cold. The wander is now 0.43 deg, and relock there
+went from 349.97 to 68.33 ns. The offset sigma rose from 1.17 to 1.26 mV
+(doc/notes/cmp-latch-resolution.md).
 
 What keeps the main rows open:
 
@@ -96,14 +104,17 @@ What keeps the main rows open:
   against 30), the XOR's current in transition (0.70 to 0.76 of a period against 0.25) and the
   curve's departure from a line (0.44 to 2.0 deg against 0.3), and no conv tried so far gives
   square levels at slow_cold within its current (doc/notes/det-square-levels.md).
-- In the mismatch samples the copy's offsets move the presets. In sample 1 the steering copy's
-  fixed-line pair reads an offset near -17 mV against the deck's 20 mV probe, so the deck gives
-  no presets, and sample 2 locked no code (cal, typ sample 2: 30.7, 31.7, 22.1 and -84.5 deg).
-  Why sample 2 locked no code has not been traced yet.
+- In the mismatch samples the presets sit far from the lock points: 66 to 304 mV in sample 1
+  and 203 to 394 mV in sample 2 (cal's preset_off figures). Sample 1 locked one code and sample 2
+  none. Five of the seven unlocked codes ended with the output's swing between 2 and 87 mV.
+  Why has not been traced yet.
+- wake at fast_hot: the phase after the wake settles, but it carries a ripple of about 0.25 deg
+  between alternate 3.3 ns windows from the fine gear's step every 6.67 ns. One window read
+  1.001 deg off, so the figure is 315 ns. wake now steps at most 7 ps; without a maximum step,
+  single windows had scattered by up to 1.5 deg at slow_cold (doc/notes/time-step.md).
 - The loop's delay is about 11 ns, most of it in the comparator's input capacitance, so the coarse
-  gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at. The
-  comparator also holds about 1.6 mV of hysteresis at slow_cold (0.4 mV at typ), which sets the
-  fine gear's wander there (doc/notes/loop-delay.md).
+  gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at
+  (doc/notes/loop-delay.md).
 
 Three recorded attempts of each open row are in doc/notes/open-rows-attempts.md and
 loop-coarse-overshoot.md. A twelve-level version of the det bench, made for square levels, reads
@@ -125,7 +136,7 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which is not a sign-off.
 
 The main job, calibrating the four test codes with the whole circuit at the typical corner and
-printing the phase of each (about 55 CPU-minutes):
+printing the phase of each (about 50 CPU-minutes):
 
     make cal
 
@@ -137,12 +148,17 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run that made the figures above took 84 minutes on 8 cores
-(5066 s, with two other simulations beside it for its first 40 minutes), against the 45 minutes
-aimed at. A later run on the same circuits and benches (commit c5e3fed, fresh clone, empty HOME)
-gave the same figures and took 93 minutes (5583 s), with three other simulations beside it for
-its first 20 minutes. The five cal runs, about 55 CPU-minutes each for 1.7 us of the whole circuit at the
-7 ps step, dominate, against the 15 CPU-minutes a corner aimed at.
+`signoff run signoff/duiker.toml`. The run that made the figures above (commit a120ea9, fresh
+clone, empty HOME) took 85 minutes on 8 cores (5096 s), against the 45 minutes aimed at. Two
+scratch simulations ran beside it for about 35 minutes. Each simulation is single-threaded, and
+eight ran at a time. Their wall minutes in that run, which stand for their CPU minutes:
+- cal: 50 at each corner and 49 for each mismatch sample (1.21 us of the whole circuit at the
+  7 ps step, 270 ns slots);
+- relock: 32 to 34;
+- wake: 20;
+- det: 24;
+- cmp_offset: about 5 a sample.
+cal is far over the 15 CPU-minutes a corner aimed at.
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, outside CI) run with `make crossed`; their table is in

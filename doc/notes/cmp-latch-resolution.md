@@ -71,9 +71,15 @@ are in time-step.md.
 
 The tree takes the switch alone. The comparator then has 27 MOS.
 
-Not yet run on this tail when these runs were made:
-- the offset over 30 samples;
-- the trip points at the crossed corners and at the ends of the common-mode range
-  (cmp-slow-corners.md), where a stronger tail had kicked the inputs at ff and 105 C.
+## In CI
 
-The CI run's offset sigma is in the README.
+The CI run at a120ea9 (schematic) gave:
+- cmp_offset over its 30 fixed-seed samples at typ: an offset sigma of 1.26 mV (1.17 over
+  410 uA) with a mean of -0.96 mV. The draws differ from the earlier run's, because the cell
+  lost a device.
+- relock: 45, 68.33 and 45 ns at typ, slow_cold and fast_hot, as in the scratch runs above.
+
+Not run on this tail:
+- the trip points at the crossed corners and at the ends of the common-mode range
+  (cmp-slow-corners.md), where a stronger tail had kicked the inputs at ff and 105 C;
+- the offset budget by device group (cmp-offset-budget.md).

@@ -89,3 +89,9 @@ wake now has step marks: two unconnected pulse sources with a breakpoint every 7
 - one from the wake to the end.
 The hold between them still steps coarsely. This has not been halving-checked. It follows
 relock's 7 ps, which passed the check above.
+
+With the marks, the CI run at a120ea9 gave wake 81.67, 81.67 and 315 ns at typ, slow_cold and
+fast_hot. At fast_hot the windows still differ by about 0.25 deg from one to the next, in a
+pattern two windows long: the fine gear steps every 6.67 ns, which is two windows. One window at
+311.7 ns read 1.001 deg off, against the 1 deg band. Whether a 3.5 ps step moves that window has
+not been run.
