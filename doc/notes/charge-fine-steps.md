@@ -87,6 +87,7 @@ decisions, so the fine gear returns twice as fast. The loop's delay is about 11 
 to vdet - vref and about 2 ns to the decision, loop-delay.md). The plan's estimate of the limit
 cycle, 2 D s / (N T S), then gives 2 x 11 x 0.45 / (4 x 1.67 x S) = 1.5 mV divided by the steering
 slope S, 0.32 to 0.62 deg peak to peak over S = 4.6 to 2.4 mV/deg, against 0.5 deg aimed at. At
-slow_cold the comparator's hysteresis (loop-delay.md) sets the cycle more than the step does. The
+slow_cold the comparator's hysteresis (loop-delay.md) set the cycle more than the step did, until the
+latch tail changed (cmp-latch-resolution.md). The
 cell has 73 MOS.
 

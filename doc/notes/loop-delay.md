@@ -53,7 +53,7 @@ comparator with its sources and load, nominal devices, ramped vdet through the r
 | latch input devices 8u instead of 24u | +0.85 | -0.95 |
 | 100 fF more on each preamplifier output | +0.84 | -0.84 |
 
-So the comparator holds about 1.6 mV of hysteresis at slow_cold and 0.4 mV at typ. It grows as
+So the comparator, over its 410 uA latch source, held about 1.6 mV of hysteresis at slow_cold and 0.4 mV at typ. It grows as
 the preamplifier's gain falls (smaller input devices), so it arises after the preamplifier's
 inputs, and it does not come from the inputs' source impedance. A third of the latch's input
 kick, more capacitance on the preamplifier's outputs, cancelling the latch inputs' drain overlap

@@ -4,18 +4,22 @@ Four whole-circuit rows stay open with the detector of revision 2: function at f
 phase_err, phase_err_mismatch and wake at slow_cold. Each has been attempted three times with a
 changed design, and every attempt was judged by a whole CI run on a clean clone (cal, relock and
 wake, schematic). The table keeps those runs side by side. The notes named in the last column
-hold the detail.
+hold the detail. After run 5 three stay open: phase_err at slow_cold and fast_hot, phase_err_mismatch,
+and wake at fast_hot.
 
 | run | design change | function (typ, slow_cold, fast_hot) | phase_err, deg (typ, slow_cold, fast_hot) | phase_err_mismatch, deg (samples 1, 2) | wake, ns (typ, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
 | 1, CI at 1e791b7 | full-swing detector with inverter conv, tracking steps, presets from the tail currents, 320 ns slots | 2, 1, 2 | 5.81, 23.2, 2.08 | 2.14, 3.37 (2 of 4 codes locked in each) | 400 (window), 400 (window), 75 |
 | 2, CI at bc761a1 | CML conv, comparator pairs crossed on separate tails, presets from the LO pairs' gm, one step in eight while fine, 400 ns slots | 4, 4, 3 | 2.13, 6.23, 12.32 | no figure (the presets' probe was swamped by the copy's offsets) | 131.67, 158.33, 131.67 |
 | 3, CI at c50d3c1 | presets read at both probe signs, en thirteen bias cycles after a wake, 7 ps step | 4, 4, 3 | 2.31, 6.17, 12.19 | 5.36, 20.41 | 78.33, 155, 81.67 |
-
-| 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | WAKE4 |
+| 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | 178.33, 341.67, 81.67 |
+| 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone, wake stepped at most 7 ps | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
-it). function and wake are met at every corner from it on, and phase_err at typ.
+it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at
+slow_cold (349.97 ns), so it was not taken into the tree. Its wake missed at typ and slow_cold,
+from the comparator's hysteresis. Run 5's wake missed at fast_hot because one 3.3 ns window read
+1.001 deg off (cmp-latch-resolution.md, time-step.md).
 
 Side runs on the same designs, not taken into the tree:
 
