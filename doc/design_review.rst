@@ -242,7 +242,10 @@ revision by a reviewer who had no part in it.
        estimate, because the loop's delay is about 11 ns, most of it in the comparator's input
        capacitance, so ``fine`` waits for both decisions after the first turn. ``fine`` rises on
        the synchronised decision that completes the pair, and the fine gear steps on one decision
-       in four (doc/notes/loop-coarse-overshoot.md, loop-delay.md).
+       in four (doc/notes/loop-coarse-overshoot.md, loop-delay.md). The fine gear held only once
+       the comparator's latch resolved within its half period: over a 410 uA tail source it had
+       left +/-0.78 mV of hysteresis at slow_cold, and relock there took 349.97 ns
+       (doc/notes/cmp-latch-resolution.md).
      - logic bench (coarse for new states only, kept through pd, cleared by reset, none in a
        later refresh; fine after the first turn); relock and wake at every corner; charge bench
        (the drop at a turn)
