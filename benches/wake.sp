@@ -16,13 +16,6 @@ bcmp_raw cmp_raw 0 v = v(cmp_a) + v(cmp_b)
 vseq_a seq_a 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n 60)
 vseq_b seq_b 0 pulse(0 1 10.4143u 50p 50p 3.2833n 6.6667n)
 bseq_raw seq_raw 0 v = v(seq_a) + v(seq_b)
-* step marks: a breakpoint every 7 ps, as relock's maximum step, over the 50 ns before the clocks
-* stop (the phase before is taken over the last 40 ns before pd) and from the wake to the end, so
-* that the output's edges are placed within a fraction of a degree; unconnected, they load
-* nothing. Without them the step grew to the clock's edges and the phase of single 3.3 ns windows
-* scattered by up to 1.5 deg at slow_cold (doc/notes/time-step.md)
-vstep_a stepmark_a 0 pulse(0 1 355n 7p 7p 0 14p 3572)
-vstep_b stepmark_b 0 pulse(0 1 10.405u 7p 7p 0 14p)
 vgate gate 0 pwl(0 1 405n 1 405.05n 0 10.405u 0 10.40505u 1)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vpd pd 0 pwl(0 0 400n 0 400.05n {vdd} 10.41u {vdd} 10.41005u 0)

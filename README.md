@@ -59,7 +59,7 @@ the lock points. (b) From
 `signoff sim signoff/duiker.toml det --corner C` on the same detector and drive
 (doc/notes/clock-drive-third-harmonic.md); CI runs det at slow_cold only, the row's corner. Active
 power at slow_cold and fast_hot is printed for reading; the row is judged at typ. cal and relock
-step at most 7 ps, and wake does so while the circuit runs (doc/notes/time-step.md). (c) One 3.3 ns window at 311.7 ns after the wake read
+step at most 7 ps (doc/notes/time-step.md); wake has no maximum step. (c) One 3.3 ns window at 311.7 ns after the wake read
 1.001 deg off. From about 90 ns on, the phase was otherwise within 0.5 deg (signoff/pending).
 
 The detector bench (det, schematic; typ and fast_hot as in (b)):
@@ -110,7 +110,8 @@ What keeps the main rows open:
   Why has not been traced yet.
 - wake at fast_hot: the phase after the wake settles, but it carries a ripple of about 0.25 deg
   between alternate 3.3 ns windows from the fine gear's step every 6.67 ns. One window read
-  1.001 deg off, so the figure is 315 ns. wake now steps at most 7 ps; without a maximum step,
+  1.001 deg off, so the figure is 315 ns. That run's bench had pulse sources meant to hold its
+  step to 7 ps. They set no breakpoints, and they are out again. Without a maximum step,
   single windows had scattered by up to 1.5 deg at slow_cold (doc/notes/time-step.md).
 - The loop's delay is about 11 ns, most of it in the comparator's input capacitance, so the coarse
   gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at

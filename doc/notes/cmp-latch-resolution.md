@@ -66,8 +66,8 @@ over about 140 ns, with the decision held for 60 to 80 ns at a time.
 
 The same runs of wake gave 81.67 ns at typ and at fast_hot, and 168.33 at slow_cold. The slow_cold
 figure came from single 3.3 ns windows whose phase jumped by 1.1 to 1.5 deg and straight back. The
-loop cannot move that fast, so the jumps are the solver's: wake had no maximum step. Its step marks
-are in time-step.md.
+loop cannot move that fast, so the jumps are most likely the solver's: wake has no maximum step.
+A try at step marks, which set no breakpoints, is in time-step.md.
 
 The tree takes the switch alone. The comparator then has 27 MOS.
 

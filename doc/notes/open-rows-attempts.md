@@ -13,7 +13,7 @@ and wake at fast_hot.
 | 2, CI at bc761a1 | CML conv, comparator pairs crossed on separate tails, presets from the LO pairs' gm, one step in eight while fine, 400 ns slots | 4, 4, 3 | 2.13, 6.23, 12.32 | no figure (the presets' probe was swamped by the copy's offsets) | 131.67, 158.33, 131.67 |
 | 3, CI at c50d3c1 | presets read at both probe signs, en thirteen bias cycles after a wake, 7 ps step | 4, 4, 3 | 2.31, 6.17, 12.19 | 5.36, 20.41 | 78.33, 155, 81.67 |
 | 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | 178.33, 341.67, 81.67 |
-| 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone, wake stepped at most 7 ps | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
+| 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone (wake with pulse sources that set no breakpoints, time-step.md) | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at

@@ -83,15 +83,25 @@ after the wake). One degree at 2.4 GHz is 1.16 ps. The loop cannot move that fas
 which steps at most 7 ps, shows no such jumps on the same circuit. The jump at 165 ns alone made
 that run's figure 168.33 ns, where the loop had settled by about 82 ns.
 
-wake now has step marks: two unconnected pulse sources with a breakpoint every 7 ps,
-- one over the 50 ns before the clocks stop (the phase before is the mean of the last 40 ns
-  before pd);
-- one from the wake to the end.
-The hold between them still steps coarsely. This has not been halving-checked. It follows
-relock's 7 ps, which passed the check above.
+A try: two unconnected pulse sources, 7 ps rise, 7 ps fall and no width, meant to put a breakpoint
+every 7 ps over the 50 ns before the clocks stop and from the wake to the end. The CI run at
+a120ea9 had them. Its wake_loop.txt shows they set no breakpoints: after the wake at fast_hot
+the step had a median of 9.4 ps, a 90th percentile of 29.6 ps and a maximum of 43.5 ps, as in the
+run without them (9.2, 29.6 and 43.2 ps).
 
-With the marks, the CI run at a120ea9 gave wake 81.67, 81.67 and 315 ns at typ, slow_cold and
-fast_hot. At fast_hot the windows still differ by about 0.25 deg from one to the next, in a
-pattern two windows long: the fine gear steps every 6.67 ns, which is two windows. One window at
-311.7 ns read 1.001 deg off, against the 1 deg band. Whether a 3.5 ps step moves that window has
-not been run.
+A small RC deck confirmed it:
+- with no width, the pulse sets no breakpoints;
+- with a 1 ps width (16 ps period), ngspice cuts the step after every breakpoint, to a median
+  of 0.32 ps. That is 110,000 points in 80 ns, far beyond the bench's budget.
+
+The marks changed the solver's path a little all the same. The same circuit gave wake 81.67,
+81.67 and 315 ns with them, and 81.67, 168.33 and 81.67 without them. In both runs the phase of
+single windows jumps at one corner:
+- at slow_cold, by 1.1 to 1.5 deg (without the marks);
+- at fast_hot, to 1.001 deg at 311.7 ns (with them). There, one output edge came 14 deg late
+  and the next five came back over 2 ns, while vc moved by under 1 mV. Whether that edge is the
+  solver's or the circuit's has not been run.
+
+The marks are out of the bench again. So wake's figure rests on a step that does not place the
+output's edges within a degree. A maximum step for part of a run is what it needs, and ngspice's
+tran sets one maximum for the whole run. Status: open.
