@@ -35,8 +35,7 @@ same-state relock, a wake and a later refresh start at the tracking step.
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
 Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design at
-commit a120ea9. The commits after it change documents and the pending list's reasons, and merge
-a shared input check in `python/duiker/measure.py`.
+commit 19c513c. The commits after it change documents and the pending list's reasons.
 Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
@@ -47,7 +46,7 @@ Rows not met are listed, with their reasons, in `signoff/pending`.
 | active power, mW (11, typ) | 9.16 | 6.37 | 12.07 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.26 | | | cmp_offset |
 | relock after a 90-degree step, ns (100) | 45 | 68.33 | 45 | relock |
-| wake after 10 us of power-down, ns (150) | 81.67 | 81.67 | 315 (c) | wake |
+| wake after 10 us of power-down, ns (150) | 81.67 | 168.33 (c) | 81.67 | wake |
 | power-down current, uA (5) | | | 2.77 | pd |
 | detector slope, least, mV/deg (3 at slow_cold) | 3.23 (b) | 3.11 | 2.79 (b) | det |
 | state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
@@ -59,8 +58,9 @@ the lock points. (b) From
 `signoff sim signoff/duiker.toml det --corner C` on the same detector and drive
 (doc/notes/clock-drive-third-harmonic.md); CI runs det at slow_cold only, the row's corner. Active
 power at slow_cold and fast_hot is printed for reading; the row is judged at typ. cal and relock
-step at most 7 ps (doc/notes/time-step.md); wake has no maximum step. (c) One 3.3 ns window at 311.7 ns after the wake read
-1.001 deg off. From about 90 ns on, the phase was otherwise within 0.5 deg (signoff/pending).
+step at most 7 ps (doc/notes/time-step.md); wake has no maximum step. (c) Two single 3.3 ns windows, at 105 and 165 ns after the
+wake, read 1.50 and 1.15 deg off. Between and after them the phase was within 0.85 deg from
+about 82 ns on. wake has no maximum step (signoff/pending).
 
 The detector bench (det, schematic; typ and fast_hot as in (b)):
 
@@ -76,7 +76,7 @@ The detector bench (det, schematic; typ and fast_hot as in (b)):
 | departure from a line over +/-45 deg, deg (0.3), levels | | 2.00, 5 | |
 
 The whole circuit now locks every test code at every corner, relocks within 70 ns at every
-corner, wakes within 82 ns at typ and slow_cold, and meets the phase error at typ. Four changes
+corner, wakes within 82 ns at typ and fast_hot, and meets the phase error at typ. Four changes
 made the difference since the last CI run in this file's history. A coarse gear acquires a state not yet
 calibrated at about 1.5 mV/ns instead of 0.27, so code 46 at fast_hot, whose preset sits 87 mV
 from its lock point, locks within a 270 ns slot (doc/notes/charge-coarse-gear.md,
@@ -108,11 +108,12 @@ What keeps the main rows open:
   and 203 to 394 mV in sample 2 (cal's preset_off figures). Sample 1 locked one code and sample 2
   none. Five of the seven unlocked codes ended with the output's swing between 2 and 87 mV.
   Why has not been traced yet.
-- wake at fast_hot: the phase after the wake settles, but it carries a ripple of about 0.25 deg
-  between alternate 3.3 ns windows from the fine gear's step every 6.67 ns. One window read
-  1.001 deg off, so the figure is 315 ns. That run's bench had pulse sources meant to hold its
-  step to 7 ps. They set no breakpoints, and they are out again. Without a maximum step,
-  single windows had scattered by up to 1.5 deg at slow_cold (doc/notes/time-step.md).
+- wake at slow_cold: the loop settles by about 82 ns. Two single 3.3 ns windows then jump
+  1.15 to 1.5 deg and straight back, which the loop cannot do, so the figure is 168.33 ns. wake
+  has no maximum step: after the wake its step has a median of 10 ps and reaches 43 ps, and one
+  degree is 1.16 ps. Pulse sources meant to hold the step to 7 ps set no breakpoints. Yet they
+  moved the solver's path enough that the CI run at a120ea9 gave 81.67, 81.67 and 315 ns, from
+  one window at fast_hot. They are out of the bench again (doc/notes/time-step.md).
 - The loop's delay is about 11 ns, most of it in the comparator's input capacitance, so the coarse
   gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at
   (doc/notes/loop-delay.md).
@@ -149,10 +150,11 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run that made the figures above (commit a120ea9, fresh
-clone, empty HOME) took 85 minutes on 8 cores (5096 s), against the 45 minutes aimed at. Two
-scratch simulations ran beside it for about 35 minutes. Each simulation is single-threaded, and
-eight ran at a time. Their wall minutes in that run, which stand for their CPU minutes:
+`signoff run signoff/duiker.toml`. The run that made the figures above (commit 19c513c, fresh
+clone, empty HOME) took 87 minutes on 8 cores (5240 s), against the 45 minutes aimed at. An
+earlier run of the same circuits (a120ea9) took 85 minutes (5096 s), with two scratch
+simulations beside it for about 35 minutes. Each simulation is single-threaded, and eight ran at
+a time. Their wall minutes in the a120ea9 run, which stand for their CPU minutes:
 - cal: 50 at each corner and 49 for each mismatch sample (1.21 us of the whole circuit at the
   7 ps step, 270 ns slots);
 - relock: 32 to 34;

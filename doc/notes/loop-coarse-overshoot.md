@@ -80,6 +80,7 @@ schematic, 270 ns cal slots, code 18 held to 400 ns):
 | one step in four decisions while fine (charge-fine-steps.md), CI run at bb90a2c | 75, 349.97, stopped | 178.33, 341.67, 81.67 | 4, 4, 4; 0.75, 5.73, 10.75 |
 | the comparator's latch tail on the clock switch alone (cmp-latch-resolution.md), scratch runs | 45, 68.33, 45 | 81.67, 168.33, 81.67 (no maximum step) | not run |
 | CI run at a120ea9 (its wake bench with pulse sources that set no breakpoints, time-step.md) | 45, 68.33, 45 | 81.67, 81.67, 315 | 4, 4, 4; 0.76, 5.43, 10.12 |
+| CI run at 19c513c (the same circuit, wake without those sources) | 45, 68.33, 45 | 81.67, 168.33, 81.67 | 4, 4, 4; 0.76, 5.43, 10.12 |
 
 The last row is the CI run in the README. Where a run was stopped, no figure is given. With the half capacitors the string and the detector
 settle sooner after a wake, and wake met at every corner. The linear drive took the spread of the skew by

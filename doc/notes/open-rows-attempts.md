@@ -4,8 +4,8 @@ Four whole-circuit rows stay open with the detector of revision 2: function at f
 phase_err, phase_err_mismatch and wake at slow_cold. Each has been attempted three times with a
 changed design, and every attempt was judged by a whole CI run on a clean clone (cal, relock and
 wake, schematic). The table keeps those runs side by side. The notes named in the last column
-hold the detail. After run 5 three stay open: phase_err at slow_cold and fast_hot, phase_err_mismatch,
-and wake at fast_hot.
+hold the detail. After run 6 three stay open: phase_err at slow_cold and fast_hot, phase_err_mismatch,
+and wake at slow_cold.
 
 | run | design change | function (typ, slow_cold, fast_hot) | phase_err, deg (typ, slow_cold, fast_hot) | phase_err_mismatch, deg (samples 1, 2) | wake, ns (typ, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
@@ -14,12 +14,14 @@ and wake at fast_hot.
 | 3, CI at c50d3c1 | presets read at both probe signs, en thirteen bias cycles after a wake, 7 ps step | 4, 4, 3 | 2.31, 6.17, 12.19 | 5.36, 20.41 | 78.33, 155, 81.67 |
 | 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | 178.33, 341.67, 81.67 |
 | 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone (wake with pulse sources that set no breakpoints, time-step.md) | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
+| 6, CI at 19c513c | the same circuit, wake without those sources | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29, 86.92 | 81.67, 168.33, 81.67 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at
 slow_cold (349.97 ns), so it was not taken into the tree. Its wake missed at typ and slow_cold,
 from the comparator's hysteresis. Run 5's wake missed at fast_hot because one 3.3 ns window read
-1.001 deg off (cmp-latch-resolution.md, time-step.md).
+1.001 deg off, and run 6's at slow_cold because two single windows read 1.15 and 1.50 deg off;
+wake has no maximum step (cmp-latch-resolution.md, time-step.md).
 
 Side runs on the same designs, not taken into the tree:
 

@@ -102,6 +102,7 @@ single windows jumps at one corner:
   and the next five came back over 2 ns, while vc moved by under 1 mV. Whether that edge is the
   solver's or the circuit's has not been run.
 
-The marks are out of the bench again. So wake's figure rests on a step that does not place the
+The marks are out of the bench again, and the CI run at 19c513c gave 81.67, 168.33 and 81.67 ns,
+as the scratch runs without them. So wake's figure rests on a step that does not place the
 output's edges within a degree. A maximum step for part of a run is what it needs, and ngspice's
 tran sets one maximum for the whole run. Status: open.
