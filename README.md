@@ -152,14 +152,14 @@ first use, so a fresh clone needs nothing installed by hand beyond the tools abo
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
 `signoff run signoff/duiker.toml`. The run that made the figures above (commit 19c513c, fresh
 clone, empty HOME) took 87 minutes on 8 cores (5240 s), against the 45 minutes aimed at. An
-earlier run of the same circuits (a120ea9) took 85 minutes (5096 s), with two scratch
-simulations beside it for about 35 minutes. Each simulation is single-threaded, and eight ran at
-a time. Their wall minutes in the a120ea9 run, which stand for their CPU minutes:
-- cal: 50 at each corner and 49 for each mismatch sample (1.21 us of the whole circuit at the
+earlier run of the same circuits (a120ea9) took 85 minutes (5096 s). Each simulation is
+single-threaded, and eight ran at a time with no other simulation beside them. Their wall minutes
+in the 19c513c run, which stand for their CPU minutes:
+- cal: 48 to 49 at each corner and for each mismatch sample (1.21 us of the whole circuit at the
   7 ps step, 270 ns slots);
-- relock: 32 to 34;
-- wake: 20;
-- det: 24;
+- relock: 37 to 38;
+- wake: 21 to 22;
+- det: 27;
 - cmp_offset: about 5 a sample.
 cal is far over the 15 CPU-minutes a corner aimed at.
 
