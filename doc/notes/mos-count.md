@@ -2,12 +2,12 @@
 
 The plan allows 320 MOS in the whole circuit, to keep the whole-circuit benches within their CPU
 budget. Counted as instanced (tests/test_cells.py walks duiker_analog's hierarchy, so the
-limiter and the conv count once for each use), the circuit now holds 391:
+limiter and the conv count once for each use), the circuit now holds 385:
 
 | cell | MOS an instance | instances | MOS |
 |---|---|---|---|
-| duiker_interp (steering stage 11, limiter 25) | 61 | 1 | 61 |
-| duiker_det (limiter 25, two conv of 7) | 88 | 1 | 88 |
+| duiker_interp (steering stage 11, limiter 22) | 58 | 1 | 58 |
+| duiker_det (limiter 22, two conv of 7) | 85 | 1 | 85 |
 | duiker_vref | 64 | 1 | 64 |
 | duiker_state | 64 | 1 | 64 |
 | duiker_charge | 73 | 1 | 73 |
@@ -21,10 +21,11 @@ the detector (two conv cells, bleeds, a header), the charge path's counter for t
 steps and its coarse gear (two flip-flops for one step in four, and the gear's 28), the
 five-stage limiters of the linear clock drive (nine more each) and power-down headers. The
 comparator's latch tail lost its current source (cmp-latch-resolution.md). The CML conv took
-six MOS out of each conv cell. Savings seen but not made: per-tap switches in the string
-driven by per-tap lines from the sequencer (32), one half-size replica cell (5), the limiter's
-cross-coupled pair (6), and a step divider shared with the sequencer's clock instead of the
-charge path's own counter (about 38).
+six MOS out of each conv cell. Each limiter then lost its three cross-coupled pairs (nine MOS)
+and gained a sixth stage and the correction pair of its offset loop (six), so it holds 22
+(clock-path-offsets.md). Savings seen but not made: per-tap switches in the string driven by
+per-tap lines from the sequencer (32), one half-size replica cell (5) and a step divider
+shared with the sequencer's clock instead of the charge path's own counter (about 38).
 
 The test stays in as a listed miss (xfail, strict), so it fails CI once the count is met and the
 mark must then go.
