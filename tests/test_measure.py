@@ -486,3 +486,40 @@ def test_range_db_of_a_doubled_amplitude():
         measure.range_db([])
     with pytest.raises(measure.MeasureError):
         measure.range_db([0.2, 0.0])
+
+
+def test_window_levels_of_two_offset_sines():
+    t = uneven_time(8e-9, seed=5)
+    first = (t < 4e-9)
+    v = np.where(first, -0.02 + 0.3 * np.sin(2 * math.pi * F0 * t),
+                 0.05 + 0.15 * np.sin(2 * math.pi * F0 * t))
+    sizes, means = measure.window_levels(t, v, F0, [(0.5e-9, 3.8e-9), (4.5e-9, 7.8e-9)])
+    assert sizes == pytest.approx([0.3, 0.15], abs=2e-3)
+    assert means == pytest.approx([-0.02, 0.05], abs=2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_levels(t, v, F0, [])
+    with pytest.raises(measure.MeasureError):
+        measure.window_levels(t, v, F0, [(7e-9, 9e-9)])
+
+
+def test_least_both_orders():
+    assert measure.least([0.3, 0.1, 0.2]) == (1, 0.1)
+    assert measure.least([0.2, 0.1, 0.3]) == (1, 0.1)
+    assert measure.least([0.1, 0.3, 0.1]) == (0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.least([])
+    with pytest.raises(measure.MeasureError):
+        measure.least([0.1, float("nan")])
+
+
+def test_offset_ratio_takes_the_worst_window_of_either_sign():
+    assert measure.offset_ratio([0.01, -0.03], [0.1, 0.1]) == pytest.approx(0.3)
+    assert measure.offset_ratio([-0.03, 0.01], [0.1, 0.1]) == pytest.approx(0.3)
+    # a smaller offset on a much smaller signal is the worse one
+    assert measure.offset_ratio([0.02, 0.01], [0.2, 0.02]) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_ratio([0.01], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.offset_ratio([0.01, 0.02], [0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.offset_ratio([], [])

@@ -454,3 +454,38 @@ def range_db(amplitudes):
     if any(not (math.isfinite(value) and value > 0) for value in amplitudes):
         raise MeasureError("amplitude not finite or not positive")
     return 20 * math.log10(max(amplitudes) / min(amplitudes))
+
+
+def window_levels(t, v, f0, windows):
+    """Fundamental amplitude and whole-period mean of v in each (t0, t1) window, as arrays."""
+    if not windows:
+        raise MeasureError("no windows")
+    sizes, means = [], []
+    for t0, t1 in windows:
+        sizes.append(abs(fundamental(t, v, f0, t0, t1)))
+        means.append(period_mean(t, v, f0, t0, t1))
+    return np.array(sizes), np.array(means)
+
+
+def least(values):
+    """(index, value) of the smallest entry; the first of equal ones."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("nothing to pick from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("value not finite")
+    index = min(range(len(values)), key=lambda position: (values[position], position))
+    return index, values[index]
+
+
+def offset_ratio(means, sizes):
+    """Largest |mean| over fundamental amplitude across windows: a node's offset against its signal."""
+    means = np.asarray(means, dtype=float)
+    sizes = np.asarray(sizes, dtype=float)
+    if means.shape != sizes.shape or means.size == 0:
+        raise MeasureError("means and amplitudes differ in shape or are empty")
+    if not (np.all(np.isfinite(means)) and np.all(np.isfinite(sizes))):
+        raise MeasureError("value not finite")
+    if np.any(sizes <= 0):
+        raise MeasureError("a window has no fundamental")
+    return float(np.max(np.abs(means) / sizes))
