@@ -1,4 +1,4 @@
-"""Phase and amplitude of the interpolator output at each vc level of the amp bench."""
+"""Phase and amplitude of the clock paths at each vc level of the amp bench."""
 
 import math
 import os
@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
-from duiker.measure import MeasureError, amplitude, phase_deg, read_wrdata, wrap_deg  # noqa: E402
+from duiker.measure import (  # noqa: E402
+    MeasureError, amplitude, least, offset_ratio, phase_deg, read_wrdata, window_levels, wrap_deg)
 
 # schedule of benches/amp.sp
 F0 = 2.4e9
@@ -17,6 +18,15 @@ LEVEL = 14 * PERIOD
 SETTLE = 6 * PERIOD
 LEVELS = 8
 QUADRANTS = 4
+
+# differential nodes of benches/amp.sp's paths.dat, in its order
+NODES = ['osum', 'o1', 'o2', 'o3', 'o4', 'o5', 'oout', 'oconv',
+         'rmux', 'r1', 'r2', 'r3', 'r4', 'r5', 'rout', 'rconv']
+# each path's nodes from its input to its limiter's output
+OUTPUT_STAGES = ['osum', 'o1', 'o2', 'o3', 'o4', 'o5', 'oout']
+REFERENCE_STAGES = ['rmux', 'r1', 'r2', 'r3', 'r4', 'r5', 'rout']
+# the four least amplitudes: the limiters' outputs and the convs' levels
+LEAST = [('out', 'oout'), ('ref', 'rout'), ('out_conv', 'oconv'), ('ref_conv', 'rconv')]
 
 
 def edges(t, v, t0, t1):
@@ -51,16 +61,36 @@ def edges(t, v, t0, t1):
     return high - low, float(np.mean(rises)), float(np.mean(falls))
 
 
+def path_report(sizes, means):
+    """Figures of both paths: least amplitudes, and each stage's level where its path is least."""
+    lines = []
+    for label, node in LEAST:
+        lines.append(f'least_{label}_mv = {1e3 * least(sizes[node])[1]:.2f}')
+    for stages, output in ((OUTPUT_STAGES, 'oout'), (REFERENCE_STAGES, 'rout')):
+        worst = least(sizes[output])[0]
+        lines.append(f'worst_{output}_window = {worst}')
+        for node in stages:
+            lines.append(f'dc_{node}_mv = {1e3 * means[node][worst]:.2f}')
+            lines.append(f'ac_{node}_mv = {1e3 * sizes[node][worst]:.2f}')
+        # offset against signal at each node, worst over all windows
+        for node in stages:
+            lines.append(f'offset_ratio_{node} = {offset_ratio(means[node], sizes[node]):.4f}')
+    return lines
+
+
 def main():
     folder = os.environ.get('SIGNOFF_DIR', '.')
     try:
         t, clkp, clkn, outp, outn, vc, *_ = read_wrdata(os.path.join(folder, 'amp.dat'), 9)
+        tpath, *values = read_wrdata(os.path.join(folder, 'paths.dat'), len(NODES))
+        windows = []
         table = []
         swings, times = [], []
         for quadrant in range(QUADRANTS):
             for level in range(LEVELS):
                 t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
                 t1 = t0 + LEVEL - SETTLE
+                windows.append((t0, t1))
                 phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
                 size = amplitude(t, outp, outn, F0, t0, t1)
                 inside = (t >= t0) & (t <= t1)
@@ -69,6 +99,10 @@ def main():
                     swings.append(swing)
                     times.extend((rise, fall))
                 table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
+        sizes, means = {}, {}
+        for name, v in zip(NODES, values):
+            sizes[name], means[name] = window_levels(tpath, v, F0, windows)
+        report = path_report(sizes, means)
     except MeasureError as error:
         sys.exit(f'amp_post: {error}')
 
@@ -107,6 +141,8 @@ def main():
             print(f'phase_q{quadrant}_l{level}_deg = {p:.3f}')
     print(f'monotonic = {monotonic}')
     print(f'least_mv_per_deg = {least:.3f}')
+    for line in report:
+        print(line)
 
 
 if __name__ == '__main__':
