@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 RTL := rtl/duiker_seq.sv
 VVP := $(BUILD)/rtl/duiker_seq.vvp
 
-.PHONY: all rtl venv generated test pytest logic cal crossed clean
+.PHONY: all rtl venv generated test pytest logic cal crossed mismatch clean
 
 all: rtl
 
@@ -65,3 +65,12 @@ crossed: rtl venv
 	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
 	    --out $(BUILD)/crossed/$$bench-$$corner 2>&1 | head -n 2; \
 	done; done
+
+# clock paths under mismatch, outside CI: amp at 30 fixed-seed samples and nominal at each corner
+MISMATCH_CORNERS := typ slow_cold fast_hot
+
+mismatch: rtl venv
+	@for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim benches/mismatch.toml amp --corner $$corner -j 3 \
+	    --out $(BUILD)/mismatch/$$corner 2>&1 | tail -n 4; \
+	done
