@@ -80,29 +80,37 @@ def path_report(sizes, means):
 
 def main():
     folder = os.environ.get('SIGNOFF_DIR', '.')
+    windows = []
+    for quadrant in range(QUADRANTS):
+        for level in range(LEVELS):
+            t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
+            windows.append((quadrant, level, t0, t0 + LEVEL - SETTLE))
+
+    # both paths first: a sample whose output has no edges still shows its amplitudes
     try:
-        t, clkp, clkn, outp, outn, vc, *_ = read_wrdata(os.path.join(folder, 'amp.dat'), 9)
         tpath, *values = read_wrdata(os.path.join(folder, 'paths.dat'), len(NODES))
-        windows = []
-        table = []
-        swings, times = [], []
-        for quadrant in range(QUADRANTS):
-            for level in range(LEVELS):
-                t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
-                t1 = t0 + LEVEL - SETTLE
-                windows.append((t0, t1))
-                phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
-                size = amplitude(t, outp, outn, F0, t0, t1)
-                inside = (t >= t0) & (t <= t1)
-                for side in (outp, outn):
-                    swing, rise, fall = edges(t, side, t0, t1)
-                    swings.append(swing)
-                    times.extend((rise, fall))
-                table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
         sizes, means = {}, {}
         for name, v in zip(NODES, values):
-            sizes[name], means[name] = window_levels(tpath, v, F0, windows)
-        report = path_report(sizes, means)
+            sizes[name], means[name] = window_levels(
+                tpath, v, F0, [(t0, t1) for _, _, t0, t1 in windows])
+        for line in path_report(sizes, means):
+            print(line)
+    except MeasureError as error:
+        sys.exit(f'amp_post: {error}')
+
+    try:
+        t, clkp, clkn, outp, outn, vc, *_ = read_wrdata(os.path.join(folder, 'amp.dat'), 9)
+        table = []
+        swings, times = [], []
+        for quadrant, level, t0, t1 in windows:
+            phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
+            size = amplitude(t, outp, outn, F0, t0, t1)
+            inside = (t >= t0) & (t <= t1)
+            for side in (outp, outn):
+                swing, rise, fall = edges(t, side, t0, t1)
+                swings.append(swing)
+                times.extend((rise, fall))
+            table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
     except MeasureError as error:
         sys.exit(f'amp_post: {error}')
 
@@ -141,8 +149,6 @@ def main():
             print(f'phase_q{quadrant}_l{level}_deg = {p:.3f}')
     print(f'monotonic = {monotonic}')
     print(f'least_mv_per_deg = {least:.3f}')
-    for line in report:
-        print(line)
 
 
 if __name__ == '__main__':
