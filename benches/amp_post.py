@@ -27,6 +27,10 @@ OUTPUT_STAGES = ['osum', 'o1', 'o2', 'o3', 'o4', 'o5', 'oout']
 REFERENCE_STAGES = ['rmux', 'r1', 'r2', 'r3', 'r4', 'r5', 'rout']
 # the four least amplitudes: the limiters' outputs and the convs' levels
 LEAST = [('out', 'oout'), ('ref', 'rout'), ('out_conv', 'oconv'), ('ref_conv', 'rconv')]
+# The sequencer holds en low for 20 ns after a code or reference change. The settled figures
+# leave out the windows that start sooner after a quadrant change (or after t = 0), in which
+# the limiters' offset loops still take up the step of their input's offset.
+BLANK = 20e-9
 
 
 def edges(t, v, t0, t1):
@@ -61,20 +65,29 @@ def edges(t, v, t0, t1):
     return high - low, float(np.mean(rises)), float(np.mean(falls))
 
 
-def path_report(sizes, means):
-    """Figures of both paths: least amplitudes, and each stage's level where its path is least."""
+def path_report(sizes, means, settled):
+    """Figures of both paths: least amplitudes, and each stage's level where its path is least.
+
+    `settled` marks the windows that count for the settled figures.
+    """
+    settled = np.asarray(settled, dtype=bool)
+    if not np.any(settled):
+        raise MeasureError('no settled window')
     lines = []
     for label, node in LEAST:
         lines.append(f'least_{label}_mv = {1e3 * least(sizes[node])[1]:.2f}')
+        lines.append(f'settled_least_{label}_mv = {1e3 * least(sizes[node][settled])[1]:.2f}')
     for stages, output in ((OUTPUT_STAGES, 'oout'), (REFERENCE_STAGES, 'rout')):
         worst = least(sizes[output])[0]
         lines.append(f'worst_{output}_window = {worst}')
         for node in stages:
             lines.append(f'dc_{node}_mv = {1e3 * means[node][worst]:.2f}')
             lines.append(f'ac_{node}_mv = {1e3 * sizes[node][worst]:.2f}')
-        # offset against signal at each node, worst over all windows
+        # offset against signal at each node, worst over all windows and over the settled ones
         for node in stages:
             lines.append(f'offset_ratio_{node} = {offset_ratio(means[node], sizes[node]):.4f}')
+            ratio = offset_ratio(means[node][settled], sizes[node][settled])
+            lines.append(f'settled_offset_ratio_{node} = {ratio:.4f}')
     return lines
 
 
@@ -93,7 +106,10 @@ def main():
         for name, v in zip(NODES, values):
             sizes[name], means[name] = window_levels(
                 tpath, v, F0, [(t0, t1) for _, _, t0, t1 in windows])
-        for line in path_report(sizes, means):
+        changes = [START + quadrant * LEVELS * LEVEL for quadrant in range(1, QUADRANTS)]
+        settled = [t0 - max([0.0] + [c for c in changes if c <= t0]) >= BLANK - 1e-12
+                   for _, _, t0, _ in windows]
+        for line in path_report(sizes, means, settled):
             print(line)
     except MeasureError as error:
         sys.exit(f'amp_post: {error}')
