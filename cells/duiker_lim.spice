@@ -73,7 +73,7 @@ XCF fp fn cap_cmim w=18.3u l=18.3u
 
 * offset loop: correction pair on the input loads, 12 units (0.15 mA), about +/-120 mV
 * A high a5p pulls inp down, which is negative feedback through five non-inverting stages.
-* Wide and short for gm near 1.3 mS a side, so the loop's gain in clock is about 10.
+* Wide and short for gm near 1.2 mS a side, so the loop's gain in clock is about 10.
 XMFa inp fp tailf vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMFb inn fn tailf vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMFt tailf nb vss vss sg13_lv_nmos w=12u l=0.5u ng=12
