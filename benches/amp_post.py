@@ -1,4 +1,4 @@
-"""Phase and amplitude of the interpolator output at each vc level of the amp bench."""
+"""Phase and amplitude of the clock paths at each vc level of the amp bench."""
 
 import math
 import os
@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
-from duiker.measure import MeasureError, amplitude, phase_deg, read_wrdata, wrap_deg  # noqa: E402
+from duiker.measure import (  # noqa: E402
+    MeasureError, amplitude, least, offset_ratio, phase_deg, read_wrdata, window_levels, wrap_deg)
 
 # schedule of benches/amp.sp
 F0 = 2.4e9
@@ -17,6 +18,19 @@ LEVEL = 14 * PERIOD
 SETTLE = 6 * PERIOD
 LEVELS = 8
 QUADRANTS = 4
+
+# differential nodes of benches/amp.sp's paths.dat, in its order
+NODES = ['osum', 'o1', 'o2', 'o3', 'o4', 'o5', 'oout', 'oconv',
+         'rmux', 'r1', 'r2', 'r3', 'r4', 'r5', 'rout', 'rconv']
+# each path's nodes from its input to its limiter's output
+OUTPUT_STAGES = ['osum', 'o1', 'o2', 'o3', 'o4', 'o5', 'oout']
+REFERENCE_STAGES = ['rmux', 'r1', 'r2', 'r3', 'r4', 'r5', 'rout']
+# the four least amplitudes: the limiters' outputs and the convs' levels
+LEAST = [('out', 'oout'), ('ref', 'rout'), ('out_conv', 'oconv'), ('ref_conv', 'rconv')]
+# The sequencer holds en low for 20 ns after a code or reference change. The settled figures
+# leave out the windows that start sooner after a quadrant change (or after t = 0), in which
+# the limiters' offset loops still take up the step of their input's offset.
+BLANK = 20e-9
 
 
 def edges(t, v, t0, t1):
@@ -51,24 +65,68 @@ def edges(t, v, t0, t1):
     return high - low, float(np.mean(rises)), float(np.mean(falls))
 
 
+def path_report(sizes, means, settled):
+    """Figures of both paths: least amplitudes, and each stage's level where its path is least.
+
+    `settled` marks the windows that count for the settled figures.
+    """
+    settled = np.asarray(settled, dtype=bool)
+    if not np.any(settled):
+        raise MeasureError('no settled window')
+    lines = []
+    for label, node in LEAST:
+        lines.append(f'least_{label}_mv = {1e3 * least(sizes[node])[1]:.2f}')
+        lines.append(f'settled_least_{label}_mv = {1e3 * least(sizes[node][settled])[1]:.2f}')
+    for stages, output in ((OUTPUT_STAGES, 'oout'), (REFERENCE_STAGES, 'rout')):
+        worst = least(sizes[output])[0]
+        lines.append(f'worst_{output}_window = {worst}')
+        for node in stages:
+            lines.append(f'dc_{node}_mv = {1e3 * means[node][worst]:.2f}')
+            lines.append(f'ac_{node}_mv = {1e3 * sizes[node][worst]:.2f}')
+        # offset against signal at each node, worst over all windows and over the settled ones
+        for node in stages:
+            lines.append(f'offset_ratio_{node} = {offset_ratio(means[node], sizes[node]):.4f}')
+            ratio = offset_ratio(means[node][settled], sizes[node][settled])
+            lines.append(f'settled_offset_ratio_{node} = {ratio:.4f}')
+    return lines
+
+
 def main():
     folder = os.environ.get('SIGNOFF_DIR', '.')
+    windows = []
+    for quadrant in range(QUADRANTS):
+        for level in range(LEVELS):
+            t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
+            windows.append((quadrant, level, t0, t0 + LEVEL - SETTLE))
+
+    # both paths first: a sample whose output has no edges still shows its amplitudes
+    try:
+        tpath, *values = read_wrdata(os.path.join(folder, 'paths.dat'), len(NODES))
+        sizes, means = {}, {}
+        for name, v in zip(NODES, values):
+            sizes[name], means[name] = window_levels(
+                tpath, v, F0, [(t0, t1) for _, _, t0, t1 in windows])
+        changes = [START + quadrant * LEVELS * LEVEL for quadrant in range(1, QUADRANTS)]
+        settled = [t0 - max([0.0] + [c for c in changes if c <= t0]) >= BLANK - 1e-12
+                   for _, _, t0, _ in windows]
+        for line in path_report(sizes, means, settled):
+            print(line)
+    except MeasureError as error:
+        sys.exit(f'amp_post: {error}')
+
     try:
         t, clkp, clkn, outp, outn, vc, *_ = read_wrdata(os.path.join(folder, 'amp.dat'), 9)
         table = []
         swings, times = [], []
-        for quadrant in range(QUADRANTS):
-            for level in range(LEVELS):
-                t0 = START + (quadrant * LEVELS + level) * LEVEL + SETTLE
-                t1 = t0 + LEVEL - SETTLE
-                phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
-                size = amplitude(t, outp, outn, F0, t0, t1)
-                inside = (t >= t0) & (t <= t1)
-                for side in (outp, outn):
-                    swing, rise, fall = edges(t, side, t0, t1)
-                    swings.append(swing)
-                    times.extend((rise, fall))
-                table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
+        for quadrant, level, t0, t1 in windows:
+            phase = phase_deg(t, outp, outn, clkp, clkn, F0, t0, t1)
+            size = amplitude(t, outp, outn, F0, t0, t1)
+            inside = (t >= t0) & (t <= t1)
+            for side in (outp, outn):
+                swing, rise, fall = edges(t, side, t0, t1)
+                swings.append(swing)
+                times.extend((rise, fall))
+            table.append((quadrant, level, float(np.mean(vc[inside])), phase, size))
     except MeasureError as error:
         sys.exit(f'amp_post: {error}')
 
