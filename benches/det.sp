@@ -1,14 +1,20 @@
 det: detector slope, slope against the replica, skew by reference, quadrature and XOR levels at fixed phases
-* Eight levels of 96 periods, each a fixed interpolator state, then three of 30 periods that
-* only switch the reference. The XOR's upper devices' drain currents are saved, and the post
-* script averages them over whole periods: that average is what the loads and the averaging
-* poles settle to. It follows the interpolator's own settling (about 2 ns), where vdet would
-* need about 50 ns a level.
+* Twelve levels, each a fixed interpolator state, then three that only switch the reference.
+* Six levels a quadrant, 11 deg apart, put the sweep from about -61 to +61 deg about the Q
+* axis, so the least slope is read over the whole range. The XOR's upper devices' drain
+* currents are saved, and the post script averages them over whole periods: that average is
+* what the loads and the averaging poles settle to. It follows the interpolator's own
+* settling, where vdet would need about 50 ns a level.
 
-.param tp=416.6667p tl={96*tp} tr={30*tp} ts={24*tp}
+* schedule in periods (start, sweep level, reference level) and the maximum step; the post
+* script reads the schedule from the run (both checked in doc/notes/det-bench-settling.md)
+.param tp=416.6667p nstart=16 nlevel=40 nswitch=16 nref=24 tmax=4p
+.param ts={nstart*tp} tl={nlevel*tp} tx={nswitch*tp} tr={nref*tp} tb={ts+12*tl+tx}
 
-* centre of the steering window, which follows vdd and the PMOS threshold
-.param vcmid={0.445+1.9*(vdd-1.2)}
+* vc for 45 deg into a quadrant and for 11 deg, which follow vdd and the PMOS threshold
+* (fitted to the det bench's phases at slow_cold and fast_hot)
+.param vc45={0.457+1.55*(vdd-1.2)}
+.param vstep={11/(213.5-387.5*(vdd-1.2))}
 
 * supplies; the bias source returns to its own supply
 Vdd vdd 0 {vdd}
@@ -24,32 +30,33 @@ Vclkn sn cm PULSE(0.15 -0.15 0 30p 30p {tp/2-30p} {tp})
 Rclkp sp clkp 50
 Rclkn sn clkn 50
 
-* levels: reference -I (index 2) over the top of quadrant 0 and the bottom of quadrant 1, both
-* about the Q axis; the first and fifth levels sit at the ends of the vc window (0.75 V and
-* 0.2 V); the last three hold the eighth level's state and switch the reference to I, Q
-* and -Q
-Vvc vcs 0 PWL(0 {0.75} {ts+1*tl} {0.75} {ts+1*tl+50p} {vcmid-0.05} {ts+2*tl} {vcmid-0.05}
-+ {ts+2*tl+50p} {vcmid+0.09} {ts+3*tl} {vcmid+0.09} {ts+3*tl+50p} {vcmid+0.23} {ts+4*tl}
-+ {vcmid+0.23} {ts+4*tl+50p} {0.2} {ts+5*tl} {0.2} {ts+5*tl+50p} {vcmid-0.23} {ts+6*tl}
-+ {vcmid-0.23} {ts+6*tl+50p} {vcmid+0.05} {ts+7*tl} {vcmid+0.05} {ts+7*tl+50p} {vcmid-0.09})
-VsI sI 0 PWL(0 {vdd} {ts+4*tl} {vdd} {ts+4*tl+50p} {0})
-VsIb sIb 0 PWL(0 {0} {ts+4*tl} {0} {ts+4*tl+50p} {vdd})
+* levels, reference -I: quadrant 0 from 83.5 down to 28.5 deg (-6.5 to -61.5 deg about the
+* Q axis), then quadrant 1 from 28.5 deg (vc unchanged) down to 6.5 and from 61.5 down to
+* 39.5 deg; the last level's state is held while the reference switches to I, Q and -Q.
+* The first level of quadrant 1 is longer by tx, because the sign switches settle with a
+* time constant of about 5 ns at slow_cold.
+Vvc vcs 0 PWL(0 {vc45+3.5*vstep} {ts+1*tl} {vc45+3.5*vstep} {ts+1*tl+50p} {vc45+2.5*vstep}
++ {ts+2*tl} {vc45+2.5*vstep} {ts+2*tl+50p} {vc45+1.5*vstep} {ts+3*tl} {vc45+1.5*vstep}
++ {ts+3*tl+50p} {vc45+0.5*vstep} {ts+4*tl} {vc45+0.5*vstep} {ts+4*tl+50p} {vc45-0.5*vstep}
++ {ts+5*tl} {vc45-0.5*vstep} {ts+5*tl+50p} {vc45-1.5*vstep} {ts+7*tl+tx} {vc45-1.5*vstep}
++ {ts+7*tl+tx+50p} {vc45-2.5*vstep} {ts+8*tl+tx} {vc45-2.5*vstep} {ts+8*tl+tx+50p}
++ {vc45-3.5*vstep} {ts+9*tl+tx} {vc45-3.5*vstep} {ts+9*tl+tx+50p} {vc45+1.5*vstep} {ts+10*tl+tx}
++ {vc45+1.5*vstep} {ts+10*tl+tx+50p} {vc45+0.5*vstep} {ts+11*tl+tx} {vc45+0.5*vstep}
++ {ts+11*tl+tx+50p} {vc45-0.5*vstep})
+VsI sI 0 PWL(0 {vdd} {ts+6*tl} {vdd} {ts+6*tl+50p} {0})
+VsIb sIb 0 PWL(0 {0} {ts+6*tl} {0} {ts+6*tl+50p} {vdd})
 VsQ sQ 0 PWL(0 {vdd})
 VsQb sQb 0 PWL(0 {0})
-Vswap swap 0 PWL(0 {0} {ts+4*tl} {0} {ts+4*tl+50p} {vdd})
-Vswapb swapb 0 PWL(0 {vdd} {ts+4*tl} {vdd} {ts+4*tl+50p} {0})
-Vref0 ref0 0 PWL(0 {0} {ts+8*tl} {0} {ts+8*tl+50p} {vdd} {ts+8*tl+1*tr} {vdd} {ts+8*tl+1*tr+50p}
-+ {0})
-Vrefb0 refb0 0 PWL(0 {vdd} {ts+8*tl} {vdd} {ts+8*tl+50p} {0} {ts+8*tl+1*tr} {0}
-+ {ts+8*tl+1*tr+50p} {vdd})
-Vref1 ref1 0 PWL(0 {0} {ts+8*tl+1*tr} {0} {ts+8*tl+1*tr+50p} {vdd} {ts+8*tl+2*tr} {vdd}
-+ {ts+8*tl+2*tr+50p} {0})
-Vrefb1 refb1 0 PWL(0 {vdd} {ts+8*tl+1*tr} {vdd} {ts+8*tl+1*tr+50p} {0} {ts+8*tl+2*tr} {0}
-+ {ts+8*tl+2*tr+50p} {vdd})
-Vref2 ref2 0 PWL(0 {vdd} {ts+8*tl} {vdd} {ts+8*tl+50p} {0})
-Vrefb2 refb2 0 PWL(0 {0} {ts+8*tl} {0} {ts+8*tl+50p} {vdd})
-Vref3 ref3 0 PWL(0 {0} {ts+8*tl+2*tr} {0} {ts+8*tl+2*tr+50p} {vdd})
-Vrefb3 refb3 0 PWL(0 {vdd} {ts+8*tl+2*tr} {vdd} {ts+8*tl+2*tr+50p} {0})
+Vswap swap 0 PWL(0 {0} {ts+6*tl} {0} {ts+6*tl+50p} {vdd})
+Vswapb swapb 0 PWL(0 {vdd} {ts+6*tl} {vdd} {ts+6*tl+50p} {0})
+Vref0 ref0 0 PWL(0 {0} {tb} {0} {tb+50p} {vdd} {tb+1*tr} {vdd} {tb+1*tr+50p} {0})
+Vrefb0 refb0 0 PWL(0 {vdd} {tb} {vdd} {tb+50p} {0} {tb+1*tr} {0} {tb+1*tr+50p} {vdd})
+Vref1 ref1 0 PWL(0 {0} {tb+1*tr} {0} {tb+1*tr+50p} {vdd} {tb+2*tr} {vdd} {tb+2*tr+50p} {0})
+Vrefb1 refb1 0 PWL(0 {vdd} {tb+1*tr} {vdd} {tb+1*tr+50p} {0} {tb+2*tr} {0} {tb+2*tr+50p} {vdd})
+Vref2 ref2 0 PWL(0 {vdd} {tb} {vdd} {tb+50p} {0})
+Vrefb2 refb2 0 PWL(0 {0} {tb} {0} {tb+50p} {vdd})
+Vref3 ref3 0 PWL(0 {0} {tb+2*tr} {0} {tb+2*tr+50p} {vdd})
+Vrefb3 refb3 0 PWL(0 {vdd} {tb+2*tr} {vdd} {tb+2*tr+50p} {0})
 Rvc vcs vc 10k
 
 * string taps of code 15: vref = 31/64 of the replica's span
@@ -75,6 +82,14 @@ Ccdn vdetn 0 1.2p
 Ccrp vrefp 0 1.2p
 Ccrn vrefn 0 1.2p
 
+* the schedule as node voltages, so that the run and its post script share it
+Vschstart schstart 0 {ts}
+Vschlevel schlevel 0 {tl}
+Vschref schref 0 {tr}
+Vschswitch schswitch 0 {tx}
+Vschend schend 0 {tb+3*tr}
+Vschstep schstep 0 {tmax}
+
 .save v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(vdd) v(xdet.xp)
 + v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn)
 + v(xdet.xta) v(xdet.xtb) v(xdet.rat) v(xdet.rbt)
@@ -82,13 +97,17 @@ Ccrn vrefn 0 1.2p
 + @n.xdet.xbu2.nsg13_lv_nmos[ids] @n.xdet.xbu3.nsg13_lv_nmos[ids]
 + @n.xdet.xau1.nsg13_lv_nmos[ids] @n.xdet.xau4.nsg13_lv_nmos[ids]
 + @n.xdet.xbu1.nsg13_lv_nmos[ids] @n.xdet.xbu4.nsg13_lv_nmos[ids]
++ v(schstart) v(schlevel) v(schswitch) v(schref) v(schend) v(schstep)
 
 .control
 set num_threads=1
 op
 let load = (v(vdd) - v(xdet.xp)) / (@n.xdet.xau2.nsg13_lv_nmos[ids] + @n.xdet.xau3.nsg13_lv_nmos[ids] + @n.xdet.xbu2.nsg13_lv_nmos[ids] + @n.xdet.xbu3.nsg13_lv_nmos[ids])
 print load > det_load.txt
-tran 1p 367.500n 0 2p
+let tend = v(schend) + 20p
+let tmax = v(schstep)
+print v(schstart) v(schlevel) v(schswitch) v(schref) v(schend) v(schstep) > det_schedule.txt
+tran 1p $&tend 0 $&tmax
 let ixp = @n.xdet.xau2.nsg13_lv_nmos[ids] + @n.xdet.xau3.nsg13_lv_nmos[ids] + @n.xdet.xbu2.nsg13_lv_nmos[ids] + @n.xdet.xbu3.nsg13_lv_nmos[ids]
 let ixn = @n.xdet.xau1.nsg13_lv_nmos[ids] + @n.xdet.xau4.nsg13_lv_nmos[ids] + @n.xdet.xbu1.nsg13_lv_nmos[ids] + @n.xdet.xbu4.nsg13_lv_nmos[ids]
 wrdata det.dat v(ip) v(in) v(qp) v(qn) v(xinterp.cp) v(xinterp.cn) v(xdet.muxp) v(xdet.muxn) v(xdet.oa) v(xdet.oab) v(xdet.ra) v(xdet.rab) v(vrefp) v(vrefn) v(outp) v(outn) ixp ixn v(xdet.xta) v(xdet.xtb) v(xdet.rat) v(xdet.rbt)

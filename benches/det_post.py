@@ -8,35 +8,30 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'python'))
 from duiker.measure import (  # noqa: E402
     MeasureError, amplitude, edge_phase_deg, fundamental, least_slope, period_mean, phase_deg,
-    phase_spread_deg, range_db, read_wrdata, settled_mean, slowest_edge, straight_line_departure,
-    transition_share, wrap_deg, zero_crossing)
+    phase_spread_deg, range_db, read_print, read_wrdata, settled_mean, slowest_edge,
+    straight_line_departure, transition_share, wrap_deg, zero_crossing)
 
-# schedule of benches/det.sp
 F0 = 2.4e9
 PERIOD = 1 / F0
-START = 24 * PERIOD
-LEVEL = 96 * PERIOD
-REFERENCE = 30 * PERIOD
-LEVELS = 11
 WINDOW = 4
 
-# levels with the reference on -I: top of quadrant 0 and bottom of quadrant 1 about the
-# window centre, and the two ends of the vc window, whose phases give the reach only (at
-# the far corners they lie outside the steering window and settle too slowly)
-SWEEP = (1, 2, 3, 5, 6, 7)
-TOP, BOTTOM = 0, 4
-# the string settles from the operating point over about 60 ns at slow_cold, where the
+# levels with the reference on -I: quadrant 0 from -6.5 to -61.5 deg about the Q axis, then
+# quadrant 1 from 28.5 to 6.5 and from 61.5 to 39.5 deg, 11 deg apart
+SWEEP_LEVELS = 12
+REFERENCE_LEVELS = 3
+LEVELS = SWEEP_LEVELS + REFERENCE_LEVELS
+SWEEP = tuple(range(SWEEP_LEVELS))
+# the first level of quadrant 1, which the schedule lengthens
+SWITCH = 6
+# the string settles from the operating point over about 30 ns at slow_cold, where the
 # replica's static current lies 13% above its running one, so the span is read on the last
 # three levels of the sweep; it moves less than 0.2% with the phase
-SPAN = (5, 6, 7)
+SPAN = (9, 10, 11)
 # the same interpolator state with the references -I, I, Q and -Q
-SKEW = {'i': 8, 'q': 9, 'mi': 7, 'mq': 10}
+SKEW = {'i': 12, 'q': 13, 'mi': 11, 'mq': 14}
 
 # the string taps of code 15 give 31/64 of the replica's span
 TAP_FRACTION = 31 / 64
-
-# codes 0 and 31 of a quadrant sit 1.406 deg inside its ends
-REACH_DEG = 0.5 * 2.8125
 
 # the detector's range about its axis; the averaged current must settle to 0.2 uA
 RANGE_DEG = 45.0
@@ -44,10 +39,32 @@ SPACING_DEG = 10.0
 TOLERANCE = 0.2e-6
 
 
-def level_end(level):
-    if level < 8:
-        return START + (level + 1) * LEVEL
-    return START + 8 * LEVEL + (level - 7) * REFERENCE
+def read_schedule(path):
+    """Start, sweep level, the switch level's extra, reference level and end of the run, in s.
+
+    Each is a whole number of periods, and they must add up to the end.
+    """
+    names = ('v(schstart)', 'v(schlevel)', 'v(schswitch)', 'v(schref)', 'v(schend)')
+    values = read_print(path, names)
+    periods = {name: values[name] * F0 for name in names}
+    for name, count in periods.items():
+        if count < 0 or abs(count - round(count)) > 1e-3:
+            raise MeasureError(f'{path}: {name} is not a whole number of periods ({count:.4f})')
+    start, level, switch, reference, end = (round(periods[name]) for name in names)
+    if min(level, reference) < 2 * WINDOW:
+        raise MeasureError(f'{path}: levels shorter than {2 * WINDOW} periods')
+    if end != start + SWEEP_LEVELS * level + switch + REFERENCE_LEVELS * reference:
+        raise MeasureError(f'{path}: the schedule does not add up to its end')
+    return start * PERIOD, level * PERIOD, switch * PERIOD, reference * PERIOD
+
+
+def level_end(level, schedule):
+    start, sweep, switch, reference = schedule
+    if level < SWITCH:
+        return start + (level + 1) * sweep
+    if level < SWEEP_LEVELS:
+        return start + (level + 1) * sweep + switch
+    return start + SWEEP_LEVELS * sweep + switch + (level - SWEEP_LEVELS + 1) * reference
 
 
 def read_load(path):
@@ -66,13 +83,14 @@ def main():
     folder = os.environ.get('SIGNOFF_DIR', '.')
     try:
         load = read_load(os.path.join(folder, 'det_load.txt'))
+        schedule = read_schedule(os.path.join(folder, 'det_schedule.txt'))
         (t, ip, in_, qp, qn, cp, cn, muxp, muxn, oa, oab, ra, rab, vrefp, vrefn, outp, outn, ixp,
          ixn, xta, xtb, rat, rbt) = read_wrdata(os.path.join(folder, 'det.dat'), 22)
-        if t[-1] < level_end(LEVELS - 1) - 1e-12:
+        if t[-1] < level_end(LEVELS - 1, schedule) - 1e-12:
             raise MeasureError(f'record ends at {t[-1]:.4g} s, before the last level')
         rows = []
         for level in range(LEVELS):
-            end = level_end(level)
+            end = level_end(level, schedule)
             begin = end - 2 * WINDOW * PERIOD
             output = phase_deg(t, cp, cn, muxp, muxn, F0, begin, end)
             levels = phase_deg(t, ra, rab, oa, oab, F0, begin, end)
@@ -148,14 +166,10 @@ def main():
     for name, level in SKEW.items():
         print(f'mux_edge_{name}_deg = {rows[level]["edge"]:.3f}')
     print(f'quad_err_deg = {max(abs(row["quad"]) for row in rows):.4f}')
-    print(f'k0_reach = {int(rows[BOTTOM]["x"] <= REACH_DEG)}')
-    print(f'k31_reach = {int(rows[TOP]["x"] >= -REACH_DEG)}')
     print(f'slope_fit_mv_deg = {1e3 * slope:.4f}')
     print(f'dv_replica_mv = {1e3 * span:.2f}')
     print(f'load_ohm = {load:.1f}')
     print(f'out_amp_mv = {1e3 * min(rows[i]["amp"] for i in SWEEP):.1f}')
-    print(f'top_deg = {rows[TOP]["x"]:.3f}')
-    print(f'bottom_deg = {rows[BOTTOM]["x"]:.3f}')
     for level in SWEEP:
         print(f'point{level}_deg = {rows[level]["x"]:.3f}')
         print(f'point{level}_mv = {1e3 * rows[level]["vdet"]:.3f}')

@@ -486,3 +486,34 @@ def test_range_db_of_a_doubled_amplitude():
         measure.range_db([])
     with pytest.raises(measure.MeasureError):
         measure.range_db([0.2, 0.0])
+
+
+def test_read_print_by_name():
+    path = write_case("print_good.txt", "v(start) = 6.6666672000e-09\nv(level) = 1.5e-08\n")
+    values = measure.read_print(path, ("v(level)", "v(start)"))
+    assert values == {"v(start)": 6.6666672e-09, "v(level)": 1.5e-08}
+
+
+def test_read_print_refuses_missing_garbled_and_twice():
+    path = write_case("print_short.txt", "v(start) = 6.6666672000e-09\n")
+    with pytest.raises(measure.MeasureError, match="no v\\(level\\)"):
+        measure.read_print(path, ("v(start)", "v(level)"))
+    path = write_case("print_garbled.txt", "v(start) = 6.66x\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_print(path, ("v(start)",))
+    path = write_case("print_twice.txt", "v(start) = 1\nv(start) = 2\n")
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.read_print(path, ("v(start)",))
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_print(os.path.join(CASES, "no_such_file.txt"), ("v(start)",))
+
+
+def test_steps_within_a_window():
+    t = np.concatenate((np.arange(0, 10e-9, 40e-12), 10e-9 + np.arange(1, 101) * 4e-12))
+    steps = measure.steps_within(t, 10e-9, t[-1])
+    assert steps.max() == pytest.approx(4e-12) and steps.size == 100
+    assert measure.steps_within(t, 0, 5e-9).max() == pytest.approx(40e-12)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.steps_within(t, 5e-9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.steps_within(t, 1e-9 + 1e-12, 1e-9 + 2e-12)

@@ -454,3 +454,43 @@ def range_db(amplitudes):
     if any(not (math.isfinite(value) and value > 0) for value in amplitudes):
         raise MeasureError("amplitude not finite or not positive")
     return 20 * math.log10(max(amplitudes) / min(amplitudes))
+
+
+def read_print(path, names):
+    """Values of ngspice `print` lines (`name = value`) in a file, by name.
+
+    Every name asked for must stand once with a number.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    found = {}
+    for line in lines:
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name} is not a number: {value.strip()[:40]}") from error
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def steps_within(t, t0, t1):
+    """The time steps of a record between t0 and t1; the window must lie inside the record."""
+    t = np.asarray(t, dtype=float)
+    _inside_record(t, t0, t1)
+    inside = t[(t >= t0) & (t <= t1)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two time points in {t0:.4g}..{t1:.4g} s")
+    return np.diff(inside)
