@@ -32,3 +32,26 @@ Three things set the schedule:
 
 With the inputs still at -6.5 mV from the operating point, the reference sits within 0.05 mV of
 its final value after ten periods (typ, sample 1, +160 mV).
+
+## Check on the first five samples
+
+The first five of the row's fixed draws (`--samples 5`, typ, schematic), before and after. The
+trip points at +/-160 mV come from a run of the new bench with all three references.
+
+| sample | offset_mv, before | after | moved | trip at +160 mV, before / after | trip at -160 mV, before / after |
+|---|---|---|---|---|---|
+| 1 | -0.354 | -0.335 | +0.020 | -0.374 / -0.342 | -0.350 / -0.401 |
+| 2 | -2.056 | -2.065 | -0.009 | -2.078 / -2.078 | -2.055 / -2.044 |
+| 3 | -0.058 | +0.022 | +0.081 | +0.021 / -0.006 | -0.060 / +0.022 |
+| 4 | 1.152 | 1.139 | -0.014 | 1.136 / 1.140 | 1.155 / 1.159 |
+| 5 | 0.548 | 0.522 | -0.026 | 0.531 / 0.518 | 0.549 / 0.536 |
+
+Each figure is the middle of a bracket 0.1 mV wide (resolution_mv 0.095 to 0.100), so two
+readings of the same trip point can differ by up to 0.1 mV, and every pair above overlaps. The
+sigma of the five moved from 1.211 to 1.209 mV. idd_ua reads 2% higher (441 to 456 uA before,
+451 to 466 after), because it is now taken 20 periods after the coarse ramp's decision instead
+of 500 ns into the run, and the kickback figures read about 1% lower.
+
+The five samples took 868 s before and 95 s after, on a machine running seven other
+simulations, so a sample now costs about a ninth of what it did. With `--at gain=1` it costs
+about a third.
