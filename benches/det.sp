@@ -8,7 +8,7 @@ det: detector slope, slope against the replica, skew by reference, quadrature an
 
 * schedule in periods (start, sweep level, reference level) and the maximum step; the post
 * script reads the schedule from the run (both checked in doc/notes/det-bench-settling.md)
-.param tp=416.6667p nstart=16 nlevel=40 nswitch=16 nref=24 tmax=4p
+.param tp=416.6667p nstart=16 nlevel=40 nswitch=16 nref=36 tmax=4p
 .param ts={nstart*tp} tl={nlevel*tp} tx={nswitch*tp} tr={nref*tp} tb={ts+12*tl+tx}
 
 * vc for 45 deg into a quadrant and for 11 deg, which follow vdd and the PMOS threshold

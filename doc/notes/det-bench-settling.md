@@ -51,3 +51,59 @@ bench's vc levels put the sweep's phases at -88, -53, -16, -13, -6 and +26 deg, 
 between -50 and -20 deg. The levels' centre follows vdd alone, which does not hold where the
 supply and the transistors cross. That is the bench, not the circuit. ff_hot_low and
 ff_hot_wcs were not run with the drawn cells.
+
+## Twelve levels
+
+The bench now sweeps twelve levels, six a quadrant 11 deg apart, from about -62 to +60 deg
+about the Q axis (quadrant 0 from -6.5 to -61.5 deg, then quadrant 1 from 28.5 down to 6.5 and
+from 61.5 down to 39.5 deg). The vc of each level follows vdd through two fitted lines, one for
+the vc at 45 deg into a quadrant and one for the vc a step of 11 deg takes. They were fitted to
+the phases of a first run at slow_cold and fast_hot, where the old window centre put 45 deg
+14 deg off at slow_cold and the steering gain differs by 1.6 times between the two corners. The
+reach levels at the ends of the vc window (0.2 and 0.75 V) are gone, so k0_reach, k31_reach,
+top_deg and bottom_deg are no longer printed.
+
+The levels are as short as the settling check allows. Every vdet still comes from a settled
+mean (0.2 uA between the last two windows of four periods). At slow_cold the averaged XOR
+current's slow tail halves about every four periods after an 11-degree step, and each level
+took the following (det bench, slow_cold, schematic):
+
+| level length | what missed the 0.2 uA check |
+|---|---|
+| 24 periods, 0.06 V steps | most levels, by up to 9.3 uA |
+| 36 periods | the first level of quadrant 1 (0.35 uA), where the sign switches change, and the jump of five steps back up in quadrant 1 (0.25 uA) |
+| 40 periods | the first level of quadrant 1 (0.25 uA); the jump now settles to 0.12 uA |
+
+The sign switches settle with a time constant of about 5 ns at slow_cold, so the first level
+of quadrant 1 gets 16 periods more (nswitch). Each reference level lasts 24 periods. With 16,
+the mux node still crossed zero once too often in the first eight periods after a switch
+(8 rising and 9 falling crossings), and the skew moved by up to 10 deg between the two halves
+of the level.
+
+The maximum step went from 2 ps to 4 ps. On the same 40-period schedule at slow_cold the
+phase of every level moved by 0.006 deg or less and the averaged XOR currents by 0.15 uA or less
+(0.12%), and the run took 255 s instead of 508 s on a loaded machine.
+
+The schedule (in periods) and the maximum step are parameters of the deck, and the post script
+reads the schedule from the run, so the window check below is a run with `--at`.
+
+Window check: the bench as committed (16, 40, 16 and 36 periods) against the same deck with
+every window doubled (`--at nstart=32 --at nlevel=80 --at nswitch=32 --at nref=48`), at
+slow_cold, schematic:
+
+| figure | as committed | windows doubled | moved |
+|---|---|---|---|
+| slope_mv_deg (least) | 2.5792 | 2.5754 | -0.004 (0.15%) |
+| eta | 1.1358 | 1.1338 | -0.2% |
+| zero_deg | -4.046 | -3.911 | +0.14 |
+| skew I, Q, -I, -Q, deg | -2.900, -3.098, -2.781, -3.103 | -2.828, -3.019, -2.781, -3.023 | up to 0.08 |
+| mux node crossings I, Q, deg | -0.066, 0.849 | -0.070, 0.853 | 0.004 |
+| quad_err_deg | 0.5366 | 0.5371 | 0.0005 |
+| dv_replica_mv | 276.21 | 276.78 | +0.2% |
+| phase of the sweep levels, deg | | | up to 0.34 (the level at +60 deg) |
+
+With reference levels of 24 periods the skews at I, Q and -Q moved by 0.29 to 0.33 deg in the
+same check, so the reference levels are 36 periods. The span still settles by 0.2% from 190 to
+420 ns, which is where eta's 0.2% comes from. The run takes 620 periods (258 ns) and took 337 s
+on a machine running seven other simulations, against 508 s there for the 40-period schedule at
+2 ps. The eight-level bench (882 periods at 2 ps) took 27 minutes in CI.

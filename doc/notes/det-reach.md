@@ -17,3 +17,7 @@ At fast_hot the steering window sits at 0.37 to 1.0 V, so 0.75 V is still mid-qu
 code 31 needs vc above the window. At typ the top only just reaches (-0.6 deg against -1.4).
 Moving the window with the supply and the PMOS threshold, or widening it, is a matter for the
 steering pair, which was left as it is here. Status: open.
+
+The det bench no longer has levels at the ends of the vc window: its twelve levels sit inside
+the steering window at every corner (doc/notes/det-bench-settling.md), so it prints no reach
+figures. The reach stays open and needs a bench of its own.

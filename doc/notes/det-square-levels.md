@@ -12,13 +12,12 @@ None of the attempts was taken, so the cells are unchanged.
 ## A det bench with twelve levels
 
 To judge square levels the det bench needs more settled levels inside +/-45 deg and a few more
-figures. A version of it steps the interpolator through twelve levels of 56 periods (five on each
-side of the Q axis, and the two ends of the vc window for the reach) and then switches the
-reference three times, for about the same simulated time as the eight-level bench (337.5 ns
-against 367.5 ns). Its post script keeps every figure the bench prints and adds the ones below.
-It is not in the tree yet: on the cells as they stand it reads the least slope at slow_cold
-under the specification's 3 mV/deg (Figures, below), so it comes in together with the detector
-that straightens the curve.
+figures. A scratch version of it stepped the interpolator through twelve levels of 56 periods
+(five on each side of the Q axis, and the two ends of the vc window for the reach) and then
+switched the reference three times, for about the same simulated time as the eight-level bench
+(337.5 ns against 367.5 ns). Its post script kept every figure the bench printed and added the
+ones below. The det bench in the tree now sweeps twelve levels of its own, six a quadrant 11
+deg apart (doc/notes/det-bench-settling.md), and det_slope is judged on them.
 
 | figure | meaning |
 |---|---|
@@ -153,10 +152,15 @@ bench on the same cells. The denser sweep puts a pair of levels at -49.2 and -33
 midpoint lies inside the range, and the curve is flattest there. The old sweep had no pair
 there (its levels lay at -76.2, -41.2 and -13.6 deg), so the old figure was read off a steeper
 part of the same curve. The slope at the edge of the range is what the loop sees at codes 46
-and 82, so the twelve-level figure is the truer one, and on it the det_slope row would be missed
-at slow_cold by 0.02 mV/deg. The row is judged on the eight-level bench until the detector
-changes, and the gap stands in signoff/pending. Square levels would straighten the curve and
-lift the slope at the edges.
+and 82, so the twelve-level figure is the truer one. Square levels would straighten the curve
+and lift the slope at the edges.
+
+The det bench now judges det_slope on its own twelve levels, which reach past both edges of
+the range. At slow_cold (det bench, schematic) the least slope is 2.579 mV/deg, between the
+levels at +38.4 and +49.5 deg (midpoint +44.0). The pair across the other edge, -51.3 and
+-40.1 deg, gives 2.77 mV/deg but its midpoint lies just outside the range. The curve flattens
+past about 30 deg on both sides (2.94 mV/deg between +27.8 and +38.4 deg), so the row is
+missed at slow_cold by about 0.42 mV/deg.
 
 The conv's delay from out+- to its level moves by more than 1 deg over the sweep, but over the
 sweep the output's amplitude moves by about 1 dB and the other level's phase moves with it, so
