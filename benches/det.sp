@@ -6,13 +6,14 @@ det: detector slope, slope against the replica, skew by reference, quadrature an
 * what the loads and the averaging poles settle to. It follows the interpolator's own
 * settling, where vdet would need about 50 ns a level.
 
-* schedule in periods (start, sweep level, reference level) and the maximum step; the post
-* script reads the schedule from the run (both checked in doc/notes/det-bench-settling.md)
+* schedule in periods (start, sweep level, the extra of quadrant 1's first level, reference
+* level) and the maximum step; the post script reads the schedule from the run (both checked
+* in doc/notes/det-bench-settling.md)
 .param tp=416.6667p nstart=16 nlevel=40 nswitch=16 nref=36 tmax=4p
 .param ts={nstart*tp} tl={nlevel*tp} tx={nswitch*tp} tr={nref*tp} tb={ts+12*tl+tx}
 
-* vc for 45 deg into a quadrant and for 11 deg, which follow vdd and the PMOS threshold
-* (fitted to the det bench's phases at slow_cold and fast_hot)
+* vc for 45 deg into a quadrant and for a step of 11 deg, as lines in vdd fitted to this
+* bench's phases at slow_cold and fast_hot
 .param vc45={0.457+1.55*(vdd-1.2)}
 .param vstep={11/(213.5-387.5*(vdd-1.2))}
 
