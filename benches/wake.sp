@@ -4,7 +4,8 @@ duiker wake: lock at code 18, 10 us of power-down with bias and clocks off, wake
 
 * schedule: reset released at 10 ns; locked at code 18 to 400 ns (en at about 137 ns, coarse gear
 * from the preset, then its overshoot back at the tracking step); pd from 400 ns, with bias and
-* clocks off from 405 ns to 10.405 us; pd released at 10.41 us; 400 ns after wake
+* clocks off from 405 ns to 10.405 us; pd released at 10.41 us; 230 ns after wake. At typ the
+* phase still drifts by about 0.4 deg in 40 ns at 320 ns, so pd cannot come earlier.
 * raw clocks in two bursts, around the hold, in the same phase; between them there are no
 * breakpoints, so the hold steps coarsely
 vclk_a clk_a 0 pulse(0 1 0 30p 30p 178.3p 416.67p 972)
@@ -20,6 +21,15 @@ vgate gate 0 pwl(0 1 405n 1 405.05n 0 10.405u 0 10.40505u 1)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vpd pd 0 pwl(0 0 400n 0 400.05n {vdd} 10.41u {vdd} 10.41005u 0)
 vrefresh refresh 0 0
+
+* step marks where the loop runs and phase is read: a breakpoint every 18 ps (mark) from just
+* after the first en to the clocks' stop, and from the wake to the end. ngspice cuts the step
+* after each breakpoint to a tenth of the last one, so the steps between marks grow about 2, 4
+* and 8 ps. The loop's lock point moves with the step (doc/notes/time-step.md), so it must
+* lock on the bounded step before the phase before pd is read.
+.param mark = 18p
+vmark_a mark_a 0 pulse(0 1 150n {mark} {mark} {mark} {4*mark} {ceil(255n/(4*mark))})
+vmark_b mark_b 0 pulse(0 1 10.405u {mark} {mark} {mark} {4*mark} {ceil(240n/(4*mark))})
 vcode0 code0 0 0
 vcode1 code1 0 {vdd}
 vcode2 code2 0 0
@@ -34,7 +44,7 @@ vpreset18 preset18 0 0.4
 spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 
 * The 10 us hold is stepped coarsely: no maximum step is set, so the step grows while nothing
-* moves and the clock edges set it while the circuit runs.
+* moves; the marks above bound it where the phase is read.
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
 * is recorded in doc/notes/time-step.md
 * rshunt (1 Tohm a node) gives the held state nodes a path in the operating point; it adds
@@ -47,7 +57,7 @@ save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp
 save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(pd) v(xdut.vc) v(en) v(xdut.xstate.s18)
 * stop before the first en and preset the state cells from the steering equation
 stop when time = 66n
-tran 1n 10.81u
+tran 1n 10.64u
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc18_up = -1

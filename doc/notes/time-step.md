@@ -102,7 +102,63 @@ single windows jumps at one corner:
   and the next five came back over 2 ns, while vc moved by under 1 mV. Whether that edge is the
   solver's or the circuit's has not been run.
 
-The marks are out of the bench again, and the CI run at 19c513c gave 81.67, 168.33 and 81.67 ns,
-as the scratch runs without them. So wake's figure rests on a step that does not place the
-output's edges within a degree. A maximum step for part of a run is what it needs, and ngspice's
-tran sets one maximum for the whole run. Status: open.
+The marks were then taken out of the bench, and the CI run at 19c513c gave 81.67, 168.33 and
+81.67 ns, as the scratch runs without them.
+
+## wake's step bounded by breakpoints
+
+wake now has two pulse sources whose rise, width, fall and low time are each 18 ps (mark), so
+they set a breakpoint every 18 ps: one over the 50 ns before the clocks stop (the 40 ns that
+give the phase before pd, and 10 ns more), one from the wake to the end of the run. In the small
+RC deck driven by the 2.4 GHz clock the same source gives the steps below:
+
+| RC deck, 2.4 GHz clock | points a ns | median step, ps | 90th percentile, ps | largest, ps |
+|---|---|---|---|---|
+| no marks | 53 | 9.4 | 38.4 | 76.8 |
+| marks every 18 ps | 303 | 2.45 | 7.8 | 9.6 |
+| marks every 9 ps | 546 | 1.41 | 4.0 | 4.8 |
+
+In wake itself (slow_cold, schematic) the marked windows step at a median of 2.3 ps, with a
+99th percentile of 9.2 ps. Of about 86,000 steps, 41 are longer than 10 ps (up to 19 ps), where a
+clock's breakpoint falls next to a mark. Outside the windows nothing changed: the step grows
+while the circuit idles and the clocks' edges set it while the circuit runs.
+
+The old figure rested on the step. Where the marks begin (355 ns, slow_cold, schematic) the
+output's phase against clk_in moves from -141.0 to -134.3 deg between two 3.3 ns windows,
+while vc moves by 0.5 mV. An unbounded step misplaced the output's edges by about 7 deg
+against the clock, and by a varying amount, which is what the single windows that jumped
+1.15 to 1.5 deg showed. With the marks the phase before pd and the phase after the wake are
+read on the same bounded step.
+
+Halving check at slow_cold (wake, schematic, pd at 320 ns, marks every 18 ps and every 9 ps):
+
+| figure | marks 18 ps | marks 9 ps | moved |
+|---|---|---|---|
+| phase before pd, deg | -133.88 | -133.80 | +0.08 |
+| phase at the end, deg | -133.86 | -133.84 | +0.02 |
+| wake, ns | 81.67 | 81.67 | 0 |
+
+The wake figure does not move, and the phase at the end moves by 0.02 deg. The phase before pd
+moves by 0.08 deg, over the 0.05 deg wanted. Window by window, the track after the wake
+(relative to the phase before) differs by up to 0.49 deg while the loop acquires and by up to
+0.33 deg from 90 ns after the wake, with a mean of 0.16 deg: the loop's decisions follow a
+slightly different sequence with each step, as in cal's check above. From 90 ns after the wake
+the track stays within 0.66 deg of the phase before with 18 ps marks and within 0.87 deg with
+9 ps marks. The 9 ps run took 1539 s against 899 s. The 18 ps marks are kept; the phase before
+pd carries a caveat of about 0.1 deg.
+
+The step also moves the loop's lock point. With the marks over only the last 50 ns before the
+clocks stop (pd at 400 ns), wake at typ read 229.97 ns: the phase at the end sat 1.58 deg from
+the phase before pd. The loop had locked on the unbounded step. Once the marks began at 355 ns,
+vc walked up at the fine gear's pace (464.6 mV at 348 ns, 467.8 mV at 395 ns), and after the
+wake it settled near 474 to 475 mV, so the phase before pd was read on a loop still moving to
+its new lock point. With pd at 320 ns and the marks from 275 ns the same happened (229.97 ns at
+typ). The marks now run from 150 ns, just after the first en, to the clocks' stop, so the loop
+acquires and locks on the bounded step. The slow_cold runs above (81.67 ns) had their marks
+over the last 45 to 50 ns before the clocks stop only.
+
+The marks cost. Where they run the bench takes about 320 points a ns instead of about 80 to
+100, so a run with marks over the last 50 ns before pd took 899 to 962 s on a machine running
+seven other simulations. The read after the wake is now 230 ns instead of 400, and the post
+script refuses a run in which the phase is not seen within 1 deg for at least 80 ns before the
+end.
