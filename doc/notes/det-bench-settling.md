@@ -75,8 +75,8 @@ took the following (det bench, slow_cold, schematic):
 | 40 periods | the first level of quadrant 1 (0.25 uA); the jump now settles to 0.12 uA |
 
 The sign switches settle with a time constant of about 5 ns at slow_cold, so the first level
-of quadrant 1 gets 16 periods more (nswitch). Each reference level lasts 24 periods. With 16,
-the mux node still crossed zero once too often in the first eight periods after a switch
+of quadrant 1 gets 16 periods more (nswitch). Each reference level lasts 36 periods (window
+check below). With 16, the mux node still crossed zero once too often in the first eight periods after a switch
 (8 rising and 9 falling crossings), and the skew moved by up to 10 deg between the two halves
 of the level.
 
