@@ -3,9 +3,9 @@ duiker wake: lock at code 18, 10 us of power-down with bias and clocks off, wake
 .include harness.inc
 
 * schedule: reset released at 10 ns; locked at code 18 to 400 ns (en at about 137 ns, coarse gear
-* from the preset, then its overshoot back at the tracking step); pd from 400 ns, with bias and
-* clocks off from 405 ns to 10.405 us; pd released at 10.41 us; 230 ns after wake. At typ the
-* phase still drifts by about 0.4 deg in 40 ns at 320 ns, so pd cannot come earlier.
+* from the preset, then its overshoot back at the tracking step, lock flag at about 241 ns at
+* typ); pd from 400 ns, with bias and clocks off from 405 ns to 10.405 us; pd released at
+* 10.41 us; 230 ns after wake
 * raw clocks in two bursts, around the hold, in the same phase; between them there are no
 * breakpoints, so the hold steps coarsely
 vclk_a clk_a 0 pulse(0 1 0 30p 30p 178.3p 416.67p 972)

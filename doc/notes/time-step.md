@@ -157,8 +157,23 @@ typ). The marks now run from 150 ns, just after the first en, to the clocks' sto
 acquires and locks on the bounded step. The slow_cold runs above (81.67 ns) had their marks
 over the last 45 to 50 ns before the clocks stop only.
 
+With the marks from 150 ns (wake, schematic) the loop at typ shows its lock flag at about
+241 ns and holds vc at 475 +/- 1 mV and the phase within 0.15 deg of -103.4 deg from about
+260 ns on:
+
+| corner | phase before pd, deg | phase at the end, deg | wake, ns | run, s |
+|---|---|---|---|---|
+| typ | -103.37 | -103.35 | 81.67 | 1404 |
+| slow_cold | -134.07 | -133.82 | 81.67 | 1382 |
+
+The halving check above was run with the marks over the last 50 ns before the clocks stop and
+was not repeated on this schedule. fast_hot was not run on it.
+
 The marks cost. Where they run the bench takes about 320 points a ns instead of about 80 to
-100, so a run with marks over the last 50 ns before pd took 899 to 962 s on a machine running
-seven other simulations. The read after the wake is now 230 ns instead of 400, and the post
+100. A run with marks over the last 50 ns before pd took 899 to 968 s on a machine running
+seven other simulations, and with marks from 150 ns it takes 1382 to 1404 s (178,000 points:
+81,000 from 150 to 405 ns, 75,000 after the wake, 10,000 in the hold). Since the loop holds its
+lock point from about 260 ns at typ, pd at 320 ns would save about 25,000 points; that has not
+been run. The read after the wake is now 230 ns instead of 400, and the post
 script refuses a run in which the phase is not seen within 1 deg for at least 80 ns before the
 end.
