@@ -30,15 +30,19 @@ their DC gain most, carried it into saturation. The amp bench with the old limit
 typ (schematic), shows it. Each entry is the node's mean differential level over whole periods
 and the amplitude of its fundamental, in mV, at the level where that path's output is least:
 
-| node | input | 1 | 2 | 3 | 4 | output |
+| sample, path (window) | input | 1 | 2 | 3 | 4 | output |
 |---|---|---|---|---|---|---|
-| output path (quadrant 0, level 4) | -18 / 29.5 | -109 / 62.0 | -286 / 95.2 | -571 / 77.3 | -429 / 11.8 | -314 / 1.7 |
-| reference path (reference -I, level 2) | 13 / 32.9 | 74 / 69.4 | 210 / 107.5 | 457 / 148.4 | 432 / 35.9 | 307 / 4.5 |
+| 1, output (quadrant 0, level 4) | -18 / 29.5 | -109 / 62.0 | -286 / 95.2 | -571 / 77.3 | -429 / 11.8 | -314 / 1.7 |
+| 1, reference (reference -I, level 2) | 13 / 32.9 | 74 / 69.4 | 210 / 107.5 | 457 / 148.4 | 432 / 35.9 | 307 / 4.5 |
+| 2, output (quadrant 3, level 7) | 11 / 33.9 | 24 / 71.7 | 101 / 116.5 | 272 / 226.8 | 288 / 167.5 | 238 / 90.3 |
+| 2, reference (reference -Q, level 2) | -20 / 31.9 | -75 / 66.9 | -208 / 108.3 | -475 / 126.5 | -413 / 21.1 | -301 / 1.5 |
 
-The output's fundamental fell to 1.7 mV and the reference's to 4.5 mV, and the convs' levels to
-0.6 and 0.16 mV. The seeds are those of cal's two samples, but the amp bench holds fewer
-devices than the whole circuit, so its draws are not cal's draws device for device. Sample 2 of
-this run was stopped before it finished.
+In sample 1 the output's fundamental fell to 1.7 mV and the reference's to 4.5 mV, and the
+convs' levels to 0.6 and 0.16 mV. In sample 2 they fell to 90.3 and 1.5 mV, and 34.7 and
+1.1 mV. The seeds are those of cal's two samples, but the amp bench holds fewer devices than the
+whole circuit, so its draws are not cal's draws device for device. These two runs used the amp
+bench with the detector, before its clock started halfway up an edge, which does not matter
+for a limiter without a loop.
 
 Coupling between the stages instead of a loop would need a corner near 10 to 50 MHz at every
 stage, with its own capacitors and resistors, and AC coupling into stage one alone was not
@@ -82,8 +86,8 @@ The loop stores a large state when the limiter sees a static input. In an operat
 the clock held at one level (the whole-circuit harness does this at t = 0), the correction pair
 is driven to its limit and the filter's capacitor charges to the predriver's full swing. With a
 1 pF capacitor the output then came back about 130 ns after the clock started (probe bench with
-the reference path's load, typ). With 0.25 pF it came back in about 40 ns. The 0.5 pF chosen
-keeps the loop's unity gain near the 10 to 50 MHz aimed at (36 to 56 MHz over the corners). In cal the first code's
+the reference path's load, typ). With 0.25 pF it came back in about 40 ns, and with the 0.5 pF
+chosen in about 65 ns. The 0.5 pF keeps the loop's unity gain near the 10 to 50 MHz aimed at (36 to 56 MHz over the corners). In cal the first code's
 en follows at about 137 ns, and all four codes locked (below). The amp bench starts its clock
 halfway up an edge, so its operating point sees no static input.
 
@@ -165,9 +169,9 @@ window where the path is least):
 | 2, output (q1 l4) | -10 / 31.9 | 7 / 50.2 | 22 / 82.2 | 23 / 148.0 | 52 / 260.5 | 61 / 323.0 | 56 / 267.2 |
 | 2, reference (q1 l0) | -4 / 33.8 | -6 / 54.5 | -21 / 89.2 | -41 / 158.3 | -93 / 269.2 | -92 / 315.8 | -76 / 246.6 |
 
-Against the old limiter's sample 1 above, no stage sits at its rail, and the least output
-amplitudes are 234 mV (output) and 176 mV (reference, the window after a reference change)
-instead of 1.7 and 4.5 mV.
+Against the old limiter's runs above, no stage sits at its rail. The least amplitudes are
+234 and 176 mV in sample 1 (output, and reference in the window after a reference change)
+instead of 1.7 and 4.5 mV, and 267 and 247 mV in sample 2 instead of 90.3 and 1.5 mV.
 
 The rule asks that the offset left at each stage's input be at most a fifth of the signal there
 (3 sigma). The bench prints, for each node, the largest ratio of its mean level to its
