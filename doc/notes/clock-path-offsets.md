@@ -40,9 +40,9 @@ and the amplitude of its fundamental, in mV, at the level where that path's outp
 In sample 1 the output's fundamental fell to 1.7 mV and the reference's to 4.5 mV, and the
 convs' levels to 0.6 and 0.16 mV. In sample 2 they fell to 90.3 and 1.5 mV, and 34.7 and
 1.1 mV. The seeds are those of cal's two samples, but the amp bench holds fewer devices than the
-whole circuit, so its draws are not cal's draws device for device. These two runs used the amp
-bench with the detector, before its clock started halfway up an edge, which does not matter
-for a limiter without a loop.
+whole circuit, so its draws are not cal's draws device for device. These two runs used an earlier
+version of the amp bench with the detector (clock held at one level in the operating point, the
+full reference string), which does not matter for a limiter without a loop.
 
 Coupling between the stages instead of a loop would need a corner near 10 to 50 MHz at every
 stage, with its own capacitors and resistors, and AC coupling into stage one alone was not
