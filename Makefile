@@ -72,5 +72,5 @@ MISMATCH_CORNERS := typ slow_cold fast_hot
 mismatch: rtl venv
 	@for corner in $(MISMATCH_CORNERS); do \
 	  signoff sim benches/mismatch.toml amp --corner $$corner -j 3 \
-	    --out $(BUILD)/mismatch/$$corner 2>&1 | tail -n 4; \
+	    --out $(BUILD)/mismatch/$$corner 2>&1 | grep -v '^amp '; \
 	done
