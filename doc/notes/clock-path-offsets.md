@@ -188,7 +188,9 @@ cal at typ (schematic, this design): nominal locks 4 of 4 codes with a phase err
 (0.76 before) and 9.71 mW. Sample 1 and sample 2 each lock 4 of 4 codes (1 and 0 before), with
 phase errors of 2.38 and 1.68 deg (72.29 and 86.92 before, limit 1.5). The output swing at the
 four codes is 0.246 to 0.275 V in both samples, and the presets sit 26 mV or less from their
-lock points (66 to 394 mV before).
+lock points (66 to 394 mV before). relock at typ reads 45 ns and wake at typ 81.67 ns, as before
+(schematic, nominal), so neither the code step nor the wake waits on the loop. relock and wake
+were not run at slow_cold or fast_hot.
 
 ## Attempts
 
@@ -211,4 +213,3 @@ lock points (66 to 394 mV before).
   at a time on a shared machine) against the 3 aimed at, because it carries the detector.
 - In the whole-circuit benches the operating point is taken with the clock held, so both loops
   start at their limit and the output comes back some tens of ns after the clock starts.
-- relock and wake at typ: RELOCK_WAKE
