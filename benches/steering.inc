@@ -19,9 +19,10 @@
 * before forming the angle. The 20 mV probe keeps k well inside 0 to 1 for offsets of several
 * sigma, and is about the size of the LO swing (35 mV), inside the pairs' linear range.
 *
-* The copy is then swept up and down (5 to 65 ns) before the first en; the deck stops at 66 ns,
-* finds each code's vc (mean of the two sweeps, which cancels the copy's lag) and sets the preset
-* sources, which reach their state cells through 100 ohm from 68 to 76 ns, before the first en.
+* The copy is then swept up and down (5 to 65 ns). The deck reads the sweep at 66 ns, finds each
+* code's vc (mean of the two sweeps, which cancels the copy's lag) and sets the preset sources,
+* which reach their state cells through 100 ohm from 68 to 76 ns, before the first en. cal and
+* relock sweep the copy in a run of its own and leave it out of the whole circuit's run.
 
 * steering stage
 isteer vbench steer_ibias 50u
@@ -53,6 +54,4 @@ vsteer_bn vbench steer_dbn 0
 vsteer_fp vbench steer_dfp 0
 vsteer_fn vbench steer_dfn 0
 
-* preset switches
-vpreset preset_on 0 pwl(0 0 68n 0 68.05n 1 76n 1 76.05n 0)
-.model preset_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+.include preset_switch.inc
