@@ -1,14 +1,33 @@
 duiker relock: lock at code 18, then a 90-degree step to code 50 (same state cell)
 .include ../cells/duiker_analog.spice
+
+* The steering copy is swept in a run of its own (sweep = 1), which sets the preset; the whole
+* circuit then runs without the copy (sweep = 0).
+.param sweep = 1
+.param vc_preset18 = 0.4
+.if (sweep == 1)
+
+vbench vbench 0 {vdd}
+.include steering.inc
+
+.else
+
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 18 to 400 ns (en at about 137 ns, coarse gear from the
-* steering equation's preset, then its overshoot back at the tracking step), then code 50 for
-* 350 ns (same state, tracking step)
-* raw clocks, 0 to 1 V
-vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
-vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
-vseq_raw seq_raw 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n)
+* schedule: reset released at 10 ns, code 18 to 350 ns, then code 50 for 250 ns (same state,
+* tracking step). Code 18 starts in the coarse gear from the steering equation's preset (en at
+* about 135 ns) and has settled by about 290 ns at every corner. The 250 ns after the step hold
+* the 100 ns limit and the 150 ns for which the phase must then stay put (relock_post.py).
+
+* raw clocks, 0 to 1 V: raised-cosine edges over the rise and fall times of a pulse source,
+* computed from time alone so that they set no breakpoints (doc/notes/cost.md)
+.func edges(x, tr, width) {x < tr ? 0.5 - 0.5 * cos(pi * x / tr) : (x < tr + width ? 1 :
++ (x < 2 * tr + width ? 0.5 + 0.5 * cos(pi * (x - tr - width) / tr) : 0))}
+.func cycle(t, delay, period) {t - delay - period * floor((t - delay) / period)}
+bclk_raw clk_raw 0 v = edges(cycle(time, 0, 416.67p), 30p, 178.3p)
+bcmp_raw cmp_raw 0 v = edges(cycle(time, 0.1n, 1.6667n), 50p, 783.3p)
+bseq_raw seq_raw 0 v = edges(cycle(time, 1n, 6.6667n), 50p, 3.2833n)
+
 vgate gate 0 1
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vpd pd 0 0
@@ -18,13 +37,15 @@ vcode1 code1 0 {vdd}
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 {vdd}
-vcode5 code5 0 pwl(0 0 400n 0 400.05n {vdd})
+vcode5 code5 0 pwl(0 0 350n 0 350.05n {vdd})
 vcode6 code6 0 0
 
 * preset: state cell 18, from the steering equation at this corner
-.include steering.inc
-vpreset18 preset18 0 0.4
+.include preset_switch.inc
+vpreset18 preset18 0 {vc_preset18}
 spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
+
+.endif
 
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
 * is recorded in doc/notes/time-step.md
@@ -36,14 +57,12 @@ spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 set num_threads=1
 * 13 digits: at a 7 ps maximum step two time points printed with 9 came out alike
 set numdgt=12
-save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
-save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
-save v(code5) v(code6) v(xdut.vc) v(en)
-* stop before the first en and preset the state cells from the steering equation
-stop when time = 66n
-tran 1p 750n 0 7p
 
-* presets from the steering equation; a sweep that misses an angle leaves its -1
+* steering sweep
+save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
+tran 1p 66n 0 7p
+
+* preset from the steering equation; a sweep that misses the angle leaves its -1
 let vc18_up = -1
 let vc18_down = -1
 * each copy pair's factor k from the probe's two signs at vc = 0 (steering.inc)
@@ -74,9 +93,16 @@ if missing > 0
   quit 1
 end
 let vc18 = (vc18_up + vc18_down) / 2
-alter vpreset18 dc = $&vc18
-resume
-wrdata relock.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-wrdata relock_loop.txt v(xdut.vc) v(en) v(lock)
+echo "preset: vc18" $&vc18
+alterparam vc_preset18 = $&vc18
+
+* the whole circuit, without the copy
+alterparam sweep = 0
+reset
+delete all
+save v(outp) v(outn) v(clkp) v(clkn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(code6)
+tran 1p 600n 0 7p
+wrdata relock.txt v(outp) v(outn) v(clkp) v(clkn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

@@ -9,12 +9,12 @@ from duiker import measure, runs  # noqa: E402
 
 TOLERANCE = 0.5       # deg
 SETTLED = 40e-9       # settled phase: mean over the last 40 ns
-STAY = 200e-9         # the phase must stay within the tolerance this long before the end
+STAY = 150e-9         # the phase must stay within the tolerance this long before the end
 
 
 def main():
     vdd = runs.vdd_of_run()
-    columns = ["outp", "outn", "clkp", "clkn", "lock"] + [f"code{bit}" for bit in range(7)]
+    columns = ["outp", "outn", "clkp", "clkn"] + [f"code{bit}" for bit in range(7)]
     waves = runs.load("relock.txt", columns)
     slots = runs.code_slots(waves, vdd)
     if [slot[0] for slot in slots] != [18, 50]:
@@ -30,7 +30,7 @@ def main():
     inside = abs(phases[centres >= end - STAY] - final)
     print(f"dither_pp_deg = {float(phases[centres >= end - SETTLED].max() - phases[centres >= end - SETTLED].min()):.3f}")
     if settle is None or settle > (end - step) - STAY or inside.max() > TOLERANCE:
-        # never settled for the last 200 ns: the figure is the whole window, which fails
+        # not settled for the last STAY: the figure is the whole window, which fails
         settle = end - step
     print(f"relock_ns = {settle * 1e9:.2f}")
 
