@@ -16,18 +16,14 @@ vbench vbench 0 {vdd}
 
 * schedule: reset released at 10 ns, code 2 to t1 (en at about 135 ns), then 46, 82 and 126 for
 * 270 ns each; each state is new, so the loop slews in the coarse gear from its preset, and the
-* overshoot comes back at the tracking step
-.param t1 = 340n t2 = 610n t3 = 880n
+* overshoot comes back at the tracking step. At slow_cold code 2's state sits near 77 mV, where
+* the coarse gear slews at about 0.25 mV/ns, and it had not locked by 340 ns.
+.param t1 = 400n t2 = 670n t3 = 940n
 
-* raw clocks, 0 to 1 V: raised-cosine edges over the rise and fall times of a pulse source.
-* They are computed from time alone and set no breakpoints; a pulse source's corners cut the
-* step after every edge, which cost 19% more time points (doc/notes/cost.md).
-.func edges(x, tr, width) {x < tr ? 0.5 - 0.5 * cos(pi * x / tr) : (x < tr + width ? 1 :
-+ (x < 2 * tr + width ? 0.5 + 0.5 * cos(pi * (x - tr - width) / tr) : 0))}
-.func cycle(t, delay, period) {t - delay - period * floor((t - delay) / period)}
-bclk_raw clk_raw 0 v = edges(cycle(time, 0, 416.67p), 30p, 178.3p)
-bcmp_raw cmp_raw 0 v = edges(cycle(time, 0.1n, 1.6667n), 50p, 783.3p)
-bseq_raw seq_raw 0 v = edges(cycle(time, 1n, 6.6667n), 50p, 3.2833n)
+* raw clocks, 0 to 1 V
+vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
+vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
+vseq_raw seq_raw 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n)
 
 vgate gate 0 1
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
@@ -130,7 +126,7 @@ save v(code5) v(code6) i(vdd) v(xdut.vc) v(dec)
 save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 * the state cells are read only just after their presets, so they are written up to 81 ns
 stop when time = 81n
-tran 1p 1150n 0 7p
+tran 1p 1210n 0 7p
 wrdata cal_state.txt v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 resume
 

@@ -19,14 +19,10 @@ vbench vbench 0 {vdd}
 * about 135 ns) and has settled by about 290 ns at every corner. The 250 ns after the step hold
 * the 100 ns limit and the 150 ns for which the phase must then stay put (relock_post.py).
 
-* raw clocks, 0 to 1 V: raised-cosine edges over the rise and fall times of a pulse source,
-* computed from time alone so that they set no breakpoints (doc/notes/cost.md)
-.func edges(x, tr, width) {x < tr ? 0.5 - 0.5 * cos(pi * x / tr) : (x < tr + width ? 1 :
-+ (x < 2 * tr + width ? 0.5 + 0.5 * cos(pi * (x - tr - width) / tr) : 0))}
-.func cycle(t, delay, period) {t - delay - period * floor((t - delay) / period)}
-bclk_raw clk_raw 0 v = edges(cycle(time, 0, 416.67p), 30p, 178.3p)
-bcmp_raw cmp_raw 0 v = edges(cycle(time, 0.1n, 1.6667n), 50p, 783.3p)
-bseq_raw seq_raw 0 v = edges(cycle(time, 1n, 6.6667n), 50p, 3.2833n)
+* raw clocks, 0 to 1 V
+vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
+vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
+vseq_raw seq_raw 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n)
 
 vgate gate 0 1
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
