@@ -106,3 +106,24 @@ The marks are out of the bench again, and the CI run at 19c513c gave 81.67, 168.
 as the scratch runs without them. So wake's figure rests on a step that does not place the
 output's edges within a degree. A maximum step for part of a run is what it needs, and ngspice's
 tran sets one maximum for the whole run. Status: open.
+
+## Raised-cosine clocks: halving check failed
+
+To take the clocks' breakpoints out of cal and relock (cost.md), the raw clocks were made with B
+sources from `time` alone, each edge a raised cosine over the pulse's rise or fall time. cal at
+typ (schematic, steering copy in a run of its own, code 2 to 340 ns, 1.15 us) was run at 7 ps and
+at 3.5 ps. Error after the mean of the four codes, deg:
+
+| code | error, 7 ps | error, 3.5 ps | moved | 19c513c's deck, pulse clocks, 7 ps |
+|---|---|---|---|---|
+| 2 | -0.662 | -0.689 | -0.027 | -0.709 |
+| 46 | 0.572 | 0.558 | -0.014 | 0.600 |
+| 82 | 0.702 | 0.772 | +0.070 | 0.760 |
+| 126 | -0.612 | -0.641 | -0.029 | -0.651 |
+
+Every code locked in both runs. Code 82 moved by 0.070 deg, against the 0.05 deg wanted, so the
+smooth clocks at 7 ps fail the check. The pulse clocks at 7 ps come within 0.042 deg of the 3.5 ps
+run at every code, so the short steps after each breakpoint were resolving the clock edges. The
+decks use pulse sources again, and the 7 ps step rests on the check above. Note that code 126 was
+still slewing over its window in all three runs (its decisions all up), so its error carries the
+trajectory as well as the integration.

@@ -1,0 +1,105 @@
+# Cost of the whole-circuit benches
+
+CI is budgeted in run-minutes, the sum of every run's wall minutes with eight runs at once. At
+19c513c cal took 5 x 48.5 of them and relock 3 x 37.5, which is 355 of the 630 in all. On this
+machine, with at most two of our runs at once and other work beside them, the same decks took
+24.9 minutes (cal, typ) and 16.4 minutes (relock, typ). So a CI run costs about twice the time
+of a run here. Every figure below is from the schematic, at typ unless a row says otherwise.
+
+## Where the time goes
+
+We ran the deck that `signoff sim` writes for cal at typ, with `tran` stopped at 240 ns and
+`rusage all` at the end (scratch run):
+
+| item | value |
+|---|---|
+| time points accepted, rejected | 42,568, 1 |
+| mean step | 5.64 ps (maximum 7 ps) |
+| Newton iterations | 133,822 (3.14 a point) |
+| load (device evaluation) | 249 s of 284 s of transient (88%), 1.86 ms an iteration |
+| factor, solve, truncation | 13.6 s, 4.8 s, 6.1 s |
+| writing the three waveform files | under 0.5 s (39 MB) |
+
+The cost is points times iterations times the evaluation of 425 MOS (391 in the circuit and 34
+in the bench's steering copy). Writing costs little: a whole cal run wrote 200 MB in a few
+seconds, and the post script read it in 6.7 s.
+
+The mean step sits under the 7 ps maximum because of breakpoints. Each corner of a pulse source
+is a breakpoint. On the first point after one, ngspice cuts the step to a tenth of the one before
+and the integration order to one, and the step then doubles back to 7 ps over about four points.
+The 2.4 GHz clock alone has four corners every 417 ps, and the comparator's and the sequencer's
+clocks add theirs.
+
+## Changes kept
+
+### The steering copy in a run of its own
+
+The steering copy only sets the presets from its sweep over the first 65 ns, yet its 34 MOS were
+evaluated over the whole run, 8% of the device evaluation. cal and relock now sweep the copy alone
+in a first `tran` (`.param sweep = 1`), compute the presets as before, pass them on with
+`alterparam`, and `reset` into the whole circuit without the copy (`sweep = 0`). The copy sits on
+its own bench supply, so the circuit's stimulus is unchanged, and the preset switches still close
+from 68 to 76 ns (`preset_switch.inc`, which `steering.inc` includes, so wake is unchanged). The
+presets moved by under 10 uV (vc2_up 0.2694708 V against 0.2694768 V at typ).
+
+### relock's lead-in and window
+
+Code 50 now follows at 350 ns instead of 400, and the run ends 250 ns after the step instead of
+350, so relock simulates 600 ns instead of 750. Code 18 had settled by about 275 ns at typ and
+slow_cold and by about 290 ns at fast_hot (runs with the step at 320 ns, below), so the step at
+350 ns leaves at least 60 ns of settled limit cycle before it. relock_post.py now asks the phase
+to stay within 0.5 deg over the last 150 ns instead of 200 (about two periods of the fine limit
+cycle), so the 250 ns still report any relock time up to the 100 ns limit.
+
+### What is written
+
+The post reads cal.txt, vc and dec from cal_loop.txt, and the state cells at 80 ns only. cal now
+writes vc and dec to cal_loop.txt (not vdet, vref, en and lock), and the state cells up to 81 ns
+(at a `stop`). relock no longer writes relock_loop.txt, which nothing read, nor the lock flag. cal
+writes 94 MB instead of 200 MB. The saving in time is small, since writing was cheap.
+
+## Tried and taken out
+
+### Raised-cosine clocks
+
+We made the raw clocks with B sources from `time` alone, each edge a raised cosine over the pulse
+source's rise or fall time, so that they set no breakpoints. The 50% crossings, duty cycle and
+mean were the pulse's (checked to the femtosecond in a small deck). Over the first 240 ns of cal
+the points fell from 42,568 to 34,344 (mean step 6.99 ps) and the iterations from 133,822 to
+110,455, 14% less wall time. The halving check failed, though: at 7 ps against 3.5 ps, code 82's
+error after the mean moved by 0.070 deg (time-step.md). The breakpoints' short steps had resolved
+the clock edges, and without them 7 ps does not. The decks use pulse sources again. A smooth clock
+would need a smaller maximum step, which gives back what it saves.
+
+### cal's code 2 to 340 ns
+
+At typ code 2's phase stays within 0.1 deg of its final mean from about 280 ns. At slow_cold,
+though, its state sits near 77 mV, where the coarse gear slews at about 0.25 mV/ns. It turned at
+about 255 ns, was still walking down at 340 ns (every decision down over the last 40 ns) and did
+not lock, so that run locked three codes of four. Code 2 ends at 400 ns again.
+
+## What was not cut, and why
+
+The cal slots stay at 270 ns, because the loop has not settled sooner. At typ (19c513c's deck),
+code 46 reaches its lock point about 215 ns after its code change, returning from the coarse
+overshoot at the fine gear's one step in four decisions. Code 126 has not settled at all by the
+end of its slot. Over its last 40 ns every decision is up, vdet - vref is still -4 mV, and the
+phase moves by about 0.4 deg in 40 ns. Its lock flag rose 135 ns after the code change all the
+same, because the coarse gear's turn-round gives both decisions in the first lock window. The
+post now prints each code's share of up decisions over its window (up_share_codeN), which reads
+1 or 0 for a slot that is still slewing. Shorter cal slots need a faster return from the coarse
+overshoot (the charge path and the sequencer), not a bench change, and code 126 needs a longer
+slot or that faster return before its figure rests on a settled waveform.
+
+The step stays at 7 ps. The MOS count stays at 391, because every saving listed in mos-count.md
+changes the charge path, the string or the sequencer, and each would need cal and relock rerun at
+every corner. The iterations (3.1 a point against a floor of two) were not worked on.
+
+## Runs
+
+Wall minutes of one run on this machine, with at most two of our runs at once:
+
+| run | corner | simulated | wall, min | figures |
+|---|---|---|---|---|
+| cal, 19c513c's deck | typ | 1.21 us | 24.9 | 4 codes, 0.760 deg, 9.162 mW |
+| relock, 19c513c's deck | typ | 750 ns | 16.4 | 45.00 ns |
