@@ -16,7 +16,7 @@ vbench vbench 0 {vdd}
 
 * schedule: reset released at 10 ns, code 18 to 350 ns, then code 50 for 250 ns (same state,
 * tracking step). Code 18 starts in the coarse gear from the steering equation's preset (en at
-* about 135 ns) and has settled by about 290 ns at every corner. The 250 ns after the step hold
+* about 135 ns) and has settled by about 300 ns at every corner. The 250 ns after the step hold
 * the 100 ns limit and the 150 ns for which the phase must then stay put (relock_post.py).
 
 * raw clocks, 0 to 1 V

@@ -42,12 +42,18 @@ its own bench supply, so the circuit's stimulus is unchanged, and the preset swi
 from 68 to 76 ns (`preset_switch.inc`, which `steering.inc` includes, so wake is unchanged). The
 presets moved by under 10 uV (vc2_up 0.2694708 V against 0.2694768 V at typ).
 
+This takes 34 of 425 MOS out of every Newton iteration, about 8% of the evaluation, while the time
+points stay as they were (215,792 against 215,823 in cal at typ). Under this machine's varying
+load the single runs did not show it (below). It also moved cal's errors after the mean by up to
+0.065 deg, which is the spread of the solver's path (time-step.md).
+
 ### relock's lead-in and window
 
 Code 50 now follows at 350 ns instead of 400, and the run ends 250 ns after the step instead of
-350, so relock simulates 600 ns instead of 750. Code 18 had settled by about 275 ns at typ and
-slow_cold and by about 290 ns at fast_hot (runs with the step at 320 ns, below), so the step at
-350 ns leaves at least 60 ns of settled limit cycle before it. relock_post.py now asks the phase
+350, so relock simulates 600 ns instead of 750. Code 18 settles by about 275 ns at typ and
+slow_cold and by about 300 ns at fast_hot, where it returns from the coarse overshoot at the fine
+gear for about 120 ns. So the step at 350 ns leaves at least 45 ns of settled limit cycle before
+it (a first try at 320 ns left only 30 ns at fast_hot). relock_post.py now asks the phase
 to stay within 0.5 deg over the last 150 ns instead of 200 (about two periods of the fine limit
 cycle), so the 250 ns still report any relock time up to the 100 ns limit.
 
@@ -97,9 +103,33 @@ every corner. The iterations (3.1 a point against a floor of two) were not worke
 
 ## Runs
 
-Wall minutes of one run on this machine, with at most two of our runs at once:
+Wall minutes of one run on this machine, with at most two of our runs at once beside other work
+(load average 5 to 7 on eight cores), so single wall times scatter by 10% or so:
 
 | run | corner | simulated | wall, min | figures |
 |---|---|---|---|---|
 | cal, 19c513c's deck | typ | 1.21 us | 24.9 | 4 codes, 0.760 deg, 9.162 mW |
+| cal, raised-cosine clocks, code 2 to 340 ns | typ | 1.15 us | 20.8 | 4 codes, 0.702 deg, 9.161 mW |
+| the same at 3.5 ps | typ | 1.15 us | 39.5 | 4 codes, 0.772 deg, 9.163 mW |
+| the same at 7 ps | slow_cold | 1.15 us | 21.8 | 3 codes (code 2 not locked), 5.375 deg, 6.371 mW |
+| cal, final deck | typ | 1.21 us | 26.0 | 4 codes, 0.698 deg, 9.160 mW |
 | relock, 19c513c's deck | typ | 750 ns | 16.4 | 45.00 ns |
+| relock, raised-cosine clocks, step at 320 ns | typ | 570 ns | 10.1 | 48.33 ns |
+| the same | slow_cold | 570 ns | 9.7 | 71.67 ns |
+| the same | fast_hot | 570 ns | 9.8 | 21.67 ns |
+| relock, final deck | typ | 600 ns | 12.3 | 51.67 ns |
+| the same | fast_hot | 600 ns | 13.4 | 25.00 ns |
+
+The CI run at 19c513c gave relock 45, 68.33 and 45 ns (typ, slow_cold, fast_hot). relock's
+figure depends on where the fine limit cycle stands when the code steps, so it moves by 5 to 20 ns
+with any change of the path.
+
+## Run-minutes
+
+At about twice the time of a run here, the final relock costs about 28 CI minutes a run against
+37.5, so its three runs take about 84 run-minutes instead of 112. cal keeps its 1.21 us and its
+time points, and the copy's 8% brings its five runs from about 242 to about 225 run-minutes. The
+two benches together come to about 310 of the 355, against a guide of 5 x 20 + 3 x 12 = 136.
+Reaching that needs the cost of a simulated microsecond to fall by half or more, and the cal
+slots to shorten. Both depend on the circuit: the 320-MOS budget (71 MOS over it now), and a
+faster return from the coarse overshoot, which would also let code 126 settle.

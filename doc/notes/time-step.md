@@ -127,3 +127,15 @@ run at every code, so the short steps after each breakpoint were resolving the c
 decks use pulse sources again, and the 7 ps step rests on the check above. Note that code 126 was
 still slewing over its window in all three runs (its decisions all up), so its error carries the
 trajectory as well as the integration.
+
+## How far the solver's path alone moves cal
+
+cal at typ with the bench's steering copy swept in a run of its own (cost.md) simulates the same
+circuit with the same stimulus as 19c513c's deck. Only the copy, which sits on its own ideal
+supply, has left the matrix, and the time points come to 215,792 against 215,823. The errors
+after the mean still moved by +0.065, -0.022, -0.062 and +0.018 deg (codes 2, 46, 82 and 126;
+-0.644, 0.579, 0.698 and -0.633 against -0.709, 0.600, 0.760 and -0.651). A slightly different
+path through the solver changes when the bang-bang loop decides, and the 40 ns means follow. That
+spread is as large as the 0.05 deg the halving check asks for, so one pair of runs cannot resolve
+a move of that size either way. The raised-cosine clocks' 0.070 deg above may be partly this
+spread, but they were taken out all the same.
