@@ -139,3 +139,9 @@ path through the solver changes when the bang-bang loop decides, and the 40 ns m
 spread is as large as the 0.05 deg the halving check asks for, so one pair of runs cannot resolve
 a move of that size either way. The raised-cosine clocks' 0.070 deg above may be partly this
 spread, but they were taken out all the same.
+
+## Halving check of relock with its shorter window
+
+relock at typ (schematic, steering copy in a run of its own, step at 350 ns, 250 ns after it)
+gave 51.67 ns at 7 ps and 51.67 ns at 3.5 ps. The step measured 90.013 and 89.994 deg (moved by
+0.019 deg), and the limit cycle over the last 40 ns 0.16 and 0.34 deg peak to peak.
