@@ -119,8 +119,8 @@ Wall minutes of one run on this machine, with at most two of our runs at once be
 | the same | fast_hot | 570 ns | 9.8 | 21.67 ns |
 | relock, final deck | typ | 600 ns | 12.3 | 51.67 ns |
 | the same at 3.5 ps | typ | 600 ns | 22.4 | 51.67 ns |
-| the same | slow_cold | 600 ns | 12.9 | 71.67 ns |
-| the same | fast_hot | 600 ns | 13.4 | 25.00 ns |
+| relock, final deck | slow_cold | 600 ns | 12.9 | 71.67 ns |
+| relock, final deck | fast_hot | 600 ns | 13.4 | 25.00 ns |
 
 The CI run at 19c513c gave relock 45, 68.33 and 45 ns (typ, slow_cold, fast_hot). relock's
 figure depends on where the fine limit cycle stands when the code steps, so it moves by 5 to 20 ns
