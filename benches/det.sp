@@ -25,9 +25,11 @@ Rbias vbi ibias 1Meg
 Vpda pda 0 0
 
 * clk_in: 300 mV a side from 50 ohm, 30 ps edges, common mode vdd - 0.15 V
+* The clock starts halfway up an edge, so that the limiters' offset loops do not start from
+* their limit, as they would with a clock held at one level in the operating point.
 Vcm cm 0 {vdd-0.15}
-Vclkp sp cm PULSE(-0.15 0.15 0 30p 30p {tp/2-30p} {tp})
-Vclkn sn cm PULSE(0.15 -0.15 0 30p 30p {tp/2-30p} {tp})
+Vclkp sp cm PWL(0 0 15p 0.15 {tp/2-15p} 0.15 {tp/2+15p} -0.15 {tp-15p} -0.15 {tp+15p} 0.15) r=15p
+Vclkn sn cm PWL(0 0 15p -0.15 {tp/2-15p} -0.15 {tp/2+15p} 0.15 {tp-15p} 0.15 {tp+15p} -0.15) r=15p
 Rclkp sp clkp 50
 Rclkn sn clkn 50
 
