@@ -15,6 +15,10 @@ Revision 3 of the plan followed the corners work. Cases 21 to 23 and 28 were fou
 detector's waveforms and a scratch run of the XOR core, and cases 24 to 27 in a reading of the
 revision by a reviewer who had no part in it.
 
+Revision 4 followed the second corners work. Cases 29 to 33 were found in the circuit's and the
+benches' runs, and cases 34 to 37 in a reading of the revision by a reviewer who had no part in
+it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 10 32 14
@@ -267,3 +271,93 @@ revision by a reviewer who had no part in it.
        the cells' density brought its tail 8 mV closer but made eta at slow_cold worse on the
        sinusoidal levels, so it waits for square levels (doc/notes/det-square-levels.md).
      - det bench (eta at every corner); phase_err
+   * - 29
+     - Under mismatch the output's 2.4 GHz amplitude stayed under 0.1 V for most of cal (sample 1
+       near 6 mV for 350 ns). The summing node carried +/-28 to +/-36 mV of clock and a DC offset
+       of -16 to +36 mV that moved with vc and the quadrant, and the limiter's five DC-coupled
+       stages, whose cross pairs raised their DC gain most, sat at +/-0.3 to +/-0.58 V from stage
+       three on. The reference path was exposed alike. AC coupling into stage one alone left stage
+       one's output at -46 to +166 mV.
+     - breaks function under mismatch, the IP puts out no clock
+     - An offset-cancelling loop around each limiter. The predriver's outputs are low-passed
+       (100 kohm a side, 0.5 pF across) and drive a correction pair on the limiter's input loads,
+       so the driving node's offset and every stage's own offset leave together. The cross pairs
+       are out and a sixth stage makes up their gain. Both CI samples now lock four of four codes
+       at typ. The offset left at stage one's input is not shown within a fifth of its signal, and
+       phase_err_mismatch is still missed (signoff/pending, doc/notes/clock-path-offsets.md).
+     - amp (each path's and conv's least amplitude; ``make mismatch`` at fixed seeds, recorded);
+       lim_loop at every corner; cal's two samples (phase_err_mismatch)
+   * - 30
+     - Revision 3 pointed the conv at CMOS inverters for its gain at 2.4 GHz. At ss, -40 C and
+       1.08 V a self-biased inverter sits at its trip point in weak inversion and gains nothing.
+     - blocks phase_err at slow_cold and fast_hot
+     - Gain from CML stages with their gain-bandwidth raised (negative-resistance loads held below
+       latching with mismatch, or active feedback) and a narrow XOR switching window, judged by
+       eta within 1.5% and curvature of 0.3 deg or less. Not built yet: the detector's regime
+       follows the drawn core and the model, and phase_err at slow_cold and fast_hot waits in
+       signoff/pending.
+     - det at every corner (edges, transition share, departure from a line printed); phase_err
+   * - 31
+     - CI took 87 minutes, before the drawn comparator's samples, the charge and state rows, the
+       model, agree and the flow. At that cost CI passes its 120-minute limit once they come in.
+     - nothing lands once the drawn core and the model add their benches
+     - Each run has a budget (cal and agree 20 minutes in CI, relock 15, wake 10, det 10, model 5,
+       cmp_offset 1 a sample, others 3) and CI is held within 35 minutes before the drawn core
+       and the model, 60 with everything. Not met yet: see the README's CI minutes and
+       doc/notes/cost.md.
+     - README (CI's wall minutes and each bench's); doc/notes/cost.md (run-minutes)
+   * - 32
+     - det_slope at slow_cold was judged on eight levels that missed the curve's flattest part. A
+       met row rested on sampling.
+     - det_slope unmet in truth
+     - det sweeps twelve levels over the whole 90-degree range and judges det_slope there. It reads
+       2.579 mV/deg at slow_cold, so the row stands in signoff/pending with that figure until the
+       detector is straight (doc/notes/det-square-levels.md, det-bench-settling.md).
+     - det
+   * - 33
+     - wake read 168.33 ns at slow_cold from two single 3.3 ns windows that jumped 1.15 to 1.5 deg
+       and came straight back, in a bench with no maximum step (steps of up to 43 ps, one degree
+       being 1.16 ps).
+     - wake's figure untrue either way
+     - Pulse sources put a breakpoint every 18 ps from the first en to the clock stop and from the
+       wake to the end, so the step stays near 2 ps where phase is read (99th percentile
+       9.2 ps), and the 10 us hold still steps coarsely. The halving check moved the phase before
+       pd by 0.08 deg, recorded as a caveat (doc/notes/time-step.md).
+     - wake at every corner
+   * - 34
+     - The per-run guide was priced at five runs at once, but CI runs eight, where the whole
+       circuit costs about 40 run-minutes a simulated microsecond. cal's 20 minutes then buys
+       0.5 us, under four slots of blank and lock window, and agree and the faults' reruns add
+       more.
+     - CI past 60 minutes
+     - CI is budgeted in run-minutes with eight runs at once, 240 before the drawn core and the
+       model, 440 with everything. Each fault is aimed at the cheapest check that catches it.
+       cal's slots have not come down, because the loop returns from the coarse overshoot in
+       the fine gear (doc/notes/cost.md).
+     - README (CI's wall minutes and each bench's); doc/notes/cost.md
+   * - 35
+     - The blocks table's currents summed to 9.4 to 10.2 mA, against the 8.75 mA that 10.5 mW
+       allows.
+     - active_power, once a stronger conv comes in
+     - Currents per instance are held within 8.75 mA at typ. Each limiter now draws 1.43 mA (1.21
+       before) for its sixth stage and its correction pair, and cal at typ reads 9.71 mW.
+     - active_power
+   * - 36
+     - The model was to read only eta and z from the detector, while the local slope falls 20 to
+       35% toward +/-45 deg, so agree would fail for the model's own reason. wake, pending after
+       three attempts, was not placed in the order of the work.
+     - model_agreement; wake left open
+     - The model will read the detector's measured curve (twelve or more settled levels,
+       interpolated), as det now sweeps. The limiter's offset fix is kept inside the limiter so
+       that the later conv work builds on it. wake is taken up again with the phase rows if it
+       still misses.
+     - agree at every corner (not built yet); wake
+   * - 37
+     - Cross pairs biased from a fixed current cannot hold their loop gain over corners, since gm
+       rises 1.3 to 1.6 times from fast_hot to slow_cold. amp at typ and slow_cold alone covered
+       neither fast_hot, nor the reference path, nor the convs.
+     - the offset rule at slow_cold; phase_err at fast_hot through eta
+     - The limiter has no cross pairs. The amp bench carries the output path, the reference path
+       and both convs and prints each one's least amplitude, and ``make mismatch`` runs it at 30
+       fixed-seed samples at every corner (doc/notes/clock-path-offsets.md).
+     - amp; ``make mismatch``
