@@ -435,24 +435,27 @@ def straight_line_departure(x, y):
     return float(slope), float(departure)
 
 
+def _values(values, empty, bad, positive=False):
+    """values as floats; none, a value not finite or (with positive) not above zero fail."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError(empty)
+    if any(not math.isfinite(value) or (positive and value <= 0) for value in values):
+        raise MeasureError(bad)
+    return values
+
+
 def phase_spread_deg(phases):
     """Largest less smallest of a set of phases in degrees, taken across the +/-180 wrap."""
-    phases = [float(phase) for phase in phases]
-    if not phases:
-        raise MeasureError("no phases")
-    if any(not math.isfinite(phase) for phase in phases):
-        raise MeasureError("phase not finite")
+    phases = _values(phases, "no phases", "phase not finite")
     offsets = [wrap_deg(phase - phases[0]) for phase in phases]
     return max(offsets) - min(offsets)
 
 
 def range_db(amplitudes):
     """Largest over smallest of a set of amplitudes, in dB."""
-    amplitudes = [float(value) for value in amplitudes]
-    if not amplitudes:
-        raise MeasureError("no amplitudes")
-    if any(not (math.isfinite(value) and value > 0) for value in amplitudes):
-        raise MeasureError("amplitude not finite or not positive")
+    amplitudes = _values(amplitudes, "no amplitudes", "amplitude not finite or not positive",
+                         positive=True)
     return 20 * math.log10(max(amplitudes) / min(amplitudes))
 
 
@@ -469,11 +472,7 @@ def window_levels(t, v, f0, windows):
 
 def least(values):
     """(index, value) of the smallest entry; the first of equal ones."""
-    values = [float(value) for value in values]
-    if not values:
-        raise MeasureError("nothing to pick from")
-    if any(not math.isfinite(value) for value in values):
-        raise MeasureError("value not finite")
+    values = _values(values, "nothing to pick from", "value not finite")
     index = min(range(len(values)), key=lambda position: (values[position], position))
     return index, values[index]
 
