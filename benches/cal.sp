@@ -1,30 +1,15 @@
 duiker cal: whole circuit and sequencer, codes 2, 46, 82 and 126 in turn
 .include ../cells/duiker_analog.spice
-
-* The steering copy is swept in a run of its own (sweep = 1), which sets the presets; the whole
-* circuit then runs without the copy (sweep = 0), so its 34 MOS cost nothing over the long run.
-.param sweep = 1
-.param vc_preset2 = 0.4 vc_preset14 = 0.4 vc_preset18 = 0.4 vc_preset30 = 0.4
-.if (sweep == 1)
-
-vbench vbench 0 {vdd}
-.include steering.inc
-
-.else
-
 .include harness.inc
 
-* schedule: reset released at 10 ns, code 2 to t1 (en at about 135 ns), then 46, 82 and 126 for
+* schedule: reset released at 10 ns, code 2 to t1 (en at about 137 ns), then 46, 82 and 126 for
 * 270 ns each; each state is new, so the loop slews in the coarse gear from its preset, and the
-* overshoot comes back at the tracking step. At slow_cold code 2's state sits near 77 mV, where
-* the coarse gear slews at about 0.25 mV/ns, and it had not locked by 340 ns.
+* overshoot comes back at the tracking step within about 220 ns of the code change
 .param t1 = 400n t2 = 670n t3 = 940n
-
 * raw clocks, 0 to 1 V
 vclk_raw clk_raw 0 pulse(0 1 0 30p 30p 178.3p 416.67p)
 vcmp_raw cmp_raw 0 pulse(0 1 0.1n 50p 50p 783.3p 1.6667n)
 vseq_raw seq_raw 0 pulse(0 1 1n 50p 50p 3.2833n 6.6667n)
-
 vgate gate 0 1
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vpd pd 0 0
@@ -38,17 +23,15 @@ vcode5 code5 0 pwl(0 0 {t1} 0 {t1 + 50p} {vdd} {t2} {vdd} {t2 + 50p} 0 {t3} 0 {t
 vcode6 code6 0 pwl(0 0 {t2} 0 {t2 + 50p} {vdd})
 
 * presets: each test code's state cell, from the steering equation at this corner
-.include preset_switch.inc
-vpreset2 preset2 0 {vc_preset2}
-vpreset14 preset14 0 {vc_preset14}
-vpreset18 preset18 0 {vc_preset18}
-vpreset30 preset30 0 {vc_preset30}
+.include steering.inc
+vpreset2 preset2 0 0.4
+vpreset14 preset14 0 0.4
+vpreset18 preset18 0 0.4
+vpreset30 preset30 0 0.4
 spreset2 preset2 xdut.xstate.s2 preset_on 0 preset_switch
 spreset14 preset14 xdut.xstate.s14 preset_on 0 preset_switch
 spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 spreset30 preset30 xdut.xstate.s30 preset_on 0 preset_switch
-
-.endif
 
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
 * is recorded in doc/notes/time-step.md
@@ -60,10 +43,13 @@ spreset30 preset30 xdut.xstate.s30 preset_on 0 preset_switch
 set num_threads=1
 * 13 digits: at a 7 ps maximum step two time points printed with 9 came out alike
 set numdgt=12
-
-* steering sweep
-save v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
-tran 1p 66n 0 7p
+save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(code5) v(code6) i(vdd) v(xdut.vc) v(dec) v(en) v(xdut.vdetp) v(xdut.vdetn)
+save v(xdut.vrefp) v(xdut.vrefn) v(steer_vc) i(vsteer_ap) i(vsteer_an) i(vsteer_bp) i(vsteer_bn) i(vsteer_fp) i(vsteer_fn)
+save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
+* stop before the first en and preset the state cells from the steering equation
+stop when time = 66n
+tran 1p 1210n 0 7p
 
 * presets from the steering equation; a sweep that misses an angle leaves its -1
 let vc2_up = -1
@@ -108,29 +94,17 @@ if missing > 0
   quit 1
 end
 let vc2 = (vc2_up + vc2_down) / 2
+alter vpreset2 dc = $&vc2
 let vc14 = (vc14_up + vc14_down) / 2
+alter vpreset14 dc = $&vc14
 let vc18 = (vc18_up + vc18_down) / 2
+alter vpreset18 dc = $&vc18
 let vc30 = (vc30_up + vc30_down) / 2
-echo "preset: vc2 vc14 vc18 vc30" $&vc2 $&vc14 $&vc18 $&vc30
-alterparam vc_preset2 = $&vc2
-alterparam vc_preset14 = $&vc14
-alterparam vc_preset18 = $&vc18
-alterparam vc_preset30 = $&vc30
-
-* the whole circuit, without the copy
-alterparam sweep = 0
-reset
-delete all
-save v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4)
-save v(code5) v(code6) i(vdd) v(xdut.vc) v(dec)
-save v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
-* the state cells are read only just after their presets, so they are written up to 81 ns
-stop when time = 81n
-tran 1p 1210n 0 7p
-wrdata cal_state.txt v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
+alter vpreset30 dc = $&vc30
 resume
 
 wrdata cal.txt v(outp) v(outn) v(clkp) v(clkn) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vdd)
-wrdata cal_loop.txt v(xdut.vc) v(dec)
+wrdata cal_loop.txt v(xdut.vc) v(xdut.vdetp)-v(xdut.vdetn) v(xdut.vrefp)-v(xdut.vrefn) v(en) v(dec) v(lock)
+wrdata cal_state.txt v(xdut.xstate.s2) v(xdut.xstate.s14) v(xdut.xstate.s18) v(xdut.xstate.s30)
 .endc
 .end

@@ -22,7 +22,7 @@ def main():
     waves = runs.load("cal.txt", columns)
     time = waves["time"]
     lock = runs.logic_level(waves["lock"], vdd)
-    loop = runs.load("cal_loop.txt", ["vc", "dec"])
+    loop = runs.load("cal_loop.txt", ["vc", "vdet", "vref", "en", "dec", "lock"])
     states = runs.load("cal_state.txt", [f"s{code % 32}" for code in TEST_CODES])
 
     slots = [slot for slot in runs.code_slots(waves, vdd) if slot[0] in TEST_CODES]
@@ -58,10 +58,6 @@ def main():
         if not settled.any():
             raise measure.MeasureError(f"no loop samples in code {code}'s window")
         print(f"preset_off_code{code}_mv = {(preset - float(loop['vc'][settled].mean())) * 1e3:.2f}")
-
-        # a settled loop takes both decisions over the window; 0 or 1 means it is still slewing
-        up_share = float(runs.logic_level(loop["dec"][settled], vdd).mean())
-        print(f"up_share_code{code} = {up_share:.3f}")
 
     errors = measure.errors_about_mean(offsets)
     for code, error in zip(TEST_CODES, errors):
