@@ -35,7 +35,7 @@ clocks add theirs.
 ### The steering copy in a run of its own
 
 The steering copy only sets the presets from its sweep over the first 65 ns, yet its 34 MOS were
-evaluated over the whole run, 8% of the device evaluation. cal and relock now sweep the copy alone
+evaluated over the whole run, 8% of the device evaluation. relock now sweeps the copy alone
 in a first `tran` (`.param sweep = 1`), compute the presets as before, pass them on with
 `alterparam`, and `reset` into the whole circuit without the copy (`sweep = 0`). The copy sits on
 its own bench supply, so the circuit's stimulus is unchanged, and the preset switches still close
@@ -46,6 +46,13 @@ This takes 34 of 425 MOS out of every Newton iteration, about 8% of the evaluati
 points stay as they were (215,792 against 215,823 in cal at typ). Under this machine's varying
 load the single runs did not show it (below). It also moved cal's errors after the mean by up to
 0.065 deg, which is the spread of the solver's path (time-step.md).
+
+cal went back to one run with the copy in it. With the copy alone in the first run, its devices
+take other mismatch draws than in the whole circuit, and in the CI run at 3f65fb1 both fixed-seed
+samples stopped in the first run: sample 1's copy pair factor kb read 0.97, outside the probe's
+0.1 to 0.9. The same seeds with the copy in the whole circuit's run set their presets and locked
+every code. cal's writing went back with it, and cal_post no longer prints up_share_codeN.
+relock has no mismatch samples and keeps the two runs.
 
 ### relock's lead-in and window
 
@@ -62,7 +69,8 @@ cycle), so the 250 ns still report any relock time up to the 100 ns limit.
 The post reads cal.txt, vc and dec from cal_loop.txt, and the state cells at 80 ns only. cal now
 writes vc and dec to cal_loop.txt (not vdet, vref, en and lock), and the state cells up to 81 ns
 (at a `stop`). relock no longer writes relock_loop.txt, which nothing read, nor the lock flag. cal
-writes 94 MB instead of 200 MB. The saving in time is small, since writing was cheap.
+wrote 94 MB instead of 200 MB. The saving in time was small, since writing was cheap, and cal
+writes as before since it went back to one run (above).
 
 ## Tried and taken out
 
@@ -93,7 +101,7 @@ end of its slot. Over its last 40 ns every decision is up, vdet - vref is still 
 phase moves by about 0.4 deg in 40 ns. Its lock flag rose 135 ns after the code change all the
 same, because the coarse gear's turn-round gives both decisions in the first lock window. The
 post now prints each code's share of up decisions over its window (up_share_codeN), which reads
-1 or 0 for a slot that is still slewing. Shorter cal slots need a faster return from the coarse
+1 or 0 for a slot that is still slewing (that print left again with cal's one-run deck). Shorter cal slots need a faster return from the coarse
 overshoot (the charge path and the sequencer), not a bench change, and code 126 needs a longer
 slot or that faster return before its figure rests on a settled waveform.
 
@@ -130,8 +138,8 @@ with any change of the path.
 
 At about twice the time of a run here, the final relock costs about 28 CI minutes a run against
 37.5, so its three runs take about 84 run-minutes instead of 112. cal keeps its 1.21 us and its
-time points, and the copy's 8% brings its five runs from about 242 to about 225 run-minutes. The
-two benches together come to about 310 of the 355, against a guide of 5 x 20 + 3 x 12 = 136.
+time points and, with the copy back in its run, its five runs stay near 242 run-minutes. The
+two benches together come to about 325 of the 355, against a guide of 5 x 20 + 3 x 12 = 136.
 Reaching that needs the cost of a simulated microsecond to fall by half or more, and the cal
 slots to shorten. Both depend on the circuit: the 320-MOS budget (71 MOS over it now), and a
 faster return from the coarse overshoot, which would also let code 126 settle.
