@@ -21,8 +21,10 @@
 *
 * The copy is then swept up and down (5 to 65 ns). The deck reads the sweep at 66 ns, finds each
 * code's vc (mean of the two sweeps, which cancels the copy's lag) and sets the preset sources,
-* which reach their state cells through 100 ohm from 68 to 76 ns, before the first en. cal and
-* relock sweep the copy in a run of its own and leave it out of the whole circuit's run.
+* which reach their state cells through 100 ohm from 68 to 76 ns, before the first en. relock
+* sweeps the copy in a run of its own and leaves it out of the whole circuit's run. cal keeps it
+* in its run, because alone the copy takes other mismatch draws, and one of cal's fixed-seed
+* samples then fell outside the probe.
 
 * steering stage
 isteer vbench steer_ibias 50u

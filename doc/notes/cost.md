@@ -36,8 +36,8 @@ clocks add theirs.
 
 The steering copy only sets the presets from its sweep over the first 65 ns, yet its 34 MOS were
 evaluated over the whole run, 8% of the device evaluation. relock now sweeps the copy alone
-in a first `tran` (`.param sweep = 1`), compute the presets as before, pass them on with
-`alterparam`, and `reset` into the whole circuit without the copy (`sweep = 0`). The copy sits on
+in a first `tran` (`.param sweep = 1`), computes the preset as before, passes it on with
+`alterparam`, and `reset`s into the whole circuit without the copy (`sweep = 0`). The copy sits on
 its own bench supply, so the circuit's stimulus is unchanged, and the preset switches still close
 from 68 to 76 ns (`preset_switch.inc`, which `steering.inc` includes, so wake is unchanged). The
 presets moved by under 10 uV (vc2_up 0.2694708 V against 0.2694768 V at typ).
