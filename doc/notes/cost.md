@@ -143,3 +143,29 @@ two benches together come to about 325 of the 355, against a guide of 5 x 20 + 3
 Reaching that needs the cost of a simulated microsecond to fall by half or more, and the cal
 slots to shorten. Both depend on the circuit: the 320-MOS budget (71 MOS over it now), and a
 faster return from the coarse overshoot, which would also let code 126 settle.
+
+## The CI run at 3f65fb1
+
+A fresh-clone `.ci/run` at 3f65fb1 (eight runs at once, no other simulation beside them) took
+2345 s. Its wall minutes a run, summed over each bench's runs:
+
+| bench | runs | wall minutes a run | run-minutes |
+|---|---|---|---|
+| cal | 3 (the two samples stopped at their presets) | 27.6 to 29.0 | 85.5 |
+| relock | 3 | 13.5 to 13.9 | 41.1 |
+| wake | 3 | 22.8 to 24.1 | 70.8 |
+| det | 1 | 5.3 | 5.3 |
+| amp | 1 | 5.6 | 5.6 |
+| cmp_offset | 30 | 0.3 to 0.5 | 12.1 |
+| hold | 3 | 1.2 to 1.3 | 3.8 |
+| pd | 1 | 0.2 | 0.2 |
+| all | | | 224 |
+
+With the two cal samples, at a nominal cal's time each, the sum comes to about 280 run-minutes
+against the 240 aimed at. cal and relock took about half the minutes of the 19c513c run (48.5 and
+37.5), on a machine of whose speed against that run's we have no other measure, so the
+run-minutes above are what the budget is held against from now on. wake costs more than before
+(21.5), because its step is now bounded wherever phase is read (time-step.md). The marks run
+from the first en (150 ns) to the clock stop (405 ns), though at typ the loop holds its lock
+point from about 260 ns, so an earlier pd would save about 25,000 of its 178,000 points. That
+has not been run.
