@@ -189,8 +189,10 @@ cal at typ (schematic, this design): nominal locks 4 of 4 codes with a phase err
 phase errors of 2.38 and 1.68 deg (72.29 and 86.92 before, limit 1.5). The output swing at the
 four codes is 0.246 to 0.275 V in both samples, and the presets sit 26 mV or less from their
 lock points (66 to 394 mV before). relock at typ reads 45 ns and wake at typ 81.67 ns, as before
-(schematic, nominal), so neither the code step nor the wake waits on the loop. relock and wake
-were not run at slow_cold or fast_hot.
+(schematic, nominal), so neither the code step nor the wake waits on the loop. The CI run at
+3f65fb1, with relock's shorter deck and wake's bounded step, read relock 75, 71.67 and 55 ns and
+wake 81.67, 81.67 and 85 ns at typ, slow_cold and fast_hot, and every code locked at every
+corner.
 
 ## Attempts
 
