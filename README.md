@@ -34,100 +34,109 @@ same-state relock, a wake and a later refresh start at the tracking step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `.ci/run` on a clean clone of the design at
-commit 19c513c. The commits after it change documents and the pending list's reasons.
-Rows not met are listed, with their reasons, in `signoff/pending`.
+The cal rows come from `signoff sim signoff/duiker.toml cal --corner typ,slow_cold,fast_hot` on
+the tree at c96a6a9, the cal deck as it stands (its mismatch samples at slow_cold and fast_hot,
+which no row asks for, were stopped). Unless a row says otherwise, the others come from
+one `.ci/run` on a clean clone at 3f65fb1, whose circuits and other benches are the same. In that
+CI run cal swept the bench's steering copy in a run of its own, and both mismatch samples stopped
+at their presets (doc/notes/cost.md), so cal went back to one run. Its nominal figures were 4, 4
+and 4 codes, 0.689, 5.53 and 15.63 deg and 9.707 mW. Rows not met are listed, with their reasons,
+in `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
-| calibrated phase error, deg (1.5) | 0.76 | 5.43 | 10.12 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 72.29, 86.92 (a) | | | cal |
-| active power, mW (11, typ) | 9.16 | 6.37 | 12.07 | cal |
-| comparator offset sigma, 30 samples, mV (1.5) | 1.26 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 45 | 68.33 | 45 | relock |
-| wake after 10 us of power-down, ns (150) | 81.67 | 168.33 (c) | 81.67 | wake |
-| power-down current, uA (5) | | | 2.77 | pd |
-| detector slope, least, mV/deg (3 at slow_cold) | 3.23 (b) | 3.11 | 2.79 (b) | det |
+| calibrated phase error, deg (1.5) | 1.03 (a) | 5.50 | 15.58 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 2.38, 1.68 (b) | | | cal |
+| active power, mW (11, typ) | 9.71 | 6.80 | 12.78 | cal |
+| comparator offset sigma, 30 samples, mV (1.5) | 1.27 | | | cmp_offset |
+| relock after a 90-degree step, ns (100) | 75 | 71.67 | 55 | relock |
+| wake after 10 us of power-down, ns (150) | 81.67 | 81.67 | 85 | wake |
+| power-down current, uA (5) | | | 2.80 | pd |
+| detector slope, least of twelve levels, mV/deg (3 at slow_cold) | 3.31 (c) | 2.59 | 2.23 (c) | det |
 | state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
-| output amplitude flatness, dB (stretch, 1.5) | 0.43 | | | amp |
+| output amplitude flatness, dB (stretch, 1.5) | 0.48 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
+| offset loop phase margin, deg (no row) | 92.3 (d) | 89.6 (d) | 96.1 (d) | lim_loop |
 
-(a) Sample 1 locked one of four codes and sample 2 none. Their presets sat 66 to 394 mV from
-the lock points. (b) From
-`signoff sim signoff/duiker.toml det --corner C` on the same detector and drive
-(doc/notes/clock-drive-third-harmonic.md); CI runs det at slow_cold only, the row's corner. Active
-power at slow_cold and fast_hot is printed for reading; the row is judged at typ. cal and relock
-step at most 7 ps (doc/notes/time-step.md); wake has no maximum step. (c) Two single 3.3 ns windows, at 105 and 165 ns after the
-wake, read 1.50 and 1.15 deg off. Between and after them the phase was within 0.85 deg from
-about 82 ns on. wake has no maximum step (signoff/pending).
+(a) At typ codes 82 and 126 still drift at the end of their 270 ns slots (vc moved 0.7 and
+2.4 mV over the last 40 ns in this cal run), because a state returns from
+the coarse gear's overshoot in the fine gear, so this figure is not yet a settled one
+(doc/notes/cost.md). (b) Both samples lock four of four codes (one and none before), with the
+output's swing at 0.246 to 0.275 V. (c) From `signoff sim signoff/duiker.toml det --corner C` on
+the same tree; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
+fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps, and
+wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d) From
+`signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
+gain is highest); no locked row reads it, so CI does not run it.
 
-The detector bench (det, schematic; typ and fast_hot as in (b)):
+Rows that moved since the CI run at 19c513c, all still on the same side of their limits but
+det_slope and wake: phase_err at typ 0.76 to 1.03 deg, active power 9.16 to 9.71 mW (the
+limiters' sixth stage and correction pairs), relock 45, 68.33 and 45 ns to 75, 71.67 and 55 ns
+(600 ns deck, the limiters' loops), cmp_offset sigma 1.26 to 1.27 mV (the search bench),
+det_slope 3.11 on eight levels to 2.59 mV/deg on twelve (now pending), and wake at slow_cold
+168.33 to 81.67 ns (its step bounded, now met).
+
+The detector bench (det, twelve levels, schematic; typ and fast_hot as in (c)):
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| eta, the slope against the replica string's span | 1.047 | 1.134 | 0.832 |
-| zero, deg | -2.82 | -4.58 | -0.93 |
-| skew between the XOR's levels, references I, Q, -I, -Q, deg | -1.56, -1.93, -1.54, -1.94 | -4.29, -4.55, -4.07, -4.56 | -0.28, 0.12, -0.28, 0.12 |
-| mux node crossings, I, Q, -I, -Q, deg | 1.07, -0.14, 1.07, -0.14 | -0.09, 0.88, -0.10, 0.88 | 1.93, -1.76, 1.93, -1.76 |
-| the filter's quadrature error, deg (0.5) | 0.31 | 0.58 | 0.27 |
-| slowest XOR level edge, 10-90%, ps (30) | | 138.3 | |
-| XOR current in transition, share of a period (0.25) | | 0.764 | |
-| departure from a line over +/-45 deg, deg (0.3), levels | | 2.00, 5 | |
+| eta, the slope against the replica string's span | 0.990 | 1.138 | 0.795 |
+| zero, deg | -2.86 | -4.37 | -1.07 |
+| skew between the XOR's levels, references I, Q, -I, -Q, deg | -2.11, -2.29, -2.12, -2.29 | -3.66, -4.08, -3.59, -4.08 | -0.73, -0.30, -0.75, -0.30 |
+| mux node crossings, I, Q, -I, -Q, deg | 1.50, -0.67, 1.50, -0.67 | 0.42, 0.60, 0.42, 0.60 | 2.21, -2.38, 2.21, -2.38 |
+| the filter's quadrature error, deg (0.5) | 0.28 | 0.53 | 0.32 |
+| slowest XOR level edge, 10-90%, ps (30) | | 139.2 | |
+| XOR current in transition, share of a period (0.25) | | 0.766 | |
+| departure from a line over +/-45 deg, deg (0.3) | | 1.54 | |
 
-The whole circuit now locks every test code at every corner, relocks within 70 ns at every
-corner, wakes within 82 ns at typ and fast_hot, and meets the phase error at typ. Four changes
-made the difference since the last CI run in this file's history. A coarse gear acquires a state not yet
-calibrated at about 1.5 mV/ns instead of 0.27, so code 46 at fast_hot, whose preset sits 87 mV
-from its lock point, locks within a 270 ns slot (doc/notes/charge-coarse-gear.md,
-loop-coarse-overshoot.md). A linear clock buffer behind a two-section low-pass, with a pole at the
-limiters' inputs, cuts the filter's third harmonic 4 to 6 times, and the detector's skew by
-reference now spreads 0.4 to 0.5 deg instead of 2.0 to 2.8 (doc/notes/clock-drive-third-harmonic.md).
-The fine gear steps on one decision in four, and `fine` rises on the synchronised decision that
-completes the pair, so a relock's overshoot at the tracking step is undone within about 40 ns
-(doc/notes/charge-fine-steps.md, loop-delay.md).
+The clock paths now pass mismatch. Each limiter (the output path's and the reference path's,
+one cell) is six DC-coupled CML stages with no cross pairs, inside an offset-cancelling loop:
+the predriver's outputs are low-passed (100 kohm a side, 0.5 pF across) and drive a correction
+pair on the limiter's input loads. The loop removes the offset of the node that drives the
+limiter together with every stage's own, where the old limiter's stages sat at +/-0.3 to
++/-0.58 V and its output fell to a few mV. Its loop gain is 18 to 40 without clock, with a
+unity-gain frequency of 36 to 56 MHz and a phase margin of 90 to 96 deg (lim_loop), and it takes
+up a reference or quadrant change within the 20 ns blank before en. Both CI mismatch samples now
+lock every code. Each limiter draws 1.43 mA (1.21 before), which took active power at typ from
+9.16 to 9.71 mW (doc/notes/clock-path-offsets.md).
 
-The comparator's latch tail is now its clock switch alone. Over a 410 uA source the latch had not
-resolved +/-0.78 mV by the end of its half period at slow_cold, and the NAND latch held the last
-decision. That hysteresis held the fine gear's decisions for 60 to 80 ns at a time, and the
-phase wandered 1.06 deg peak to peak at slow_cold. The wander is now 0.43 deg, and relock there
-went from 349.97 to 68.33 ns. The offset sigma rose from 1.17 to 1.26 mV
-(doc/notes/cmp-latch-resolution.md).
+The amp bench now carries the detector as the output's load, so it prints the least fundamental
+amplitude of the output limiter, the reference limiter and both convs over all levels and
+quadrants. `make mismatch` runs it at 30 fixed-seed samples at each corner, outside CI. Samples
+1 to 8 of each corner have been run (24 runs). Once settled (20 ns after a quadrant or reference
+change), every path is within the aim of 80% of its corner's nominal at typ and fast_hot. At
+slow_cold the output limiter misses it in two samples and the output conv in five, because the
+bench's 80 mV vc steps move the summing node's offset faster than the loop follows
+(doc/notes/clock-path-offsets.md lists each sample).
+
+The det bench now sweeps twelve levels over the whole 90-degree range, and det_slope is judged
+there: 2.59 mV/deg at slow_cold, where the eight-level bench read 3.11 on the same detector, so the
+row is back in `signoff/pending` with its true figure. wake's step is bounded by breakpoints every
+18 ps from the first en to the clock stop and from the wake to the end, and wake now meets its
+limit at every corner (doc/notes/time-step.md). cmp_offset finds each trip point by a coarse and a
+fine ramp from a settled operating point instead of three slow ramps, at about a ninth of the cost
+a sample (doc/notes/cmp-offset-bench.md).
 
 What keeps the main rows open:
 
-- The detector's slope against the replica (eta) still follows the corner, and the linear drive
-  moved it further at slow_cold: 1.047 at typ, 1.134 at slow_cold and about 0.83 at fast_hot (det
-  bench, schematic). Codes 46 and 82 sit 40 deg from their axes, so they land (1/eta - 1) x 40 deg
-  off, which sets the phase error at slow_cold and fast_hot (doc/notes/det-replica-span.md). The
-  XOR's levels are still near-sinusoids: the det bench now prints their edges (134 to 139 ps
-  against 30), the XOR's current in transition (0.70 to 0.76 of a period against 0.25) and the
-  curve's departure from a line (0.44 to 2.0 deg against 0.3), and no conv tried so far gives
-  square levels at slow_cold within its current (doc/notes/det-square-levels.md).
-- In the mismatch samples the presets sit far from the lock points: 66 to 304 mV in sample 1
-  and 203 to 394 mV in sample 2 (cal's preset_off figures). Sample 1 locked one code and sample 2
-  none. Five of the seven unlocked codes ended with the output's swing between 2 and 87 mV.
-  Why has not been traced yet.
-- wake at slow_cold: the loop settles by about 82 ns. Two single 3.3 ns windows then jump
-  1.15 to 1.5 deg and straight back, which the loop cannot do, so the figure is 168.33 ns. wake
-  has no maximum step: after the wake its step has a median of 10 ps and reaches 43 ps, and one
-  degree is 1.16 ps. Pulse sources meant to hold the step to 7 ps set no breakpoints. Yet they
-  moved the solver's path enough that the CI run at a120ea9 gave 81.67, 81.67 and 315 ns, from
-  one window at fast_hot. They are out of the bench again (doc/notes/time-step.md).
-- The loop's delay is about 11 ns, most of it in the comparator's input capacitance, so the coarse
-  gear overshoots by 18 to 25 mV and a cal slot needs 270 ns, against the 200 ns aimed at
-  (doc/notes/loop-delay.md).
+- The detector's slope against the replica (eta) follows the corner: 0.990 at typ, 1.138 at
+  slow_cold and 0.795 at fast_hot (det bench, schematic). Codes 46 and 82 sit 40 deg from their
+  axes, so they land about (1/eta - 1) x 40 deg off, which sets the phase error at slow_cold and
+  fast_hot. The XOR's levels are still near-sinusoids (doc/notes/det-square-levels.md).
+- The mismatch samples lock every code but miss the phase error (cal's samples above). What sets
+  the remaining error has not been traced.
+- The offset left at stage one's input is not shown within a fifth of the signal there
+  (3 sigma): stage two's offset over stage one's gain leaves ratios of 0.40 to 0.50 at typ.
+- At typ the last two codes have not settled by the end of their slots, as (a) says. A faster
+  return from the coarse overshoot would settle them and shorten cal, which is also what cal's
+  cost needs (doc/notes/cost.md).
 
 Three recorded attempts of each open row are in doc/notes/open-rows-attempts.md and
-loop-coarse-overshoot.md. A twelve-level version of the det bench, made for square levels, reads
-the least slope at slow_cold under 3 mV/deg where the eight-level bench that judges det_slope
-does not, because the curve is flattest where the eight levels do not fall. It is not in the
-tree, and the gap is listed in `signoff/pending`.
-
-Each design failure met so far has a note in `doc/notes/`. The circuit holds 391 MOS, counted as
-instanced, against the 320 the plan allows; the test that checks it stands as a listed miss
-(doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD flow, the layout, the
-datasheet and the planted faults are not built yet.
+loop-coarse-overshoot.md. Each design failure met so far has a note in `doc/notes/`. The circuit
+holds 385 MOS, counted as instanced, against the 320 the plan allows; the test that checks it
+stands as a listed miss (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD
+flow, the layout, the datasheet and the planted faults are not built yet.
 
 ## Running it
 
@@ -138,7 +147,7 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which is not a sign-off.
 
 The main job, calibrating the four test codes with the whole circuit at the typical corner and
-printing the phase of each (about 50 CPU-minutes):
+printing the phase of each (about 25 minutes alone on this design):
 
     make cal
 
@@ -150,29 +159,34 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run that made the figures above (commit 19c513c, fresh
-clone, empty HOME) took 87 minutes on 8 cores (5240 s), against the 45 minutes aimed at. An
-earlier run of the same circuits (a120ea9) took 85 minutes (5096 s). Each simulation is
-single-threaded, and eight ran at a time with no other simulation beside them. Their wall minutes
-in the 19c513c run, which stand for their CPU minutes:
-- cal: 48 to 49 at each corner and for each mismatch sample (1.21 us of the whole circuit at the
-  7 ps step, 270 ns slots);
-- relock: 37 to 38;
-- wake: 21 to 22;
-- det: 27;
-- cmp_offset: about 5 a sample.
-cal is far over the 15 CPU-minutes a corner aimed at.
+`signoff run signoff/duiker.toml`. The run at 3f65fb1 (fresh clone, empty HOME) took 39 minutes
+on 8 cores (2345 s), against the 35 minutes aimed at before the drawn core and the model come in
+(87 minutes at 19c513c). Its two cal samples stopped within seconds, so a whole run takes longer
+by about their share: they start among the first eight runs and take as long as a nominal cal,
+so we expect about 40 to 45 minutes, which the next CI run will show. Each simulation is
+single-threaded, and up to eight ran at a time with no other simulation beside them. Their wall
+minutes in that run:
+- cal: 27.6 to 29.0 at each corner (1.21 us of the whole circuit at the 7 ps step, 270 ns slots);
+- relock: 13.5 to 13.9 (600 ns);
+- wake: 22.8 to 24.1;
+- det: 5.3 (slow_cold);
+- amp: 5.6 (typ);
+- cmp_offset: 0.3 to 0.5 a sample, 12.1 for the 30;
+- hold: 1.2 to 1.3; pd: 0.2.
+Summed over its runs, that is 224 run-minutes, and about 280 with the two cal samples, against
+the 240 aimed at (doc/notes/cost.md).
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, outside CI) run with `make crossed`; their table is in
-`doc/notes/crossed-corners.md`.
+`doc/notes/crossed-corners.md`. The clock paths' 30-sample mismatch run (amp at each corner,
+outside CI) runs with `make mismatch`; its figures are in `doc/notes/clock-path-offsets.md`.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block; `duiker_analog.spice` joins them |
-| benches/ | ngspice decks and their post scripts; `harness.inc` holds the whole-circuit bench's sources, `steering.inc` the steering copy for the presets, `crossed.toml` the crossed-corner configuration |
+| benches/ | ngspice decks and their post scripts; `harness.inc` holds the whole-circuit bench's sources, `steering.inc` the steering copy for the presets and `preset_switch.inc` their switches, `crossed.toml` the crossed-corner configuration, `mismatch.toml` the clock paths' 30-sample configuration |
 | rtl/ | the sequencer and its d_cosim wrapper (generated by `rtl/make_cosim.py`) |
 | tb/ | the sequencer's self-checking bench |
 | python/duiker/ | phase, amplitude, settling and step measurement |
