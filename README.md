@@ -70,12 +70,11 @@ wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d
 `signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
 gain is highest); no locked row reads it, so CI does not run it.
 
-Rows that moved since the CI run at 19c513c, all still on the same side of their limits but
-det_slope and wake: phase_err at typ 0.76 to 1.03 deg, active power 9.16 to 9.71 mW (the
+Rows that moved since the CI run at 19c513c: phase_err at typ 0.76 to 1.03 deg, active power 9.16 to 9.71 mW (the
 limiters' sixth stage and correction pairs), relock 45, 68.33 and 45 ns to 75, 71.67 and 55 ns
 (600 ns deck, the limiters' loops), cmp_offset sigma 1.26 to 1.27 mV (the search bench),
-det_slope 3.11 on eight levels to 2.59 mV/deg on twelve (now pending), and wake at slow_cold
-168.33 to 81.67 ns (its step bounded, now met).
+det_slope 3.11 on eight levels to 2.59 mV/deg on twelve (met before, pending now), and wake at
+slow_cold 168.33 to 81.67 ns (its step bounded; pending before, met now).
 
 The detector bench (det, twelve levels, schematic; typ and fast_hot as in (c)):
 
