@@ -34,14 +34,9 @@ same-state relock, a wake and a later refresh start at the tracking step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-The cal rows come from `signoff sim signoff/duiker.toml cal --corner typ,slow_cold,fast_hot` on
-the tree at c96a6a9, the cal deck as it stands (its mismatch samples at slow_cold and fast_hot,
-which no row asks for, were stopped). Unless a row says otherwise, the others come from
-one `.ci/run` on a clean clone at 3f65fb1, whose circuits and other benches are the same. In that
-CI run cal swept the bench's steering copy in a run of its own, and both mismatch samples stopped
-at their presets (doc/notes/cost.md), so cal went back to one run. Its nominal figures were 4, 4
-and 4 codes, 0.689, 5.53 and 15.63 deg and 9.707 mW. Rows not met are listed, with their reasons,
-in `signoff/pending`.
+Unless a row says otherwise, all come from one `.ci/run` on a clean clone at commit 85e5f60. The
+commits after it change documents only. Rows not met are listed, with their reasons, in
+`signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
@@ -158,22 +153,19 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run at 3f65fb1 (fresh clone, empty HOME) took 39 minutes
-on 8 cores (2345 s), against the 35 minutes aimed at before the drawn core and the model come in
-(87 minutes at 19c513c). Its two cal samples stopped within seconds, so a whole run takes longer
-by about their share: they start among the first eight runs and take as long as a nominal cal,
-so we expect about 40 to 45 minutes, which the next CI run will show. Each simulation is
-single-threaded, and up to eight ran at a time with no other simulation beside them. Their wall
-minutes in that run:
-- cal: 27.6 to 29.0 at each corner (1.21 us of the whole circuit at the 7 ps step, 270 ns slots);
-- relock: 13.5 to 13.9 (600 ns);
-- wake: 22.8 to 24.1;
-- det: 5.3 (slow_cold);
-- amp: 5.6 (typ);
-- cmp_offset: 0.3 to 0.5 a sample, 12.1 for the 30;
-- hold: 1.2 to 1.3; pd: 0.2.
-Summed over its runs, that is 224 run-minutes, and about 280 with the two cal samples, against
-the 240 aimed at (doc/notes/cost.md).
+`signoff run signoff/duiker.toml`. The run at 85e5f60 (fresh clone, empty HOME) took 38 minutes
+on 8 cores (2276 s), against the 35 minutes aimed at before the drawn core and the model come in
+(87 minutes at 19c513c). Each simulation is single-threaded, and up to eight ran at a time with no
+other simulation beside them. Their wall minutes in that run:
+- cal: 27.2 to 27.4 at each corner and for each mismatch sample (1.21 us of the whole circuit at
+  the 7 ps step, 270 ns slots);
+- relock: 12.0 to 12.1 (600 ns);
+- wake: 21.6 to 22.0;
+- det: 4.6 (slow_cold);
+- amp: 4.5 (typ);
+- cmp_offset: 0.3 to 0.4 a sample, 10.2 for the 30;
+- hold: 1.0 to 1.2; pd: 0.2.
+Summed over its runs, that is 261 run-minutes against the 240 aimed at (doc/notes/cost.md).
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, outside CI) run with `make crossed`; their table is in

@@ -169,3 +169,9 @@ run-minutes above are what the budget is held against from now on. wake costs mo
 from the first en (150 ns) to the clock stop (405 ns), though at typ the loop holds its lock
 point from about 260 ns, so an earlier pd would save about 25,000 of its 178,000 points. That
 has not been run.
+
+## The CI run at 85e5f60
+
+The tree with cal back in one run took 2276 s in a fresh-clone `.ci/run`. Its run-minutes: cal
+5 x 27.2 to 27.4 (136.4), relock 3 x 12.0 to 12.1 (36.2), wake 3 x 21.6 to 22.0 (65.2), det 4.6,
+amp 4.5, cmp_offset 10.2 for 30 samples, hold 3.4, pd 0.2: 261 in all, against the 240 aimed at.

@@ -15,7 +15,7 @@ and wake at slow_cold.
 | 4, CI at bb90a2c | coarse gear with 270 ns slots, the detector's averaging capacitors halved, linear clock drive, fine on the completing decision, one step in four while fine | 4, 4, 4 | 0.75, 5.73, 10.75 | no figure (the copy's offset beyond the probe), 84.51 (no code locked) | 178.33, 341.67, 81.67 |
 | 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone (wake with pulse sources that set no breakpoints, time-step.md) | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
 | 6, CI at 19c513c | the same circuit, wake without those sources | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29, 86.92 | 81.67, 168.33, 81.67 |
-| 7, CI at 3f65fb1 (cal at c96a6a9) | an offset-cancelling loop in each limiter (no cross pairs, a sixth stage), wake's step bounded by breakpoints where phase is read | 4, 4, 4 | 1.03, 5.50, 15.58 | 2.38, 1.68 (four codes locked in each) | 81.67, 81.67, 85 |
+| 7, CI at 85e5f60 | an offset-cancelling loop in each limiter (no cross pairs, a sixth stage), wake's step bounded by breakpoints where phase is read | 4, 4, 4 | 1.03, 5.50, 15.58 | 2.38, 1.68 (four codes locked in each) | 81.67, 81.67, 85 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at
