@@ -56,15 +56,25 @@ logic: $(BUILD)/tb/duiker_seq_tb.vvp
 	vvp -n $< | tee $(BUILD)/tb/logic.log | grep -E '^(FAIL|checks|failures)'
 	@grep -q '^failures = ' $(BUILD)/tb/logic.log
 
-# crossed corners, outside CI: each block's shortest bench at benches/crossed.toml's corners
+# crossed corners, outside CI: each block's shortest bench at the first three of
+# benches/crossed.toml's corners, the detector's reach at all of them, and the whole circuit
+# where the clock chain has the least gain
 CROSSED_CORNERS := ss_cold_bcs ff_hot_low ff_hot_wcs
 CROSSED_BENCHES := det cmp_offset charge hold pd amp
+REACH_CORNERS := $(CROSSED_CORNERS) tt_low_cold tt_low_hot tt_high_cold tt_high_hot \
+  ss_low_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_high_cold \
+  ff_high_hot ss_mid_hot
+LOCK_CORNERS := ss_low_hot
 
 crossed: rtl venv
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
 	    --out $(BUILD)/crossed/$$bench-$$corner 2>&1 | head -n 2; \
 	done; done
+	signoff sim benches/crossed.toml reach --corner $(shell echo $(REACH_CORNERS) | tr ' ' ',') \
+	  -j 8 --out $(BUILD)/crossed/reach 2>&1 | grep '^reach '
+	signoff sim benches/crossed.toml cal --corner $(shell echo $(LOCK_CORNERS) | tr ' ' ',') \
+	  --out $(BUILD)/crossed/cal 2>&1 | grep '^cal '
 
 # clock paths under mismatch, outside CI: amp at 30 fixed-seed samples and nominal at each corner
 MISMATCH_CORNERS := typ slow_cold fast_hot
