@@ -56,9 +56,9 @@ Vref3 ref3 0 PWL(0 0 {tstart+3*tqd} 0 {tstart+3*tqd+50p} {vdd})
 Vrefb3 refb3 0 PWL(0 {vdd} {tstart+3*tqd} {vdd} {tstart+3*tqd+50p} 0)
 
 * The reference string only loads the detector's replica here, so it stands as one rppd of
-* its 71.5 units in series (its contacts left out). Its 64 tap switches would cost more time
+* its 31 units in series (their contacts left out). Its 64 tap switches would cost more time
 * than the rest of the bench.
-XRrep vdd rep 0 rppd w=16u l=348.6u
+XRrep repp repn 0 rppd w=2u l=97.0u
 
 * clock path
 Xbias vdd 0 ibias pda nb pb duiker_bias
@@ -67,7 +67,7 @@ Xppf vdd 0 bp bn ip in qp qn duiker_ppf
 Xinterp vdd 0 ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn duiker_interp
 
 Xdet vdd 0 outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb pda
-+ vdetp vdetn rep duiker_det
++ vdetp vdetn repp repn duiker_det
 
 * output's next stage and wire, and the comparator's inputs (estimates, as in the det bench)
 Cwoutp outp 0 40f

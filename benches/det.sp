@@ -66,7 +66,7 @@ Rvc vcs vc 10k
 Vsel selb15 0 0
 Vdes des 0 {vdd}
 Xvref vdd 0 des des des des des des des des des des des des des des des selb15
-+ des des des des des des des des des des des des des des des des vrefp vrefn rep duiker_vref
++ des des des des des des des des des des des des des des des des vrefp vrefn repp repn duiker_vref
 
 * clock path and detector
 Xbias vdd 0 ibias pda nb pb duiker_bias
@@ -74,7 +74,7 @@ Xbuf vdd 0 clkp clkn nb pda bp bn duiker_buf
 Xppf vdd 0 bp bn ip in qp qn duiker_ppf
 Xinterp vdd 0 ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn duiker_interp
 Xdet vdd 0 outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb pda
-+ vdetp vdetn rep duiker_det
++ vdetp vdetn repp repn duiker_det
 
 * output's next stage and wire (estimate)
 Cwoutp outp 0 40f

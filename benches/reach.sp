@@ -44,11 +44,11 @@ Vrefb2 refb2 0 PWL(0 {vdd} {tq} {vdd} {tq+50p} 0)
 Vref3 ref3 0 0
 Vrefb3 refb3 0 {vdd}
 
-* string with state 15 selected, its largest tap
+* string with state 15 selected: vrefp on its top tap (repp), vrefn on its bottom (repn)
 Vsel selb15 0 0
 Vdes des 0 {vdd}
 Xvref vdd 0 des des des des des des des des des des des des des des des selb15
-+ des des des des des des des des des des des des des des des des vrefp vrefn rep duiker_vref
++ des des des des des des des des des des des des des des des des vrefp vrefn repp repn duiker_vref
 
 * clock path, detector and the comparator that loads vdet and vref
 Xbias vdd 0 ibias pda nb pb duiker_bias
@@ -56,7 +56,7 @@ Xbuf vdd 0 clkp clkn nb pda bp bn duiker_buf
 Xppf vdd 0 bp bn ip in qp qn duiker_ppf
 Xinterp vdd 0 ip in qp qn vc nb pb pda sI sIb sQ sQb swap swapb outp outn duiker_interp
 Xdet vdd 0 outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3 nb pda
-+ vdetp vdetn rep duiker_det
++ vdetp vdetn repp repn duiker_det
 Xcmp vdd 0 vdetp vdetn vrefp vrefn clk_cmp up dn nb pb duiker_cmp
 
 * output's next stage and wire (estimate)

@@ -1,6 +1,6 @@
 * duiker_det: reference mux and path, symmetrised XOR with bleeds, two-pole averaging
 .subckt duiker_det vdd vss outp outn ip in qp qn ref0 ref1 ref2 ref3 refb0 refb1 refb2 refb3
-+ nb pda vdetp vdetn rep
++ nb pda vdetp vdetn repp repn
 
 * reference mux, index 0..3 = I, Q, -I, -Q
 * The gate switches are 4u: at ss, -40 C a 1u switch passes nb in weak inversion, and the
@@ -81,24 +81,40 @@ XBT xtb nb vss vss sg13_lv_nmos w=24u l=2u ng=8
 XBB1 bp nb vss vss sg13_lv_nmos w=4.5u l=1u ng=3
 XBB2 bn nb vss vss sg13_lv_nmos w=4.5u l=1u ng=3
 
-* replica: a quarter of each cell with its upper pair's drains joined, into the string of
-* duiker_vref (rep). Its lower and upper pairs see the same conv waveforms as the cell, so its
-* tail dips at the same crossings and its current follows the cells' average tail current.
-* The upper devices are narrowed to the cells' current density with the bleeds included.
-XRAL1 ram ra rat vss sg13_lv_nmos w=0.75u l=0.13u
-XRAL2 ram rab rat vss sg13_lv_nmos w=0.75u l=0.13u
-XRAU1 rep oa ram vss sg13_lv_nmos w=0.547u l=0.13u
-XRAU2 rep oab ram vss sg13_lv_nmos w=0.547u l=0.13u
-* The tails are 6.8u, not 6u. With the CML levels the replica's tail dips deeper at the
-* crossings than the cells' tails do, and 6u read the span 8% short at typ.
-XRAT rat nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
-XRBL1 rbm oa rbt vss sg13_lv_nmos w=0.75u l=0.13u
-XRBL2 rbm oab rbt vss sg13_lv_nmos w=0.75u l=0.13u
-XRBU1 rep ra rbm vss sg13_lv_nmos w=0.547u l=0.13u
-XRBU2 rep rab rbm vss sg13_lv_nmos w=0.547u l=0.13u
-XRBT rbt nb vss vss sg13_lv_nmos w=6.8u l=2u ng=2
+* replica: half of each cell, driven in phase by one level, on its own loads (repp, repn)
+* In phase, its output is the detector's peak with the levels as they are, so the string
+* across repp and repn scales with how far the XOR steers. A replica whose drains were joined
+* copied the full tail current, and where the limiter no longer limits (ss, 1.08 V, 105 C)
+* the detector could not reach the string's outer taps.
+XRAL1 rap ra rat vss sg13_lv_nmos w=1.5u l=0.13u
+XRAL2 ran rab rat vss sg13_lv_nmos w=1.5u l=0.13u
+XRAU1 repn ra rap vss sg13_lv_nmos w=1.5u l=0.13u
+XRAU2 repp rab rap vss sg13_lv_nmos w=1.5u l=0.13u
+XRAU3 repp ra ran vss sg13_lv_nmos w=1.5u l=0.13u
+XRAU4 repn rab ran vss sg13_lv_nmos w=1.5u l=0.13u
+XRAT rat nb vss vss sg13_lv_nmos w=12u l=2u ng=4
+XRAB1 rap nb vss vss sg13_lv_nmos w=2.25u l=1u
+XRAB2 ran nb vss vss sg13_lv_nmos w=2.25u l=1u
 
-* joined loads, two halves a side; a string unit is a half made eight times as wide
+XRBL1 rbp oa rbt vss sg13_lv_nmos w=1.5u l=0.13u
+XRBL2 rbn oab rbt vss sg13_lv_nmos w=1.5u l=0.13u
+XRBU1 repn oa rbp vss sg13_lv_nmos w=1.5u l=0.13u
+XRBU2 repp oab rbp vss sg13_lv_nmos w=1.5u l=0.13u
+XRBU3 repp oa rbn vss sg13_lv_nmos w=1.5u l=0.13u
+XRBU4 repn oab rbn vss sg13_lv_nmos w=1.5u l=0.13u
+XRBT rbt nb vss vss sg13_lv_nmos w=12u l=2u ng=4
+XRBB1 rbp nb vss vss sg13_lv_nmos w=2.25u l=1u
+XRBB2 rbn nb vss vss sg13_lv_nmos w=2.25u l=1u
+
+* replica loads, twice the cells' for half the current, so repp and repn sit at the
+* cells' common mode; the averaging capacitor keeps the cells' pole
+XRRp1 vdd rp1 vss rppd w=1u l=4.9u
+XRRp2 rp1 repp vss rppd w=1u l=4.9u
+XRRn1 vdd rn1 vss rppd w=1u l=4.9u
+XRRn2 rn1 repn vss rppd w=1u l=4.9u
+XCR repp repn cap_cmim w=10.54u l=10.54u
+
+* joined loads, two halves a side
 XRLp1 vdd xp1 vss rppd w=2u l=4.9u
 XRLp2 xp1 xp vss rppd w=2u l=4.9u
 XRLn1 vdd xn1 vss rppd w=2u l=4.9u

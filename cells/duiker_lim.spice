@@ -17,50 +17,55 @@ XCin inn vss cap_cmim w=4.5u l=4.5u
 * Small pairs and high loads give more gain at 2.4 GHz for the current than wide pairs,
 * because each node is loaded mostly by the next gate.
 
-* stage one: 6 units, 6 kohm
+* Stages one to four carry more current than typ needs, so that the chain still limits at
+* ss, 1.08 V and 105 C, where each stage loses gain to mobility and tail headroom.
+
+* stage one: 9 units, 6 kohm
 * The loop removes its offset, so its pair is sized for gm at its current.
 XM1a a1n inp tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1b a1p inn tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1t tail1 nb vss vss sg13_lv_nmos w=6u l=0.5u ng=6
+XM1t tail1 nb vss vss sg13_lv_nmos w=9u l=0.5u ng=9
 XR1a vddh a1p vss rppd w=0.5u l=10.49u
 XR1b vddh a1n vss rppd w=0.5u l=10.49u
 
-* stage two: 8 units, 4.5 kohm
+* stage two: 12 units, 4.5 kohm
 * Its offset over stage one's gain is what the loop leaves at the input, so its pair is
 * twice the area of a 2u one (7.6 mV sigma).
 XM2a a2n a1p tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM2b a2p a1n tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM2t tail2 nb vss vss sg13_lv_nmos w=8u l=0.5u ng=8
+XM2t tail2 nb vss vss sg13_lv_nmos w=12u l=0.5u ng=12
 XR2a vddh a2p vss rppd w=0.5u l=7.87u
 XR2b vddh a2n vss rppd w=0.5u l=7.87u
 
-* stages three and four: 14 units, 3 kohm
+* stages three and four: 18 units, 3 kohm
 * Two of them make up the gain the cross-coupled pairs gave.
 XM3a a3n a2p tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM3b a3p a2n tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3t tail3 nb vss vss sg13_lv_nmos w=14u l=0.5u ng=14
+XM3t tail3 nb vss vss sg13_lv_nmos w=18u l=0.5u ng=18
 XR3a vddh a3p vss rppd w=0.5u l=5.24u
 XR3b vddh a3n vss rppd w=0.5u l=5.24u
 
 XM4a a4n a3p tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM4b a4p a3n tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM4t tail4 nb vss vss sg13_lv_nmos w=14u l=0.5u ng=14
+XM4t tail4 nb vss vss sg13_lv_nmos w=18u l=0.5u ng=18
 XR4a vddh a4p vss rppd w=0.5u l=5.24u
 XR4b vddh a4n vss rppd w=0.5u l=5.24u
 
-* predriver: 20 units, 1.8 kohm, 0.45 V a side
+* predriver: 20 units, 2.2 kohm, 0.55 V a side
 XM5a a5n a4p tail5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM5b a5p a4n tail5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM5t tail5 nb vss vss sg13_lv_nmos w=20u l=0.5u ng=20
-XR5a vddh a5p vss rppd w=0.5u l=3.15u
-XR5b vddh a5n vss rppd w=0.5u l=3.15u
+XR5a vddh a5p vss rppd w=0.5u l=3.96u
+XR5b vddh a5n vss rppd w=0.5u l=3.96u
 
-* output stage: 40 units (0.45 mA), 650 ohm for 0.26 V a side into 40 fF and conv
+* output stage: 40 units (0.5 mA), 1 kohm for 0.5 V a side into 40 fF and conv
+* At 650 ohm the stage lost gain into its load at every corner, and at ss, 1.08 V, 105 C
+* the output fell to 80 mV of fundamental.
 XM6a outn a5p tail6 vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM6b outp a5n tail6 vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM6t tail6 nb vss vss sg13_lv_nmos w=40u l=0.5u ng=40
-XR6a vddh outp vss rppd w=2u l=4.55u
-XR6b vddh outn vss rppd w=2u l=4.55u
+XR6a vddh outp vss rppd w=2u l=7.42u
+XR6b vddh outn vss rppd w=2u l=7.42u
 
 * offset loop: low-pass of the predriver's outputs
 * The loop senses the predriver, whose swing is larger than the output's, for more gain in

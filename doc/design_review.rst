@@ -361,3 +361,9 @@ it.
        and both convs and prints each one's least amplitude, and ``make mismatch`` runs it at 30
        fixed-seed samples at every corner (doc/notes/clock-path-offsets.md).
      - amp; ``make mismatch``
+   * - 38
+     - At ss, 1.08 V, 105 C the limiter did not limit and the replica ignored the XOR's
+       steering: reach 0.37 of the largest tap, no test code locked.
+     - breaks function
+     - Replica driven in phase, string across it; more limiter gain.
+     - reach, cal at ss_low_hot

@@ -16,7 +16,7 @@ clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─► lim ─┬
                 RC      │  steering pair ◄─ vc (sense bus)
                         └─ I±,Q± ─► det: 4:1 ref mux ─► lim ─► 40 fF dummy ─► conv ─► XOR level b
                    det: XOR with bleeds (levels a, b, full swing) ─► 2-pole RC ─► vdet±
- ibias ─► bias (pda gates every mirror)    det replica (load, tail) ─► vref: centred 32-tap string ─► vref±
+ ibias ─► bias (pda gates every mirror)    det replica, in phase (loads) ─► vref: 32-tap string across it ─► vref±
  clk_cmp 600 MHz ──────────────────────► cmp: preamplifier, StrongARM, NAND latch ─► up/dn
  clk_seq 150 MHz ─► seq ─en, coarse, fine─► charge: pulsed R_u, R_d ─► vq (charge bus)
    code[6:0] pd refresh rst_n ─► seq ─► sel/selb, signs, swap, ref, pda, lock   state: 32 x 8.2 pF
@@ -34,92 +34,105 @@ same-state relock, a wake and a later refresh start at the tracking step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `.ci/run` on a clean clone at commit 85e5f60. The
+Unless a row says otherwise, all come from one `signoff run signoff/duiker.toml` of this design. The
 commits after it change documents only. Rows not met are listed, with their reasons, in
 `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
-| calibrated phase error, deg (1.5) | 1.03 (a) | 5.50 | 15.58 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 2.38, 1.68 (b) | | | cal |
-| active power, mW (11, typ) | 9.71 | 6.80 | 12.78 | cal |
+| calibrated phase error, deg (1.5) | 0.63 (a) | 3.10 | 1.93 | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 2.03, 1.43 (b) | | | cal |
+| active power, mW (11, typ) | 10.22 | 7.12 | 13.44 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.27 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 75 | 71.67 | 55 | relock |
-| wake after 10 us of power-down, ns (150) | 81.67 | 81.67 | 85 | wake |
-| power-down current, uA (5) | | | 2.80 | pd |
-| detector slope, least of twelve levels, mV/deg (3 at slow_cold) | 3.31 (c) | 2.59 | 2.23 (c) | det |
+| relock after a 90-degree step, ns (100) | 58.33 | 71.67 | 31.67 | relock |
+| wake after 10 us of power-down, ns (150) | 81.67 | 85 | 85 | wake |
+| power-down current, uA (5) | | | 2.88 | pd |
+| detector slope, least of twelve levels, mV/deg (3 at slow_cold) | 3.43 (c) | 2.64 | 2.69 (c) | det |
 | state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
-| output amplitude flatness, dB (stretch, 1.5) | 0.48 | | | amp |
+| output amplitude flatness, dB (stretch, 1.5) | 0.12 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
-| offset loop phase margin, deg (no row) | 92.3 (d) | 89.6 (d) | 96.1 (d) | lim_loop |
+| offset loop phase margin, deg (no row) | 84.3 (d) | 82.2 (d) | 89.4 (d) | lim_loop |
 
-(a) At typ codes 82 and 126 still drift at the end of their 270 ns slots (vc moved 0.7 and
-2.4 mV over the last 40 ns in this cal run), because a state returns from
+(a) At typ codes 82 and 126 still drift at the end of their 270 ns slots (in this cal run the
+mean of vc over a slot's last 10 ns moved 0.8 and 1.8 mV from the 10 ns 30 ns before), because a state returns from
 the coarse gear's overshoot in the fine gear, so this figure is not yet a settled one
-(doc/notes/cost.md). (b) Both samples lock four of four codes (one and none before), with the
-output's swing at 0.246 to 0.275 V. (c) From `signoff sim signoff/duiker.toml det --corner C` on
+(doc/notes/cost.md). (b) Both samples lock four of four codes, with the output's swing at 0.44
+to 0.46 V. (c) From `signoff sim signoff/duiker.toml det --corner C` on
 the same tree; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
 fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps, and
 wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d) From
 `signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
 gain is highest); no locked row reads it, so CI does not run it.
 
-Rows that moved since the CI run at 19c513c: phase_err at typ 0.76 to 1.03 deg, active power 9.16 to 9.71 mW (the
-limiters' sixth stage and correction pairs), relock 45, 68.33 and 45 ns to 75, 71.67 and 55 ns
-(600 ns deck, the limiters' loops), cmp_offset sigma 1.26 to 1.27 mV (the search bench),
-det_slope 3.11 on eight levels to 2.59 mV/deg on twelve (met before, pending now), and wake at
-slow_cold 168.33 to 81.67 ns (its step bounded; pending before, met now).
+Rows that moved since the CI run at 85e5f60: phase_err 1.03, 5.50 and 15.58 deg to 0.63, 3.10
+and 1.93, phase_err_mismatch 2.38 and 1.68 to 2.03 and 1.43, det_slope 2.59 to 2.64 mV/deg,
+active power 9.71 to 10.22 mW, relock 75, 71.67 and 55 ns to 58.33, 71.67 and 31.67, wake at
+slow_cold 81.67 to 85 ns and power-down current 2.80 to 2.88 uA (the replica driven in phase and
+the limiter's larger currents and loads, below).
 
 The detector bench (det, twelve levels, schematic; typ and fast_hot as in (c)):
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| eta, the slope against the replica string's span | 0.990 | 1.138 | 0.795 |
-| zero, deg | -2.86 | -4.37 | -1.07 |
-| skew between the XOR's levels, references I, Q, -I, -Q, deg | -2.11, -2.29, -2.12, -2.29 | -3.66, -4.08, -3.59, -4.08 | -0.73, -0.30, -0.75, -0.30 |
-| mux node crossings, I, Q, -I, -Q, deg | 1.50, -0.67, 1.50, -0.67 | 0.42, 0.60, 0.42, 0.60 | 2.21, -2.38, 2.21, -2.38 |
+| eta, the slope against the replica string's span | 1.017 | 1.072 | 1.004 |
+| zero, deg | -3.66 | -5.22 | -1.45 |
+| skew between the XOR's levels, references I, Q, -I, -Q, deg | -2.40, -2.56, -2.40, -2.55 | -4.35, -4.54, -4.26, -4.54 | -0.55, -0.01, -0.56, -0.01 |
+| mux node crossings, I, Q, -I, -Q, deg | 1.50, -0.62, 1.50, -0.62 | 0.39, 0.63, 0.39, 0.64 | 2.21, -2.34, 2.21, -2.34 |
 | the filter's quadrature error, deg (0.5) | 0.28 | 0.53 | 0.32 |
-| slowest XOR level edge, 10-90%, ps (30) | | 139.2 | |
-| XOR current in transition, share of a period (0.25) | | 0.766 | |
-| departure from a line over +/-45 deg, deg (0.3) | | 1.54 | |
+| slowest XOR level edge, 10-90%, ps (30) | | 143.7 | |
+| XOR current in transition, share of a period (0.25) | | 0.773 | |
+| departure from a line over +/-45 deg, deg (0.3) | | 1.65 | |
 
-The clock paths now pass mismatch. Each limiter (the output path's and the reference path's,
-one cell) is six DC-coupled CML stages with no cross pairs, inside an offset-cancelling loop:
-the predriver's outputs are low-passed (100 kohm a side, 0.5 pF across) and drive a correction
-pair on the limiter's input loads. The loop removes the offset of the node that drives the
-limiter together with every stage's own, where the old limiter's stages sat at +/-0.3 to
-+/-0.58 V and its output fell to a few mV. Its loop gain is 18 to 40 without clock, with a
-unity-gain frequency of 36 to 56 MHz and a phase margin of 90 to 96 deg (lim_loop), and it takes
-up a reference or quadrant change within the 20 ns blank before en. Both CI mismatch samples now
-lock every code. Each limiter draws 1.43 mA (1.21 before), which took active power at typ from
-9.16 to 9.71 mW (doc/notes/clock-path-offsets.md).
+The detector's reference follows the detector. The replica is half of each XOR cell driven in
+phase by one level, on its own loads of twice the cells' resistance, so its differential output
+is the detector's peak for the levels as they are, and the string's 31 units hang across it.
+The span then scales with how far the XOR steers, so every state's reference lies inside the
+detector's reach at any corner, and eta moves far less with the corner (1.017, 1.072 and 1.004,
+against 0.990, 1.138 and 0.795 with a replica that copied the full tail current). Where slow
+transistors, the low supply and the hot end meet (ss, 1.08 V, 105 C), the limiter used to stop
+limiting: the detector reached only 0.37 of the string's largest tap, and cal locked none of the
+test codes, with the output's fundamental at 0.08 V. The limiter's output stage now works into
+1 kohm and its predriver into 2.2 kohm, and its stages one to four carry 9, 12, 18 and 18 bias
+units. The reach bench (`benches/reach.sp`, in `benches/crossed.toml`, outside CI) now gives
+1.46 to 1.56 of the largest tap at all sixteen crossed corners: tt, ss and ff at 1.08 and 1.32 V
+and at -40 and 105 C with typical passives, ss at 1.2 V and 105 C, and the three crossings with
+bcs and wcs passives. cal at ss, 1.08 V, 105 C locks all four codes, with the output's
+fundamental at 0.17 to 0.20 V (doc/notes/det-reach-crossing.md).
 
-The amp bench now carries the detector as the output's load, so it prints the least fundamental
+Each limiter (the output path's and the reference path's, one cell) is six DC-coupled CML
+stages with no cross pairs, inside an offset-cancelling loop: the predriver's outputs are
+low-passed (100 kohm a side, 0.5 pF across) and drive a correction pair on the limiter's input
+loads. The loop removes the offset of the node that drives the limiter together with every
+stage's own. Its loop gain is 44 to 84 without clock, with a unity-gain frequency of 87 to
+116 MHz and a phase margin of 82 to 89 deg (lim_loop), and it takes up a reference or quadrant
+change within the 20 ns blank before en. Both CI mismatch samples lock every code. Each limiter
+draws 129 bias units, 1.61 mA (doc/notes/clock-path-offsets.md).
+
+The amp bench carries the detector as the output's load, so it prints the least fundamental
 amplitude of the output limiter, the reference limiter and both convs over all levels and
 quadrants. `make mismatch` runs it at 30 fixed-seed samples at each corner, outside CI. Samples
-1 to 8 of each corner have been run (24 runs). Once settled (20 ns after a quadrant or reference
-change), every path is within the aim of 80% of its corner's nominal at typ and fast_hot. At
-slow_cold the output limiter misses it in two samples and the output conv in five, because the
-bench's 80 mV vc steps move the summing node's offset faster than the loop follows
-(doc/notes/clock-path-offsets.md lists each sample).
+1 to 8 of each corner have been run (24 runs), on the limiter before its present currents and
+loads. Once settled (20 ns after a quadrant or reference change), every path was within the aim
+of 80% of its corner's nominal at typ and fast_hot. At slow_cold the output limiter missed it in
+two samples and the output conv in five, because the bench's 80 mV vc steps move the summing
+node's offset faster than the loop follows (doc/notes/clock-path-offsets.md lists each sample).
 
-The det bench now sweeps twelve levels over the whole 90-degree range, and det_slope is judged
-there: 2.59 mV/deg at slow_cold, where the eight-level bench read 3.11 on the same detector, so the
-row is back in `signoff/pending` with its true figure. wake's step is bounded by breakpoints every
-18 ps from the first en to the clock stop and from the wake to the end, and wake now meets its
-limit at every corner (doc/notes/time-step.md). cmp_offset finds each trip point by a coarse and a
-fine ramp from a settled operating point instead of three slow ramps, at about a ninth of the cost
-a sample (doc/notes/cmp-offset-bench.md).
+The det bench sweeps twelve levels over the whole 90-degree range, and det_slope is judged there.
+wake's step is bounded by breakpoints every 18 ps from the first en to the clock stop and from
+the wake to the end (doc/notes/time-step.md). cmp_offset finds each trip point by a coarse and a
+fine ramp from a settled operating point (doc/notes/cmp-offset-bench.md). It stands for the
+string's centre tap with about 2 kohm, where the string presents about 4.7 kohm; with 4.7 kohm
+two of its 30 samples stop before their trip point, which is listed in `signoff/pending`.
 
 What keeps the main rows open:
 
-- The detector's slope against the replica (eta) follows the corner: 0.990 at typ, 1.138 at
-  slow_cold and 0.795 at fast_hot (det bench, schematic). Codes 46 and 82 sit 40 deg from their
-  axes, so they land about (1/eta - 1) x 40 deg off, which sets the phase error at slow_cold and
-  fast_hot. The XOR's levels are still near-sinusoids (doc/notes/det-square-levels.md).
-- The mismatch samples lock every code but miss the phase error (cal's samples above). What sets
-  the remaining error has not been traced.
+- The XOR's levels are still near-sinusoids, so the detector's curve is rounded and eta still
+  moves with the corner: 1.017 at typ, 1.072 at slow_cold and 1.004 at fast_hot (det bench,
+  schematic). Codes 46 and 82 sit 40 deg from their axes, so they land about (1/eta - 1) x 40 deg
+  off, which sets the phase error at slow_cold (doc/notes/det-square-levels.md).
+- Sample 1 locks every code but misses the phase error (cal's samples above). What sets its
+  error has not been traced.
 - The offset left at stage one's input is not shown within a fifth of the signal there
   (3 sigma): stage two's offset over stage one's gain leaves ratios of 0.40 to 0.50 at typ.
 - At typ the last two codes have not settled by the end of their slots, as (a) says. A faster
@@ -128,7 +141,7 @@ What keeps the main rows open:
 
 Three recorded attempts of each open row are in doc/notes/open-rows-attempts.md and
 loop-coarse-overshoot.md. Each design failure met so far has a note in `doc/notes/`. The circuit
-holds 385 MOS, counted as instanced, against the 320 the plan allows; the test that checks it
+holds 393 MOS, counted as instanced, against the 320 the plan allows; the test that checks it
 stands as a listed miss (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD
 flow, the layout, the datasheet and the planted faults are not built yet.
 
@@ -168,8 +181,8 @@ other simulation beside them. Their wall minutes in that run:
 Summed over its runs, that is 261 run-minutes against the 240 aimed at (doc/notes/cost.md).
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
-passive corners cross, outside CI) run with `make crossed`; their table is in
-`doc/notes/crossed-corners.md`. The clock paths' 30-sample mismatch run (amp at each corner,
+passive corners cross, the detector's reach at sixteen crossings and cal at ss, 1.08 V, 105 C,
+outside CI) run with `make crossed`; their tables are in `doc/notes/crossed-corners.md`. The clock paths' 30-sample mismatch run (amp at each corner,
 outside CI) runs with `make mismatch`; its figures are in `doc/notes/clock-path-offsets.md`.
 
 ## Layout of the tree

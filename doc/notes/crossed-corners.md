@@ -63,3 +63,37 @@ version gave no figure at ss_cold_bcs, where the trip point at +160 mV lay outsi
 inputs of a few millivolts unresolved at the end of the half period. At ff_hot_wcs its trip point
 moved 0.34 mV over the vref range. At ff_hot_low the trip point now sits at -1.25 mV, the furthest
 from zero of all six corners, because the stronger latch tail kicks the preamplifier harder.
+
+## Detector reach at the process, supply and temperature extremes
+
+The reach bench (`benches/reach.sp`) ramps vc over its whole range in quadrant 0, on the
+reference Q and then -I, and takes vdet's extremes against the string's largest tap (states 15
+and 16). Under 1, the outer states cannot lock. `make crossed` runs it at every corner of
+`benches/crossed.toml` (`signoff sim benches/crossed.toml reach`, schematic, typical passives
+unless named):
+
+| corner | process, passives | supply, V | temperature, C | vdet on Q, mV | vdet on -I, mV | largest tap, mV | reach_ratio (1) |
+|---|---|---|---|---|---|---|---|
+| tt_low_cold | tt | 1.08 | -40 | +240.5 | -242.6 | 157.3 | 1.529 |
+| tt_low_hot | tt | 1.08 | 105 | +154.3 | -164.8 | 100.0 | 1.543 |
+| tt_high_cold | tt | 1.32 | -40 | +343.1 | -339.9 | 230.4 | 1.475 |
+| tt_high_hot | tt | 1.32 | 105 | +253.6 | -258.6 | 166.7 | 1.522 |
+| ss_low_cold | ss | 1.08 | -40 | +203.4 | -207.4 | 131.4 | 1.548 |
+| ss_low_hot | ss | 1.08 | 105 | +103.8 | -115.3 | 66.6 | 1.559 |
+| ss_mid_hot | ss | 1.2 | 105 | +196.6 | -206.3 | 129.3 | 1.520 |
+| ss_high_cold | ss | 1.32 | -40 | +340.5 | -342.1 | 233.2 | 1.460 |
+| ss_high_hot | ss | 1.32 | 105 | +245.1 | -252.3 | 163.3 | 1.500 |
+| ff_low_cold | ff | 1.08 | -40 | +276.9 | -275.2 | 183.1 | 1.503 |
+| ff_low_hot | ff | 1.08 | 105 | +200.5 | -206.4 | 129.9 | 1.544 |
+| ff_high_cold | ff | 1.32 | -40 | +348.2 | -340.8 | 229.4 | 1.486 |
+| ff_high_hot | ff | 1.32 | 105 | +262.9 | -265.4 | 169.3 | 1.553 |
+| ss_cold_bcs | ss, bcs | 1.08 | -40 | +176.6 | -181.3 | 114.8 | 1.539 |
+| ff_hot_low | ff, bcs | 1.08 | 105 | +168.0 | -176.8 | 109.0 | 1.541 |
+| ff_hot_wcs | ff, wcs | 1.32 | 105 | +288.2 | -288.1 | 186.4 | 1.546 |
+
+With the earlier replica, which copied the XOR's whole tail current, the same bench gave 0.37 at
+ss_low_hot, 0.63 at tt_low_hot and 0.83 at ss_mid_hot, against 1.45 at typ
+(det-reach-crossing.md). cal at ss_low_hot (`signoff sim benches/crossed.toml cal --corner
+ss_low_hot`, schematic) locks all four test codes, with the output's fundamental at 0.17 to
+0.20 V and a phase error of 3.20 deg (no row judges it there); the earlier design locked none there (its output at 0.078 to 0.083 V against the 0.12 V
+that cal asks for).

@@ -149,3 +149,8 @@ drawn. With 2.3 kohm output loads in the conv as well (the same cut at fast_hot 
 bench's deck run by plain ngspice, schematic) eta rose to 0.878, the least slope to 2.64 mV/deg
 and the spread of the skew was 0.67 deg. That was not run at typ or slow_cold, where the note
 above found the conv's low level falling to 0.43 V with these loads. Status: open.
+
+## Superseded
+
+The replica is now driven in phase on its own loads, with the string across its outputs
+(det-reach-crossing.md).

@@ -99,7 +99,8 @@ narrow fingers, the larger bleed and the wider devices were not tried apart.
 
 ## Replica with a copy of the bleed
 
-The replica is a quarter of each cell on the same levels, its lower and its upper drains
+This section is about the replica before it was driven in phase (det-reach-crossing.md).
+The replica was a quarter of each cell on the same levels, its lower and its upper drains
 joined, with its upper devices narrowed to 0.547u for the cells' current density and its tails
 widened to 6.8u as a trim for typ. We tried a replica in which every device runs at the cells'
 current density without a trim: 0.75u lower and upper devices, two tail units (6u) and a quarter

@@ -2,12 +2,12 @@
 
 The plan allows 320 MOS in the whole circuit, to keep the whole-circuit benches within their CPU
 budget. Counted as instanced (tests/test_cells.py walks duiker_analog's hierarchy, so the
-limiter and the conv count once for each use), the circuit now holds 385:
+limiter and the conv count once for each use), the circuit now holds 393:
 
 | cell | MOS an instance | instances | MOS |
 |---|---|---|---|
 | duiker_interp (steering stage 11, limiter 22) | 58 | 1 | 58 |
-| duiker_det (limiter 22, two conv of 7) | 85 | 1 | 85 |
+| duiker_det (limiter 22, two conv of 7) | 93 | 1 | 93 |
 | duiker_vref | 64 | 1 | 64 |
 | duiker_state | 64 | 1 | 64 |
 | duiker_charge | 73 | 1 | 73 |
@@ -23,9 +23,10 @@ five-stage limiters of the linear clock drive (nine more each) and power-down he
 comparator's latch tail lost its current source (cmp-latch-resolution.md). The CML conv took
 six MOS out of each conv cell. Each limiter then lost its three cross-coupled pairs (nine MOS)
 and gained a sixth stage and the correction pair of its offset loop (six), so it holds 22
-(clock-path-offsets.md). Savings seen but not made: per-tap switches in the string driven by
-per-tap lines from the sequencer (32), one half-size replica cell (5) and a step divider
-shared with the sequencer's clock instead of the charge path's own counter (about 38).
+(clock-path-offsets.md). The detector's replica grew from 10 to 18, since each half is now a
+whole quad driven in phase on its own loads (det-reach-crossing.md). Savings seen but not made:
+per-tap switches in the string driven by per-tap lines from the sequencer (32) and a step
+divider shared with the sequencer's clock instead of the charge path's own counter (about 38).
 
 The test stays in as a listed miss (xfail, strict), so it fails CI once the count is met and the
 mark must then go.

@@ -16,6 +16,7 @@ and wake at slow_cold.
 | 5, CI at a120ea9 | the comparator's latch tail on its clock switch alone (wake with pulse sources that set no breakpoints, time-step.md) | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29 (1 code locked), 86.92 (none) | 81.67, 81.67, 315 |
 | 6, CI at 19c513c | the same circuit, wake without those sources | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29, 86.92 | 81.67, 168.33, 81.67 |
 | 7, CI at 85e5f60 | an offset-cancelling loop in each limiter (no cross pairs, a sixth stage), wake's step bounded by breakpoints where phase is read | 4, 4, 4 | 1.03, 5.50, 15.58 | 2.38, 1.68 (four codes locked in each) | 81.67, 81.67, 85 |
+| 8, signoff run before CI | the replica driven in phase on its own loads with the string across it, the limiter's stages one to four at 9, 12, 18 and 18 units, its output stage on 1 kohm (det-reach-crossing.md) | 4, 4, 4 | 0.63, 3.10, 1.93 | 2.03, 1.43 | 81.67, 85, 85 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at
@@ -25,7 +26,9 @@ from the comparator's hysteresis. Run 5's wake missed at fast_hot because one 3.
 wake has no maximum step (cmp-latch-resolution.md, time-step.md). Run 7 is the first in which
 both mismatch samples lock every code: the old limiters had carried the clock path's offsets into
 saturation (clock-path-offsets.md). With wake's step bounded it meets its limit at every corner,
-so wake has left the pending list.
+so wake has left the pending list. Run 8 came from the detector's reach at ss, 1.08 V, 105 C:
+with the span following the XOR's steering, eta moves less with the corner, and the error at
+fast_hot fell from 15.58 to 1.93 deg.
 
 Side runs on the same designs, not taken into the tree:
 
