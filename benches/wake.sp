@@ -43,6 +43,17 @@ vcode6 code6 0 0
 vpreset18 preset18 0 0.4
 spreset18 preset18 xdut.xstate.s18 preset_on 0 preset_switch
 
+* the other 31 states have not been calibrated since power-up, so they start at 0 V and
+* pull the floating buses down in pd; the cap_cmim's inner node behind its 55 mohm gets the same
+.ic v(xdut.xstate.s0)=0 v(xdut.xstate.xc0.1)=0 v(xdut.xstate.s1)=0 v(xdut.xstate.xc1.1)=0 v(xdut.xstate.s2)=0 v(xdut.xstate.xc2.1)=0 v(xdut.xstate.s3)=0 v(xdut.xstate.xc3.1)=0
+.ic v(xdut.xstate.s4)=0 v(xdut.xstate.xc4.1)=0 v(xdut.xstate.s5)=0 v(xdut.xstate.xc5.1)=0 v(xdut.xstate.s6)=0 v(xdut.xstate.xc6.1)=0 v(xdut.xstate.s7)=0 v(xdut.xstate.xc7.1)=0
+.ic v(xdut.xstate.s8)=0 v(xdut.xstate.xc8.1)=0 v(xdut.xstate.s9)=0 v(xdut.xstate.xc9.1)=0 v(xdut.xstate.s10)=0 v(xdut.xstate.xc10.1)=0 v(xdut.xstate.s11)=0 v(xdut.xstate.xc11.1)=0
+.ic v(xdut.xstate.s12)=0 v(xdut.xstate.xc12.1)=0 v(xdut.xstate.s13)=0 v(xdut.xstate.xc13.1)=0 v(xdut.xstate.s14)=0 v(xdut.xstate.xc14.1)=0 v(xdut.xstate.s15)=0 v(xdut.xstate.xc15.1)=0
+.ic v(xdut.xstate.s16)=0 v(xdut.xstate.xc16.1)=0 v(xdut.xstate.s17)=0 v(xdut.xstate.xc17.1)=0 v(xdut.xstate.s19)=0 v(xdut.xstate.xc19.1)=0 v(xdut.xstate.s20)=0 v(xdut.xstate.xc20.1)=0
+.ic v(xdut.xstate.s21)=0 v(xdut.xstate.xc21.1)=0 v(xdut.xstate.s22)=0 v(xdut.xstate.xc22.1)=0 v(xdut.xstate.s23)=0 v(xdut.xstate.xc23.1)=0 v(xdut.xstate.s24)=0 v(xdut.xstate.xc24.1)=0
+.ic v(xdut.xstate.s25)=0 v(xdut.xstate.xc25.1)=0 v(xdut.xstate.s26)=0 v(xdut.xstate.xc26.1)=0 v(xdut.xstate.s27)=0 v(xdut.xstate.xc27.1)=0 v(xdut.xstate.s28)=0 v(xdut.xstate.xc28.1)=0
+.ic v(xdut.xstate.s29)=0 v(xdut.xstate.xc29.1)=0 v(xdut.xstate.s30)=0 v(xdut.xstate.xc30.1)=0 v(xdut.xstate.s31)=0 v(xdut.xstate.xc31.1)=0
+
 * The 10 us hold is stepped coarsely: no maximum step is set, so the step grows while nothing
 * moves; the marks above bound it where the phase is read.
 * KLU and a relaxed tolerance keep the whole circuit within its CPU budget; the time-step check
