@@ -67,7 +67,7 @@ Rfine fine_src fine 500
 
 * the charge path on the array's charge bus, state 0 selected
 Xcharge vdd vss up dn en coarse fine clk vq duiker_charge
-Xstate vdd vss vq vc
+Xstate vdd vss vq vc 0
 + vdd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0

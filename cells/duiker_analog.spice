@@ -21,7 +21,7 @@ xvref vdd vss
 + vrefp vrefn repp repn duiker_vref
 xcmp vdd vss vdetp vdetn vrefp vrefn clk_cmp up dn nb pb duiker_cmp
 xcharge vdd vss up dn en coarse fine clk_cmp vq duiker_charge
-xstate vdd vss vq vc
+xstate vdd vss vq vc pda
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 duiker_state
 .ends duiker_analog

@@ -1,5 +1,5 @@
-* duiker_state: 32 held states, each with its own charge and sense switch (as=0: kit junction areas)
-.subckt duiker_state vdd vss vq vc
+* duiker_state: 32 held states, each with its own charge and sense switch, and the buses' power-down clamp (as=0: kit junction areas)
+.subckt duiker_state vdd vss vq vc pda
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
@@ -139,4 +139,21 @@ XMs30 vc sel30 s30 vss sg13_lv_nmos w=0.3u l=1u
 XC31 s31 vss cap_cmim w=74u l=74u
 XMq31 vq sel31 s31 vss sg13_lv_nmos w=0.7u l=0.3u
 XMs31 vc sel31 s31 vss sg13_lv_nmos w=0.3u l=1u
+
+* power-down clamp: while pda is high each bus sits in a stack of two NMOS from vdd, and an
+* NMOS and a long PMOS to vss, near the middle of the vc window (0.38 to 0.55 V over the
+* corners), so that no held state's off switches see a bus below it. Floating, the buses follow
+* the lowest states, and states still at 0 V after power-up would pull them to ground.
+* minimum NMOS from vdd: they source what states at 0 V draw at fast_hot. long PMOS: keeps the
+* stack's own current near 0.3 uA a bus there. The pda device below the bus comes first, so that
+* in operation it is off with its source well above 0 V and leaks little from the bus.
+XMkq1 vdd pda kq vss sg13_lv_nmos w=0.3u l=0.13u
+XMkq2 kq kq vq vss sg13_lv_nmos w=0.3u l=0.13u
+XMkq3 vq pda jq vss sg13_lv_nmos w=0.15u l=1u
+XMkq4 jq vss vss vdd sg13_lv_pmos w=0.15u l=1u
+XMkc1 vdd pda kc vss sg13_lv_nmos w=0.3u l=0.13u
+XMkc2 kc kc vc vss sg13_lv_nmos w=0.3u l=0.13u
+XMkc3 vc pda jc vss sg13_lv_nmos w=0.15u l=1u
+XMkc4 jc vss vss vdd sg13_lv_pmos w=0.15u l=1u
+
 .ends duiker_state

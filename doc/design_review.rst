@@ -362,8 +362,14 @@ it.
        fixed-seed samples at every corner (doc/notes/clock-path-offsets.md).
      - amp; ``make mismatch``
    * - 38
-     - At ss, 1.08 V, 105 C the limiter did not limit and the replica ignored the XOR's
-       steering: reach 0.37 of the largest tap, no test code locked.
+     - At ss, 1.08 V, 105 C the limiter stopped limiting and the replica ignored the XOR's
+       steering: no test code locked.
      - breaks function
      - Replica driven in phase, string across it; more limiter gain.
      - reach, cal at ss_low_hot
+   * - 39
+     - States at 0 V after power-up pulled the floating buses down in pd; a calibrated state
+       leaked, and wake missed 150 ns at fast_hot.
+     - breaks wake
+     - Stacks hold the buses mid-window while pda is high.
+     - wake; hold

@@ -77,7 +77,7 @@ def mos_count(name, cells):
     return count
 
 
-@pytest.mark.xfail(strict=True, reason="393 MOS against the plan's 320: doc/notes/mos-count.md")
+@pytest.mark.xfail(strict=True, reason="401 MOS against the plan's 320: doc/notes/mos-count.md")
 def test_mos_count_within_budget():
     # every instance counts, so a limiter or conv used twice counts twice
     count = mos_count("duiker_analog", subcircuits())

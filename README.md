@@ -34,22 +34,24 @@ same-state relock, a wake and a later refresh start at the tracking step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `signoff run signoff/duiker.toml` of this design. The
-commits after it change documents only. Rows not met are listed, with their reasons, in
+Unless a row says otherwise, all come from one `signoff run signoff/duiker.toml` of the design
+before the buses' power-down clamp. cal at the three corners, relock, wake, pd and hold come from
+`signoff sim signoff/duiker.toml BENCH --corner C` runs of this design, and the mismatch samples
+were not rerun with the clamp. Rows not met are listed, with their reasons, in
 `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
-| calibrated phase error, deg (1.5) | 0.63 (a) | 3.10 | 1.93 | cal |
+| calibrated phase error, deg (1.5) | 0.62 (a) | 3.11 | 1.90 | cal |
 | the same, two fixed-seed mismatch samples, deg (1.5) | 2.03, 1.43 (b) | | | cal |
 | active power, mW (11, typ) | 10.22 | 7.12 | 13.44 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.27 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 58.33 | 71.67 | 31.67 | relock |
-| wake after 10 us of power-down, ns (150) | 81.67 | 85 | 85 | wake |
-| power-down current, uA (5) | | | 2.88 | pd |
+| relock after a 90-degree step, ns (100) | 61.67 | 71.67 | 31.67 | relock |
+| wake after 10 us of power-down, other states at 0 V, ns (150) | 81.67 | 98.33 | 85 | wake |
+| power-down current, uA (5) | | | 3.39 | pd |
 | detector slope, least of twelve levels, mV/deg (3 at slow_cold) | 3.43 (c) | 2.64 | 2.69 (c) | det |
-| state array read error, mV (5) | 3.11 | 2.98 | 4.53 | hold |
+| state array read error, mV (5) | 3.03 | 3.02 | 4.09 | hold |
 | output amplitude flatness, dB (stretch, 1.5) | 0.12 | | | amp |
 | sequencer bench failures (0) | 0 | | | logic |
 | offset loop phase margin, deg (no row) | 84.3 (d) | 82.2 (d) | 89.4 (d) | lim_loop |
@@ -65,11 +67,13 @@ wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d
 `signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
 gain is highest); no locked row reads it, so CI does not run it.
 
-Rows that moved since the CI run at 85e5f60: phase_err 1.03, 5.50 and 15.58 deg to 0.63, 3.10
-and 1.93, phase_err_mismatch 2.38 and 1.68 to 2.03 and 1.43, det_slope 2.59 to 2.64 mV/deg,
-active power 9.71 to 10.22 mW, relock 75, 71.67 and 55 ns to 58.33, 71.67 and 31.67, wake at
-slow_cold 81.67 to 85 ns and power-down current 2.80 to 2.88 uA (the replica driven in phase and
-the limiter's larger currents and loads, below).
+Rows that moved since the CI run at 85e5f60: phase_err 1.03, 5.50 and 15.58 deg to 0.62, 3.11
+and 1.90, phase_err_mismatch 2.38 and 1.68 to 2.03 and 1.43, det_slope 2.59 to 2.64 mV/deg,
+active power 9.71 to 10.22 mW and relock 75, 71.67 and 55 ns to 61.67, 71.67 and 31.67 (the
+replica driven in phase and the limiter's larger currents and loads, below); wake 81.67, 81.67
+and 85 ns to 81.67, 98.33 and 85, power-down current 2.80 to 3.39 uA and the state array's read
+error 3.11, 2.98 and 4.53 mV to 3.03, 3.02 and 4.09 (the wake bench now starts with the other
+states at 0 V, and the buses' power-down clamp, below).
 
 The detector bench (det, twelve levels, schematic; typ and fast_hot as in (c)):
 
@@ -118,6 +122,15 @@ of 80% of its corner's nominal at typ and fast_hot. At slow_cold the output limi
 two samples and the output conv in five, because the bench's 80 mV vc steps move the summing
 node's offset faster than the loop follows (doc/notes/clock-path-offsets.md lists each sample).
 
+The state array holds its buses in power-down. After power-up every state sits at 0 V until it
+is calibrated, and floating buses would follow those states toward ground, below a calibrated
+state, whose off switches would then leak. While pda is high each bus sits in a stack of two NMOS
+from vdd and a long PMOS to vss, near the middle of the vc window (0.38 to 0.55 V over the
+corners), so in the wake bench state 18 loses 0.36 mV over the 10 us at fast_hot beside 31
+states at 0 V. The stacks draw about 0.25 uA a bus there. The wake bench starts with the other
+31 states at 0 V, and the hold bench holds pda high over its 10 us
+(doc/notes/wake-uncalibrated-states.md).
+
 The det bench sweeps twelve levels over the whole 90-degree range, and det_slope is judged there.
 wake's step is bounded by breakpoints every 18 ps from the first en to the clock stop and from
 the wake to the end (doc/notes/time-step.md). cmp_offset finds each trip point by a coarse and a
@@ -141,7 +154,7 @@ What keeps the main rows open:
 
 Three recorded attempts of each open row are in doc/notes/open-rows-attempts.md and
 loop-coarse-overshoot.md. Each design failure met so far has a note in `doc/notes/`. The circuit
-holds 393 MOS, counted as instanced, against the 320 the plan allows; the test that checks it
+holds 401 MOS, counted as instanced, against the 320 the plan allows; the test that checks it
 stands as a listed miss (doc/notes/mos-count.md). The model rows, the reset test, the OpenROAD
 flow, the layout, the datasheet and the planted faults are not built yet.
 

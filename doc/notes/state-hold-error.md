@@ -45,8 +45,9 @@ written by steps over many periods, so this sets no new requirement there.
 
 ## What remains
 
-The largest error is still the first read at fast_hot. The charge bus now drifts to 0.65 V
-rather than 1.01 V during the hold (hold, fast_hot, schematic). Droop over the 10 us is 0.08 mV
-or less at every corner. The NMOS switches are weak at the top of fast_hot's window (0.93 V):
+The largest error is still the first read at fast_hot. The bench now holds pda high over the
+10 us, so the buses sit in the array's power-down clamp, at 0.55 V at fast_hot, and the first read
+takes 4.32 mV there (3.08 at typ, 3.27 at slow_cold; hold, schematic). Droop over the 10 us is
+0.06 mV or less at every corner (wake-uncalibrated-states.md). The NMOS switches are weak at the top of fast_hot's window (0.93 V):
 the sense switch is about 97 kohm there, so vc settles with about 4 ns on its 40 fF. A
 transmission gate per switch would fix that but needs 64 more MOS.
