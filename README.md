@@ -22,6 +22,11 @@ clk_in± ─► buf ─► ppf ─┬─ I±,Q± ─► interp ─► lim ─┬
    code[6:0] pd refresh rst_n ─► seq ─► sel/selb, signs, swap, ref, pda, lock   state: 32 x 8.2 pF
 ```
 
+The bias current comes from outside the macro, and every tail current scales with it. The
+figures are made with 50 uA into ibias. clk_in swings between vdd and vdd - 0.3 V on each side,
+through 50 ohm with 30 ps edges; clk_cmp (600 MHz, through 100 ohm) and the sequencer's clock
+(150 MHz) swing 0 V to vdd with 50 ps edges.
+
 The loop has three gears. A state that has not been calibrated since reset starts in the coarse
 gear, in which the charge path's pulse lasts the whole low half of the comparator's clock (1.6 to
 8.9 tracking steps over the window, about 1.5 mV/ns at mid window). The charge path drops to the
