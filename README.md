@@ -39,17 +39,15 @@ same-state relock, a wake and a later refresh start at the tracking step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `signoff run signoff/duiker.toml` of the design
-before the buses' power-down clamp. cal at the three corners, relock, wake, pd and hold come from
-`signoff sim signoff/duiker.toml BENCH --corner C` runs of this design, and the mismatch samples
-were not rerun with the clamp. Rows not met are listed, with their reasons, in
+Unless a row says otherwise, all come from one `.ci/run` on a clean clone at commit 3aa9403. The
+commits after it change documents only. Rows not met are listed, with their reasons, in
 `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | test codes locked, of 4 (4) | 4 | 4 | 4 | cal |
 | calibrated phase error, deg (1.5) | 0.62 (a) | 3.11 | 1.90 | cal |
-| the same, two fixed-seed mismatch samples, deg (1.5) | 2.03, 1.43 (b) | | | cal |
+| the same, two fixed-seed mismatch samples, deg (1.5) | 2.48, 1.41 (b) | | | cal |
 | active power, mW (11, typ) | 10.22 | 7.12 | 13.44 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.27 | | | cmp_offset |
 | relock after a 90-degree step, ns (100) | 61.67 | 71.67 | 31.67 | relock |
@@ -62,18 +60,19 @@ were not rerun with the clamp. Rows not met are listed, with their reasons, in
 | offset loop phase margin, deg (no row) | 84.3 (d) | 82.2 (d) | 89.4 (d) | lim_loop |
 
 (a) At typ codes 82 and 126 still drift at the end of their 270 ns slots (in this cal run the
-mean of vc over a slot's last 10 ns moved 0.8 and 1.8 mV from the 10 ns 30 ns before), because a state returns from
+mean of vc over a slot's last 10 ns moved 0.7 and 1.8 mV from the 10 ns 30 ns before), because a state returns from
 the coarse gear's overshoot in the fine gear, so this figure is not yet a settled one
 (doc/notes/cost.md). (b) Both samples lock four of four codes, with the output's swing at 0.44
 to 0.46 V. (c) From `signoff sim signoff/duiker.toml det --corner C` on
-the same tree; CI runs det at slow_cold only, the row's corner. Active power at slow_cold and
+the tree before the buses' power-down clamp, which the det bench does not hold; CI runs det at
+slow_cold only, the row's corner. Active power at slow_cold and
 fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps, and
 wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d) From
 `signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
 gain is highest); no locked row reads it, so CI does not run it.
 
 Rows that moved since the CI run at 85e5f60: phase_err 1.03, 5.50 and 15.58 deg to 0.62, 3.11
-and 1.90, phase_err_mismatch 2.38 and 1.68 to 2.03 and 1.43, det_slope 2.59 to 2.64 mV/deg,
+and 1.90, phase_err_mismatch 2.38 and 1.68 to 2.48 and 1.41, det_slope 2.59 to 2.64 mV/deg,
 active power 9.71 to 10.22 mW and relock 75, 71.67 and 55 ns to 61.67, 71.67 and 31.67 (the
 replica driven in phase and the limiter's larger currents and loads, below); wake 81.67, 81.67
 and 85 ns to 81.67, 98.33 and 85, power-down current 2.80 to 3.39 uA and the state array's read
@@ -184,19 +183,20 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run at 85e5f60 (fresh clone, empty HOME) took 38 minutes
-on 8 cores (2276 s), against the 35 minutes aimed at before the drawn core and the model come in
+`signoff run signoff/duiker.toml`. The run at 3aa9403 (fresh clone, empty HOME) took 37 minutes
+on 8 cores (2246 s), against the 35 minutes aimed at before the drawn core and the model come in
 (87 minutes at 19c513c). Each simulation is single-threaded, and up to eight ran at a time with no
-other simulation beside them. Their wall minutes in that run:
-- cal: 27.2 to 27.4 at each corner and for each mismatch sample (1.21 us of the whole circuit at
+other simulation beside them. Their wall minutes in that run, to the nearest 0.1 minute by the
+run folders' file times:
+- cal: 27.1 to 27.8 at each corner and for each mismatch sample (1.21 us of the whole circuit at
   the 7 ps step, 270 ns slots);
-- relock: 12.0 to 12.1 (600 ns);
-- wake: 21.6 to 22.0;
+- relock: 11.9 to 12.3 (600 ns);
+- wake: 20.6 to 21.2;
 - det: 4.6 (slow_cold);
-- amp: 4.5 (typ);
-- cmp_offset: 0.3 to 0.4 a sample, 10.2 for the 30;
-- hold: 1.0 to 1.2; pd: 0.2.
-Summed over its runs, that is 261 run-minutes against the 240 aimed at (doc/notes/cost.md).
+- amp: 4.4 (typ);
+- cmp_offset: 0.3 to 0.5 a sample, 10.0 for the 30;
+- hold: 1.1; pd: 0.2.
+Summed over its runs, that is 259 run-minutes against the 240 aimed at (doc/notes/cost.md).
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, the detector's reach at sixteen crossings and cal at ss, 1.08 V, 105 C,

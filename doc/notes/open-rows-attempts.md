@@ -17,6 +17,7 @@ and wake at slow_cold.
 | 6, CI at 19c513c | the same circuit, wake without those sources | 4, 4, 4 | 0.76, 5.43, 10.12 | 72.29, 86.92 | 81.67, 168.33, 81.67 |
 | 7, CI at 85e5f60 | an offset-cancelling loop in each limiter (no cross pairs, a sixth stage), wake's step bounded by breakpoints where phase is read | 4, 4, 4 | 1.03, 5.50, 15.58 | 2.38, 1.68 (four codes locked in each) | 81.67, 81.67, 85 |
 | 8, signoff run before CI | the replica driven in phase on its own loads with the string across it, the limiter's stages one to four at 9, 12, 18 and 18 units, its output stage on 1 kohm (det-reach-crossing.md) | 4, 4, 4 | 0.63, 3.10, 1.93 | 2.03, 1.43 | 81.67, 85, 85 |
+| 9, CI at 3aa9403 | the buses' power-down clamp; wake with the other 31 states at 0 V (wake-uncalibrated-states.md) | 4, 4, 4 | 0.62, 3.11, 1.90 | 2.48, 1.41 | 81.67, 98.33, 85 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at
@@ -28,7 +29,9 @@ both mismatch samples lock every code: the old limiters had carried the clock pa
 saturation (clock-path-offsets.md). With wake's step bounded it meets its limit at every corner,
 so wake has left the pending list. Run 8 came from the detector's reach at ss, 1.08 V, 105 C:
 with the span following the XOR's steering, eta moves less with the corner, and the error at
-fast_hot fell from 15.58 to 1.93 deg.
+fast_hot fell from 15.58 to 1.93 deg. Run 9 holds the buses in power-down and starts the wake
+bench with the other states at 0 V. wake meets its limit at every corner there, and mismatch
+sample 1 moved from 2.03 to 2.48 deg.
 
 Side runs on the same designs, not taken into the tree:
 

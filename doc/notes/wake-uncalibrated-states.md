@@ -65,7 +65,8 @@ above 0 V that its off switches are deep in cut-off. pda falls on the clock edge
 next state, so the stack is off in operation. The array gained eight MOS.
 
 The hold bench now holds pda high over the 10 us, since the specification's hold is with bias
-and clocks off. Results, schematic, each from `signoff sim signoff/duiker.toml BENCH --corner C`:
+and clocks off. Results, schematic, from `signoff sim signoff/duiker.toml BENCH --corner C`, and
+the same figures again in the CI run at 3aa9403:
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -76,6 +77,7 @@ and clocks off. Results, schematic, each from `signoff sim signoff/duiker.toml B
 | power-down current, uA | | | 3.39 (2.88 before) |
 | cal's phase error, deg | 0.62 (0.63 before) | 3.11 (3.10 before) | 1.90 (1.93 before) |
 | relock, ns | 61.67 (58.33 before) | 71.67 (71.67 before) | 31.67 (31.67 before) |
+| cal's mismatch samples 1 and 2, deg | 2.48, 1.41 (2.03, 1.43 before) | | |
 
 At fast_hot the state still falls 5.1 mV between the wake and en: the bus brings 0.16 V less
 than the state (about 2 mV), and the off switches of the states at 0 V draw the rest. The loop
@@ -83,4 +85,5 @@ takes it back at the tracking step, and the phase is within 1 deg 85 ns after th
 power-down current grew by the stacks' own current, about 0.25 uA a bus at fast_hot. The
 "before" figures of the hold bench are with pda low over the hold, as the bench was then; cal's
 and relock's are from the signoff run of the design before the clamp. The mismatch samples
-(phase_err_mismatch) were not rerun with the clamp.
+come from the CI run only. Sample 1's error moved 0.45 deg with a clamp that is off in
+operation, and its cause has not been traced.
