@@ -141,11 +141,11 @@ XMq31 vq sel31 s31 vss sg13_lv_nmos w=0.7u l=0.3u
 XMs31 vc sel31 s31 vss sg13_lv_nmos w=0.3u l=1u
 
 * power-down clamp: while pda is high each bus sits in a stack of two NMOS from vdd, and an
-* NMOS and a long PMOS to vss, near the middle of the vc window (0.38 to 0.55 V over the
+* NMOS and a long PMOS to vss, near the middle of the vc window (0.30 to 0.55 V over the
 * corners), so that no held state's off switches see a bus below it. Floating, the buses follow
 * the lowest states, and states still at 0 V after power-up would pull them to ground.
 * minimum NMOS from vdd: they source what states at 0 V draw at fast_hot. long PMOS: keeps the
-* stack's own current near 0.3 uA a bus there. The pda device below the bus comes first, so that
+* stack's own current about 0.25 uA a bus there. The pda device below the bus comes first, so that
 * in operation it is off with its source well above 0 V and leaks little from the bus.
 XMkq1 vdd pda kq vss sg13_lv_nmos w=0.3u l=0.13u
 XMkq2 kq kq vq vss sg13_lv_nmos w=0.3u l=0.13u

@@ -129,7 +129,7 @@ node's offset faster than the loop follows (doc/notes/clock-path-offsets.md list
 The state array holds its buses in power-down. After power-up every state sits at 0 V until it
 is calibrated, and floating buses would follow those states toward ground, below a calibrated
 state, whose off switches would then leak. While pda is high each bus sits in a stack of two NMOS
-from vdd and a long PMOS to vss, near the middle of the vc window (0.38 to 0.55 V over the
+from vdd and a long PMOS to vss, near the middle of the vc window (0.30 to 0.55 V over the
 corners), so in the wake bench state 18 loses 0.36 mV over the 10 us at fast_hot beside 31
 states at 0 V. The stacks draw about 0.25 uA a bus there. The wake bench starts with the other
 31 states at 0 V, and the hold bench holds pda high over its 10 us

@@ -60,7 +60,8 @@ to the bus, the PMOS pulls its source down to about a threshold, and the same st
 While pda is high each bus sits in a stack of two NMOS from vdd (the upper one gated by pda), and
 an NMOS gated by pda and a long PMOS to vss. The stack defines the bus near the middle of
 the vc window whatever the states draw: 0.53 to 0.55 V at fast_hot, 0.44 V at typ and 0.38 to
-0.42 V at slow_cold in the scratch hold. A held state then sees a bus above it, or one far enough
+0.42 V at slow_cold in the scratch hold. In the whole circuit (wake bench, at the end of pd)
+vc sat at 0.53, 0.44 and 0.30 V at fast_hot, typ and slow_cold. A held state then sees a bus above it, or one far enough
 above 0 V that its off switches are deep in cut-off. pda falls on the clock edge that selects the
 next state, so the stack is off in operation. The array gained eight MOS.
 
