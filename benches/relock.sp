@@ -97,8 +97,8 @@ alterparam sweep = 0
 reset
 delete all
 save v(outp) v(outn) v(clkp) v(clkn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-save v(code6)
+save v(code6) v(dec)
 tran 1p 600n 0 7p
-wrdata relock.txt v(outp) v(outn) v(clkp) v(clkn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+wrdata relock.txt v(outp) v(outn) v(clkp) v(clkn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(dec)
 .endc
 .end

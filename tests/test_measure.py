@@ -109,6 +109,30 @@ def test_settling_time():
     assert measure.settling_time(centres, phases, 0.0, 0.5, 10e-9) is None
 
 
+def test_both_levels_of_a_square_and_a_stuck_level():
+    t = np.linspace(0, 100e-9, 1001)
+    square = np.where((t // 20e-9) % 2 == 0, 1.2, 0.0)
+    assert measure.both_levels(t, square, 0.6, 0.0, 100e-9)
+    # a window that holds only the low half of one period, and one that holds a high and a low
+    assert not measure.both_levels(t, square, 0.6, 21e-9, 39e-9)
+    assert measure.both_levels(t, square, 0.6, 30e-9, 45e-9)
+    stuck = np.full_like(t, 1.2)
+    assert not measure.both_levels(t, stuck, 0.6, 0.0, 100e-9)
+    assert not measure.both_levels(t, 0 * stuck, 0.6, 0.0, 100e-9)
+
+
+def test_both_levels_refuses_outside_short_and_garbled():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.where(t < 50e-9, 0.0, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.both_levels(t, v, 0.6, 200e-9, 300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.both_levels(t, v[:-1], 0.6, 0.0, 100e-9)
+    v[70] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.both_levels(t, v, 0.6, 0.0, 100e-9)
+
+
 def test_phase_track_unwraps():
     t = uneven_time(20e-9)
     delay = 200e-12  # 172.8 deg lag: near the wrap

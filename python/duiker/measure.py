@@ -186,6 +186,25 @@ def settling_time(centres, phases, final, tolerance, start):
     return float(centres[after][last_out + 1] - start)
 
 
+def both_levels(t, v, level, t0, t1):
+    """Whether a two-level waveform sits both above and below `level` within [t0, t1].
+
+    A loop whose decisions stay one way over a window is still walking, not dithering about
+    its lock point. The window must hold samples, and every sample in it must be finite.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise MeasureError("time and waveform differ in length")
+    inside = (t >= t0) & (t <= t1)
+    if not inside.any():
+        raise MeasureError(f"no samples inside {t0:.4g}..{t1:.4g} s")
+    values = v[inside]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("waveform not finite")
+    return bool((values > level).any() and (values < level).any())
+
+
 def worst(values):
     """(index, value) of the entry with the largest magnitude; the first of equal ones."""
     values = list(values)
