@@ -373,3 +373,9 @@ it.
      - breaks wake
      - Stacks hold the buses mid-window while pda is high.
      - wake; hold
+   * - 40
+     - Relock at the vc window's bottom: en rose before the detector settled, and a tracking-step
+       overshoot returned at tiny down steps (299.97 ns).
+     - breaks relock at slow_cold
+     - Same-cell relock keeps its cell, waits six cycles, starts fine.
+     - relock_low

@@ -1,20 +1,30 @@
 // duiker_seq: sequencer of the phase calibration loop.
 //
 // Each code change breaks the old state cell (en and sel low), makes the new one on the next
-// cycle (sel, quadrant signs, swap, detector reference), and keeps en low for three blank cycles
-// while vdet and vref settle. A further change waits until en has been high for MIN_TRACK cycles,
-// so that fast code toggling cannot wash out the stored states by charge sharing. Power-down clears
-// en, sel and lock and sets pda asynchronously; its release goes through a synchroniser, after
-// which the current code is made in full and en follows after the bias and blank cycles. The bias
-// wait is thirteen cycles because vdet takes about 100 ns to settle after wake, and decisions
-// taken earlier walk the state away. The replica's string settles later at the slow corner, but a
-// longer wait only moved the first decisions' overshoot later.
+// cycle (sel, quadrant signs, swap, detector reference), and keeps en low for N_BLANK blank
+// cycles while vdet and vref settle. A change to a code of the same state cell (a step of a
+// multiple of 90 degrees) keeps sel high through the break, so the cell's sense switch and its
+// string taps stay closed and neither vc nor vref floats, and en waits N_RELOCK cycles: the
+// quadrant's change swings vdet by tens of mV, which also kicks vref through the comparator's
+// input pairs, and at slow_cold vdet - vref is within a fraction of a mV of its settled value
+// only about 45 ns after the code change. Decisions taken earlier walk a calibrated state away
+// from a phase that is already right. Should the code move to another cell during that break
+// cycle, sel falls and the make waits a cycle. A further change waits until en has been high
+// for MIN_TRACK cycles, so that fast code toggling cannot wash out the stored states by charge
+// sharing. Power-down clears en, sel and lock and sets pda asynchronously; its release goes
+// through a synchroniser, after which the current code is made in full and en follows after the
+// bias and blank cycles. The bias wait is thirteen cycles because vdet takes about 100 ns to
+// settle after wake, and decisions taken earlier walk the state away. The replica's string
+// settles later at the slow corner, but a longer wait only moved the first decisions' overshoot
+// later.
 // Lock rises once both comparator decisions are seen in each of LOCK_WINDOWS consecutive windows
 // of WINDOW samples (107 ns in all). One long window is used because the loop's limit cycle runs
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
 // the short half. A refresh request walks states 0..31 in quadrant 0 before returning. fine tells
 // the charge path to step on every fourth decision once both decisions have been seen after en
 // rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
+// Outside the coarse gear the charge path also drops to every fourth decision by itself at its
+// first pulse unlike the one before, without this synchroniser's delay.
 // coarse rises with en for a state not calibrated since reset, and the charge path then takes long
 // steps until its own first turn-round. The loop overshoots there by its delay times the coarse
 // slew, so in the coarse gear fine waits for both decisions after that first turn. fine rises on
@@ -28,6 +38,7 @@
 
 module duiker_seq #(
     parameter int N_BLANK      = 3,
+    parameter int N_RELOCK     = 6,
     parameter int N_BIAS       = 13,
     parameter int MIN_TRACK    = 8,
     parameter int WINDOW       = 16,
@@ -104,6 +115,7 @@ module duiker_seq #(
   logic [6:0] applied;
   logic [3:0] count;
   logic       waking;
+  logic       relocking;
   logic       refreshing;
   logic       refresh_pending;
   logic [4:0] refresh_k;
@@ -111,6 +123,8 @@ module duiker_seq #(
   logic       change_due;
   logic       refresh_step;
   logic       make;
+  logic       keep_sel;
+  logic       make_ok;
   logic       blank_done;
   logic       en_next;
   logic [31:0] calibrated;
@@ -119,9 +133,13 @@ module duiker_seq #(
   assign change_due   = (state == S_TRACK) && !refreshing && (count == 4'(MIN_TRACK)) &&
                         (code != applied || refresh_pending);
   assign refresh_step = (state == S_TRACK) && refreshing && (count == 4'(DWELL - 1));
-  assign make         = (state == S_BREAK) || (state == S_OFF && run_ok);
+  // a change within the connected cell keeps it; a make never moves sel between two cells
+  assign keep_sel     = !refresh_pending && (code[4:0] == applied[4:0]);
+  assign make_ok      = (sel == 32'd0) || (target[4:0] == applied[4:0]);
+  assign make         = (state == S_BREAK && make_ok) || (state == S_OFF && run_ok);
   assign blank_done   = (state == S_BLANK) &&
-                        (count == 4'((waking ? N_BIAS + N_BLANK : N_BLANK) - 1));
+                        (count == 4'((waking ? N_BIAS + N_BLANK :
+                                      relocking ? N_RELOCK : N_BLANK) - 1));
   assign en_next      = blank_done || (state == S_TRACK && !change_due && !refresh_step);
 
   always_ff @(posedge clk or negedge clear_n) begin
@@ -130,6 +148,7 @@ module duiker_seq #(
       applied         <= 7'd0;
       count           <= 4'd0;
       waking          <= 1'b1;
+      relocking       <= 1'b0;
       refreshing      <= 1'b0;
       refresh_pending <= 1'b0;
       refresh_k       <= 5'd0;
@@ -137,9 +156,10 @@ module duiker_seq #(
       if (refresh_sync && !refresh_last) refresh_pending <= 1'b1;
 
       if (make) begin
-        applied <= target;
-        count   <= 4'd0;
-        state   <= S_BLANK;
+        applied   <= target;
+        count     <= 4'd0;
+        relocking <= (state == S_BREAK) && (sel != 32'd0);
+        state     <= S_BLANK;
       end else if (blank_done) begin
         count  <= 4'd0;
         waking <= 1'b0;
@@ -183,7 +203,8 @@ module duiker_seq #(
         swap    <= target[5];
         ref_sel <= 4'b0001 << 2'(target[6:5] + {1'b0, target[4]} + 2'd1);
         pda     <= 1'b0;
-      end else if (change_due || refresh_step) begin
+      end else if ((change_due && !keep_sel) || refresh_step || state == S_BREAK) begin
+        // in S_BREAK without a make, the code has left the kept cell: break now
         sel <= 32'd0;
       end
       en     <= en_next;
@@ -216,7 +237,8 @@ module duiker_seq #(
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
       slewing     <= 1'b1;
-      fine        <= 1'b0;
+      // a same-cell relock starts at the fine step as en rises
+      fine        <= blank_done && relocking;
     end else if (turned_up && turned_down && coarse && slewing) begin
       turned_up   <= 1'b0;
       turned_down <= 1'b0;
@@ -224,7 +246,8 @@ module duiker_seq #(
     end else begin
       turned_up   <= turned_up | dec_sync;
       turned_down <= turned_down | !dec_sync;
-      fine        <= (turned_up | dec_sync) & (turned_down | !dec_sync) & !(coarse && slewing);
+      fine        <= fine | ((turned_up | dec_sync) & (turned_down | !dec_sync) &
+                             !(coarse && slewing));
     end
   end
 

@@ -6,6 +6,7 @@ module duiker_seq_tb;
 
   localparam real PERIOD = 6.667;
   localparam int  N_BLANK = 3;
+  localparam int  N_RELOCK = 6;
   localparam int  N_BIAS = 13;
   localparam int  MIN_TRACK = 8;
 
@@ -121,12 +122,28 @@ module duiker_seq_tb;
   // fine: low while en is low, never before both decisions are seen after en rose (after the first
   // turn in the coarse gear), and high within two cycles of the second one (the two synchroniser
   // flops; the output flop takes the completing decision as it leaves them)
-  int fine_late = 0;
+  // A same-cell relock (sel held through the break, no power-down) starts at the fine step as en
+  // rises; no other en does.
+  int   fine_late = 0;
+  logic fine_at_en = 1'b0;
+  logic en_last_f = 1'b0;
+  logic sel_moved = 1'b0;
+  logic [31:0] sel_last_f = '0;
 
   always @(posedge clk) begin
     #0.5;
     if (!en) check(!fine, "fine high with en low");
-    if (fine) check(seen_up_model && seen_down_model, "fine before both decisions were seen");
+    if (!en && (sel != sel_last_f || sel == 0 || pda)) sel_moved = 1'b1;
+    if (en && !en_last_f) begin
+      fine_at_en = fine;
+      if (fine) check(!sel_moved, "fine at en without a same-cell relock");
+    end
+    if (!en) fine_at_en = 1'b0;
+    if (en) sel_moved = 1'b0;
+    en_last_f = en;
+    sel_last_f = sel;
+    if (fine && !fine_at_en)
+      check(seen_up_model && seen_down_model, "fine before both decisions were seen");
     fine_late = (en && seen_up_model && seen_down_model && !fine) ? fine_late + 1 : 0;
     check(fine_late <= 2, "fine not high two cycles after both decisions were seen");
   end
@@ -179,10 +196,13 @@ module duiker_seq_tb;
     check(lock, {what, ": lock never rose"});
   endtask
 
-  // a code change: break, make, blank, en; lock falls at once
+  // a code change: break, make, blank, en; lock falls at once. A change within the connected
+  // cell keeps sel through the break; any other breaks it.
   task automatic change_code(input logic [6:0] value, input string what);
     int waited = 0;
+    logic [31:0] sel_prev;
     @(negedge clk);
+    sel_prev = sel;
     code = value;
     while (en && waited < 40) begin
       @(posedge clk);
@@ -191,15 +211,17 @@ module duiker_seq_tb;
     end
     check(!lock, {what, ": lock high after the break"});
     check(!fine, {what, ": fine high after the break"});
-    check(sel == 0, {what, ": no break cycle"});
+    if (sel_prev == (32'd1 << value[4:0])) check(sel == sel_prev, {what, ": same cell not kept"});
+    else check(sel == 0, {what, ": no break cycle"});
     cycles(1);
     check_decode(value, what);
     check(!en, {what, ": en high at the make"});
-    cycles(N_BLANK - 1);
+    cycles((sel_prev == sel ? N_RELOCK : N_BLANK) - 1);
     check(!en, {what, ": en high during blanking"});
     cycles(1);
     check(en, {what, ": en not high after blanking"});
-    check(!fine, {what, ": fine high as en rises"});
+    if (sel_prev == sel) check(fine, {what, ": a same-cell relock not at the fine step"});
+    else check(!fine, {what, ": fine high as en rises"});
   endtask
 
   // fine rises once the loop has turned round
@@ -247,6 +269,22 @@ module duiker_seq_tb;
       change_code(value[6:0], $sformatf("sweep code %0d", value));
       cycles(MIN_TRACK);
     end
+
+    // a change within the connected cell, then to another cell during the break: the kept
+    // cell is broken first (the sel monitor fails a make without a break), then the new one made
+    @(negedge clk);
+    code = 7'd95;
+    while (en) @(negedge clk);
+    check(sel == (32'd1 << 31), "same-cell change: sel kept at the break");
+    code = 7'd10;
+    @(posedge clk);
+    #0.5;
+    check(sel == 0, "cell left during the break: no break cycle");
+    cycles(1);
+    check_decode(7'd10, "cell left during the break");
+    cycles(N_BLANK);
+    check(en, "cell left during the break: en after blanking");
+    cycles(MIN_TRACK);
 
     // power-down with the clock stopped: cleared at once, no edge needed
     change_code(7'd18, "before pd");

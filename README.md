@@ -34,7 +34,10 @@ tracking step by itself at the first decision unlike the one before, and the loo
 every decision until the sequencer has seen both decisions after that turn. From then on it takes
 one step in four decisions (while the sequencer holds `fine` high). The sequencer keeps a 32-bit
 mask of the states calibrated since reset (set at a state's first lock, kept through pd), so a
-same-state relock, a wake and a later refresh start at the tracking step.
+wake and a later refresh start at the tracking step. A code change within the connected state
+cell (a step of a multiple of 90 degrees) keeps the cell connected, waits six blank cycles
+instead of three while the detector settles from the quadrant's change, and starts at the fine
+step.
 
 ## Results
 
