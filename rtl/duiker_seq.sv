@@ -22,17 +22,19 @@
 // at 40 to 90 ns with unequal halves at the top of the vc window, and a shorter window can miss
 // the short half. A refresh request walks states 0..31 in quadrant 0 before returning. fine tells
 // the charge path to step on every fourth decision once both decisions have been seen after en
-// rose; it falls with en, so a code change, a refresh step or a wake starts with full-rate steps.
-// Outside the coarse gear the charge path also drops to every fourth decision by itself at its
-// first pulse unlike the one before, without this synchroniser's delay.
+// rose; it falls with en, so a change to another cell, a refresh step or a wake starts with
+// full-rate steps. A change within the cell raises fine with en: its state is calibrated, only
+// the quadrants' difference is left to take up, and near the bottom of the vc window, where a
+// down step is a fifth of an up step, tracking steps up overshoot by more than the return can
+// undo in 100 ns.
 // coarse rises with en for a state not calibrated since reset, and the charge path then takes long
 // steps until its own first turn-round. The loop overshoots there by its delay times the coarse
 // slew, so in the coarse gear fine waits for both decisions after that first turn. fine rises on
 // the synchronised decision that completes the pair, so the state returns from its overshoot at
 // the tracking step for about the loop's delay and lands near the lock point. A state counts as
 // calibrated at its first lock, or at its first turn-round while refreshing, whose dwell is
-// shorter than a lock window. The mask is kept through pd, so a same-state relock, a wake and a
-// later refresh start at the tracking step.
+// shorter than a lock window. The mask is kept through pd, so a wake and a later refresh start at
+// the tracking step.
 
 `timescale 1ns / 1ps
 

@@ -42,8 +42,8 @@ step.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), simulated with ngspice by `signoff`.
-Unless a row says otherwise, all come from one `.ci/run` on a clean clone at commit 3aa9403. The
-commits after it change documents only. Rows not met are listed, with their reasons, in
+Unless a row says otherwise, all come from one `.ci/run` on a clean clone at commit 57c5bb7. The
+commits after it change documents and comments only. Rows not met are listed, with their reasons, in
 `signoff/pending`.
 
 | figure (specification's limit) | typ | slow_cold | fast_hot | run |
@@ -53,7 +53,8 @@ commits after it change documents only. Rows not met are listed, with their reas
 | the same, two fixed-seed mismatch samples, deg (1.5) | 2.48, 1.41 (b) | | | cal |
 | active power, mW (11, typ) | 10.22 | 7.12 | 13.44 | cal |
 | comparator offset sigma, 30 samples, mV (1.5) | 1.27 | | | cmp_offset |
-| relock after a 90-degree step, ns (100) | 61.67 | 71.67 | 31.67 | relock |
+| relock after a 90-degree step, code 18 to 50, ns (100) | 61.67 | 38.33 | 38.33 | relock |
+| relock after a 90-degree step, code 2 to 34, ns (100) | 71.67 (e) | 28.33 | 68.33 (e) | relock_low |
 | wake after 10 us of power-down, other states at 0 V, ns (150) | 81.67 | 98.33 | 85 | wake |
 | power-down current, uA (5) | | | 3.39 | pd |
 | detector slope, least of twelve levels, mV/deg (3 at slow_cold) | 3.43 (c) | 2.64 | 2.69 (c) | det |
@@ -72,15 +73,24 @@ slow_cold only, the row's corner. Active power at slow_cold and
 fast_hot is printed for reading; the row is judged at typ. cal and relock step at most 7 ps, and
 wake steps at about 2 ps wherever its phase is read (doc/notes/time-step.md). (d) From
 `signoff sim signoff/duiker.toml lim_loop --corner C` (an .ac run without clock, where the loop's
-gain is highest); no locked row reads it, so CI does not run it.
+gain is highest); no locked row reads it, so CI does not run it. (e) From `signoff sim
+signoff/duiker.toml relock_low --corner C` on the tree of 57c5bb7; CI runs relock_low at slow_cold
+only, its row's corner, where the states of cells 0 to 3 lie lowest in the vc window (under
+0.1 V). Code 18's state lies near the window's middle at every corner, and code 2's near its
+bottom, where a down step is about a fifth of an up step at slow_cold. Both relocks start at
+the fine step. At that step the loop takes up the quadrants' difference at about 0.005 deg/ns
+at typ, so a relock stays within 100 ns only where that difference at a code is under about
+0.75 deg; these runs found 0.55 to 0.64 deg, and no other code's relock has been run
+(doc/notes/relock-window-bottom.md).
 
-Rows that moved since the CI run at 85e5f60: phase_err 1.03, 5.50 and 15.58 deg to 0.62, 3.11
-and 1.90, phase_err_mismatch 2.38 and 1.68 to 2.48 and 1.41, det_slope 2.59 to 2.64 mV/deg,
-active power 9.71 to 10.22 mW and relock 75, 71.67 and 55 ns to 61.67, 71.67 and 31.67 (the
-replica driven in phase and the limiter's larger currents and loads, below); wake 81.67, 81.67
-and 85 ns to 81.67, 98.33 and 85, power-down current 2.80 to 3.39 uA and the state array's read
-error 3.11, 2.98 and 4.53 mV to 3.03, 3.02 and 4.09 (the wake bench now starts with the other
-states at 0 V, and the buses' power-down clamp, below).
+Rows that moved since the CI run at 3aa9403: relock (code 18 to 50) 61.67, 71.67 and 31.67 ns
+to 61.67, 38.33 and 38.33, since a change within the connected state cell now keeps the cell,
+waits six blank cycles and starts at the fine step; relock_low (code 2 to 34) is new, and on
+the design at 9c4e0c7 it read 299.97 ns at slow_cold, the whole window after the step (signoff
+sim). Every other figure of the table is as in that run: the calibrated phase error 0.62, 3.11
+and 1.90 deg, the mismatch samples 2.48 and 1.41 deg and the detector slope 2.64 mV/deg at
+slow_cold, since cal's four codes use four cells and wake makes its cell from power-down, and
+neither takes the new path.
 
 The detector bench (det, twelve levels, schematic; typ and fast_hot as in (c)):
 
@@ -186,20 +196,23 @@ Both make a Python virtual environment in `build/venv` with numpy, scipy, pytest
 first use, so a fresh clone needs nothing installed by hand beyond the tools above.
 
 CI (`.ci/run`) makes the same environment, builds the sequencer, runs `make test` and then
-`signoff run signoff/duiker.toml`. The run at 3aa9403 (fresh clone, empty HOME) took 37 minutes
-on 8 cores (2246 s), against the 35 minutes aimed at before the drawn core and the model come in
-(87 minutes at 19c513c). Each simulation is single-threaded, and up to eight ran at a time with no
+`signoff run signoff/duiker.toml`. The run at 57c5bb7 (fresh clone, empty HOME) took 56 minutes
+on 8 cores (3378 s), against the 35 minutes aimed at before the drawn core and the model come in
+(37 minutes at 3aa9403). Every simulation ran about a fifth slower than in that run (cal 27.1 to
+27.8 minutes then), and relock_low, 21.7 minutes, started 34 minutes into the run, after the
+other long runs. Each simulation is single-threaded, and up to eight ran at a time with no
 other simulation beside them. Their wall minutes in that run, to the nearest 0.1 minute by the
 run folders' file times:
-- cal: 27.1 to 27.8 at each corner and for each mismatch sample (1.21 us of the whole circuit at
+- cal: 32.8 to 33.2 at each corner and for each mismatch sample (1.21 us of the whole circuit at
   the 7 ps step, 270 ns slots);
-- relock: 11.9 to 12.3 (600 ns);
-- wake: 20.6 to 21.2;
-- det: 4.6 (slow_cold);
-- amp: 4.4 (typ);
-- cmp_offset: 0.3 to 0.5 a sample, 10.0 for the 30;
-- hold: 1.1; pd: 0.2.
-Summed over its runs, that is 259 run-minutes against the 240 aimed at (doc/notes/cost.md).
+- relock: 14.4 to 15.4 (600 ns);
+- relock_low: 21.7 (slow_cold, 950 ns);
+- wake: 25.2 to 25.6;
+- det: 5.1 (slow_cold);
+- amp: 4.9 (typ);
+- cmp_offset: 0.3 to 0.4 a sample, 9.7 for the 30;
+- hold: 1.2; pd: 0.2.
+Summed over its runs, that is 331 run-minutes against the 240 aimed at (doc/notes/cost.md).
 
 The crossed corners (each block's shortest bench where the process, supply, temperature and
 passive corners cross, the detector's reach at sixteen crossings and cal at ss, 1.08 V, 105 C,

@@ -175,3 +175,14 @@ has not been run.
 The tree with cal back in one run took 2276 s in a fresh-clone `.ci/run`. Its run-minutes: cal
 5 x 27.2 to 27.4 (136.4), relock 3 x 12.0 to 12.1 (36.2), wake 3 x 21.6 to 22.0 (65.2), det 4.6,
 amp 4.5, cmp_offset 10.2 for 30 samples, hold 3.4, pd 0.2: 261 in all, against the 240 aimed at.
+
+## The CI run at 57c5bb7
+
+relock_low (code 2 to 34, slow_cold only, 950 ns) joined the run. The fresh-clone `.ci/run` took
+3378 s. Its run-minutes: cal 5 x 32.8 to 33.2 (165.0), relock 3 x 14.4 to 15.4 (44.3),
+relock_low 21.7, wake 3 x 25.2 to 25.6 (76.2), det 5.1, amp 4.9, cmp_offset 9.7 for 30 samples,
+hold 3.6, pd 0.2: 331 in all, against the 240 aimed at.
+Every run took about a fifth longer than the same deck at 3aa9403 (cal 27.1 to 27.8 then), which
+the runs do not explain. relock_low started 34 minutes into the run, after the other long runs,
+and ended last; it sets the run's 56 minutes. Its code 2 slot (650 ns) is what costs: at
+slow_cold code 2's state dithers about its lock point only from about 450 ns.

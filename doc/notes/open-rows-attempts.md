@@ -18,6 +18,7 @@ and wake at slow_cold.
 | 7, CI at 85e5f60 | an offset-cancelling loop in each limiter (no cross pairs, a sixth stage), wake's step bounded by breakpoints where phase is read | 4, 4, 4 | 1.03, 5.50, 15.58 | 2.38, 1.68 (four codes locked in each) | 81.67, 81.67, 85 |
 | 8, signoff run before CI | the replica driven in phase on its own loads with the string across it, the limiter's stages one to four at 9, 12, 18 and 18 units, its output stage on 1 kohm (det-reach-crossing.md) | 4, 4, 4 | 0.63, 3.10, 1.93 | 2.03, 1.43 | 81.67, 85, 85 |
 | 9, CI at 3aa9403 | the buses' power-down clamp; wake with the other 31 states at 0 V (wake-uncalibrated-states.md) | 4, 4, 4 | 0.62, 3.11, 1.90 | 2.48, 1.41 | 81.67, 98.33, 85 |
+| 10, CI at 57c5bb7 | a change within the connected cell keeps it, waits six blank cycles and starts at the fine step (relock-window-bottom.md) | 4, 4, 4 | 0.62, 3.11, 1.90 | 2.48, 1.41 | 81.67, 98.33, 85 |
 
 Run 4 is the first with the coarse gear (loop-coarse-overshoot.md keeps the attempts that led to
 it). function is met at every corner from it on, and phase_err at typ. Run 4's relock missed at

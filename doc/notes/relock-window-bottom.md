@@ -29,7 +29,7 @@ Two things together.
 | 1. Keep the cell connected through the break of a change within the cell | vc and vref no longer move at the break; vdet - vref still -5.8 mV over the 10 ns before en and -2.0 over the 10 ns after. The state rose from 76.1 to 79.9 mV and was still walking down 350 ns later (scratch copy of relock_low that also wrote the detector's nodes, code 2 for 650 ns). |
 | 2. The same with en 12 blank cycles after the make (scratch, typ and slow_cold) | vdet - vref settled within 0.3 mV about 45 to 55 ns after the code change at both corners, at +1.27 mV at slow_cold and +2.5 mV at typ, the true errors (the state must go down). At en the tracking step took the state down to 0.7 mV under its lock point at slow_cold; the sequencer's synchroniser then saw the turn 13 to 20 ns late, and the tracking step up carried the state from 73.4 to 76.4 mV, over 2 mV above the lock point, to come back at the fine step. |
 | 3. The charge path dropping to the fine step by itself at its first pulse unlike the one before (ten MOS), with en six blank cycles after the make | relock (code 18 to 50) 249.97 ns: a wrong first run up at the tracking step overshot 0.9 deg, and at the window's middle the return at the fine step took about 80 ns. Dropped. |
-| 4. Keep the cell, en six blank cycles after the make, and start the relock at the fine step | relock 61.67, 38.33 and 38.33 ns and relock_low 71.67, 28.33 and 68.33 ns at typ, slow_cold and fast_hot (signoff sim). Kept. |
+| 4. Keep the cell, en six blank cycles after the make, and start the relock at the fine step | relock 61.67, 38.33 and 38.33 ns and relock_low 71.67, 28.33 and 68.33 ns at typ, slow_cold and fast_hot (signoff sim); the CI run at 57c5bb7 gave the same relock figures and relock_low 28.33 ns at slow_cold. Kept. |
 
 ## Fix
 
